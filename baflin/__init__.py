@@ -1,0 +1,1 @@
+"""Baflin: sizing and proof of a variable-gain LNA on SKY130."""

@@ -1,0 +1,76 @@
+import json
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "design" / "vglna.sizing.json"
+
+MOS_KINDS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "pfet_01v8", "nfet_01v8", "nfet_03v3_nvt")
+RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+
+class DesignError(ValueError):
+    pass
+
+
+def load(sizing_path=SIZING):
+    """Cell definitions with the sizes merged in, keyed by cell name."""
+    sizing_path = Path(sizing_path)
+    try:
+        sizing = json.loads(sizing_path.read_text())
+        cells_path = ROOT / sizing["cells"]
+        cells = json.loads(cells_path.read_text())
+    except (OSError, KeyError, json.JSONDecodeError) as error:
+        raise DesignError(f"cannot read the design description: {error}") from error
+
+    merged = {}
+    for cell_name, cell in cells.items():
+        sizes = sizing["sizes"].get(cell_name)
+        if sizes is None:
+            raise DesignError(f"{cell_name}: no sizes in {sizing_path.name}")
+        devices = {}
+        for name, device in cell["devices"].items():
+            if name not in sizes:
+                raise DesignError(f"{cell_name}.{name}: no size")
+            devices[name] = {**device, **sizes[name]}
+            check_device(cell_name, name, devices[name])
+        extra = set(sizes) - set(devices)
+        if extra:
+            raise DesignError(f"{cell_name}: sizes for unknown devices {sorted(extra)}")
+        merged[cell_name] = {"ports": cell["ports"], "devices": devices}
+    return merged, sizing
+
+
+def check_device(cell_name, name, device):
+    kind = device["kind"]
+    where = f"{cell_name}.{name}"
+    if kind in MOS_KINDS:
+        for key in ("d", "g", "s", "b", "w", "l", "nf"):
+            if key not in device:
+                raise DesignError(f"{where}: missing {key}")
+        if device["w"] <= 0 or device["l"] <= 0 or int(device["nf"]) < 1:
+            raise DesignError(f"{where}: bad size")
+    elif kind == "res_xhigh_po":
+        if device.get("w") not in RES_WIDTHS:
+            raise DesignError(f"{where}: res_xhigh_po width must be one of {sorted(RES_WIDTHS)}")
+        if device.get("l", 0) < 0.5:
+            raise DesignError(f"{where}: resistor shorter than 0.5 um")
+    elif kind == "cap_mim_m3_1":
+        for key in ("w", "l"):
+            if not 2.0 <= device.get(key, 0) <= 30.0:
+                raise DesignError(f"{where}: MIM {key} outside 2 to 30 um")
+        if int(device.get("count", 1)) < 1:
+            raise DesignError(f"{where}: bad count")
+    else:
+        raise DesignError(f"{where}: unknown kind {kind}")
+
+
+def model_name(device):
+    kind = device["kind"]
+    if kind == "res_xhigh_po":
+        return f"sky130_fd_pr__res_xhigh_po_{RES_WIDTHS[device['w']]}"
+    return f"sky130_fd_pr__{kind}"
+
+
+def mim_value_ff(w, l):
+    """Kit MIM capacitance: 2 fF/um2 of area and 0.19 fF/um of edge."""
+    return 2.0 * w * l + 0.19 * 2 * (w + l)
