@@ -1,0 +1,334 @@
+"""Floorplan and wiring of lna_core.
+
+The transistors and resistors sit in one row over two supply rails, the MIM
+capacitors in a row above, and a channel of metal2 tracks between the rows
+joins them. Every riser between a terminal and its track is metal3, so the
+only crossings are metal3 over metal2. The input pair sits inside one closed
+substrate tap ring of its own.
+"""
+from baflin.layout import devices as devs
+from baflin.layout.magic import MagicError, um
+
+M3_HALF = 50            # riser half width
+M3_SPACE = 70           # riser to riser, a little over the 0.3 um rule
+TRACK_HALF = 60
+TRACK_PITCH = 220
+VIA_HALF = 30           # half of a via2 or via1 area
+
+ROW_ORDER = ["MR", "RB1", "RB2", "RF", "ML1", "ML2", "MS1", "MS2"]
+CAP_ORDER = ["CF", "CC", "CN0", "CN1", "CN2"]
+TRACKS = ["VSS", "LNAOUT", "RFIN", "GP", "FB", "X1", "X2"]
+PAIR = ("ML1", "ML2")
+
+
+class Plan:
+    """Risers and the track each one lands on, checked for clashes before drawing."""
+
+    def __init__(self, script):
+        self.script = script
+        self.risers = []
+
+    def riser(self, net, x, y_from, name):
+        self.risers.append({"net": net, "x": x, "y": y_from, "name": name})
+
+    def free_x(self, candidates, name):
+        """First candidate x that keeps clear of every riser planned so far."""
+        for x in candidates:
+            if all(abs(x - r["x"]) >= 2 * M3_HALF + M3_SPACE for r in self.risers):
+                return x
+        raise MagicError(f"{name}: no free place for a riser")
+
+
+def draw(script, cell, geos):
+    devices = cell["devices"]
+    plan = Plan(script)
+
+    # device row
+    place = {}
+    x = 0
+    for name in ROW_ORDER:
+        geo = geos[devs.key(devices[name])]
+        if name == "ML1":
+            x += um(2.5)
+        if name == "MS1":
+            x += um(3.5)
+        place[name] = (x, 0)
+        script.gencell(devs.key(devices[name])[0], name, x, 0, dict(devs.key(devices[name])[1]))
+        x += geo.width + um(2.5)
+    row_right = x
+    row_top = max(geos[devs.key(devices[n])].height for n in ROW_ORDER)
+
+    # supply rails under the row
+    vss_rail = (-um(3.5), -um(2.5))
+    vdd_rail = (-um(5.5), -um(4.5))
+    script.paint("metal2", -um(3), vss_rail[0], row_right, vss_rail[1])
+    script.paint("metal3", -um(3), vdd_rail[0], row_right, vdd_rail[1])
+
+    for name in ROW_ORDER:
+        device = devices[name]
+        geo = geos[devs.key(device)]
+        x0, y0 = place[name]
+        if device["kind"] == "res_xhigh_po":
+            wire_resistor(script, plan, name, device, geo, x0, y0, vss_rail)
+        else:
+            wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail)
+
+    # closed substrate tap ring around the input pair
+    pair_box = ring_box(place, geos, devices)
+    tap_ring(script, pair_box)
+    ring_x = pair_box[0] + um(1.0)
+    script.via("via1", ring_x - VIA_HALF, pair_box[1] - 26, ring_x + VIA_HALF, pair_box[1] + 26)
+    script.paint("metal2", ring_x - 40, vss_rail[0], ring_x + 40, pair_box[1] + 36)
+
+    # diode connection of the mirror, and IREF to RB1
+    iref_y = place["MR"][1] + mr_drain_y(geos[devs.key(devices["MR"])])
+    rb1 = geos[devs.key(devices["RB1"])]
+    rb1_x = place["RB1"][0] + (rb1.ends[0][0] + rb1.ends[0][2]) // 2
+    rb1_y = place["RB1"][1] + (rb1.ends[0][1] + rb1.ends[0][3]) // 2
+    mr_geo = geos[devs.key(devices["MR"])]
+    mr_gate_x = place["MR"][0] + mos_gate_bar(mr_geo)[0] + 30
+    mr_drain_x = place["MR"][0] + (mr_geo.columns[1][0] + mr_geo.columns[1][2]) // 2
+    script.paint("metal2", mr_drain_x - 40, iref_y - 40, mr_gate_x + 40, iref_y + 40)
+    script.via_at("via1", mr_gate_x, iref_y)
+    script.via_at("via2", mr_gate_x, iref_y)
+    script.via_at("via2", rb1_x, rb1_y)
+    script.paint("metal3", mr_gate_x - M3_HALF, iref_y - M3_HALF, rb1_x + M3_HALF, iref_y + M3_HALF)
+    script.paint("metal3", rb1_x - M3_HALF, min(iref_y, rb1_y) - M3_HALF, rb1_x + M3_HALF, max(iref_y, rb1_y) + M3_HALF)
+    ports = {"IREF": ("metal3", (mr_gate_x, iref_y - M3_HALF, rb1_x, iref_y + M3_HALF))}
+
+    # channel of tracks over the row
+    channel_y = row_top + um(3.0)
+    track_y = {net: channel_y + k * TRACK_PITCH for k, net in enumerate(TRACKS)}
+    cap_y = channel_y + len(TRACKS) * TRACK_PITCH + um(3.0)
+
+    # capacitor row over the channel
+    cap_x = 0
+    for name in CAP_ORDER:
+        device = devices[name]
+        geo = geos[devs.key(device)]
+        count = int(device.get("count", 1))
+        for unit in range(count):
+            instance = f"{name}_{unit}" if count > 1 else name
+            script.gencell(devs.key(device)[0], instance, cap_x, cap_y, dict(devs.key(device)[1]))
+            wire_mim(script, plan, instance, device, geo, cap_x, cap_y, track_y)
+            cap_x += geo.width + um(3.0)
+
+    # VSS from the rail up to its track, at the left edge
+    plan.riser("VSS", -um(2), vss_rail[0] + 60, "rail")
+    script.via_at("via2", -um(2), vss_rail[0] + 60)
+
+    draw_tracks(script, plan, track_y)
+
+    ports.update({
+        "VSS": ("metal2", (-um(3), vss_rail[0], row_right, vss_rail[1])),
+        "VDD": ("metal3", (-um(3), vdd_rail[0], row_right, vdd_rail[1])),
+        "RFIN": ("metal2", track_span(plan, "RFIN", track_y)),
+        "LNAOUT": ("metal2", track_span(plan, "LNAOUT", track_y)),
+    })
+    for switch, port in (("MS1", "SW1"), ("MS2", "SW2")):
+        geo = geos[devs.key(devices[switch])]
+        bar = mos_gate_bar(geo)
+        x0, y0 = place[switch]
+        ports[port] = ("metal1", (x0 + bar[0], y0 + bar[1], x0 + bar[2], y0 + bar[3]))
+    for index, name in enumerate(cell["ports"], start=1):
+        layer, rect = ports[name]
+        script.port(name, layer, *rect, index)
+    return place
+
+
+def ring_box(place, geos, devices):
+    boxes = []
+    for name in PAIR:
+        geo = geos[devs.key(devices[name])]
+        x0, y0 = place[name]
+        boxes.append((x0, y0, x0 + geo.width + um(0.7), y0 + geo.height))
+    margin = um(1.2)
+    return (min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
+            max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
+
+
+def tap_ring(script, box):
+    """A ring of substrate tap 0.6 um wide, contacted all round and strapped in metal1."""
+    x1, y1, x2, y2 = box
+    half = 60
+    sides = [(x1 - half, y1 - half, x2 + half, y1 + half), (x1 - half, y2 - half, x2 + half, y2 + half),
+             (x1 - half, y1 - half, x1 + half, y2 + half), (x2 - half, y1 - half, x2 + half, y2 + half)]
+    for side in sides:
+        script.paint("psubdiff", *side)
+    for sx1, sy1, sx2, sy2 in sides:
+        cx1, cy1, cx2, cy2 = sx1 + 43, sy1 + 43, sx2 - 43, sy2 - 43
+        script.paint("psubdiffcont", cx1, cy1, cx2, cy2)
+        script.paint("locali", cx1 - 16, cy1 - 16, cx2 + 16, cy2 + 16)
+        script.paint("viali", cx1, cy1, cx2, cy2)
+        script.paint("metal1", cx1 - 14, cy1 - 14, cx2 + 14, cy2 + 14)
+
+
+def ring_strap(script, geo, x0, y0):
+    """Contacts and metal1 over the left side of a device's own tap ring."""
+    ring = geo.ring_left
+    rx1, ry1, rx2, ry2 = ring[0] + x0, ring[1] + y0 + 16, ring[2] + x0, ring[3] + y0 - 16
+    script.paint("viali", rx1, ry1, rx2, ry2)
+    script.paint("metal1", rx1 - 14, ry1 - 14, rx2 + 14, ry2 + 14)
+    return (rx1 + rx2) // 2, ry1, ry2
+
+
+def mos_gate_bar(geo):
+    """Metal1 bar right of the device that joins its top and bottom gate straps."""
+    x = geo.width + um(0.25)
+    top = max(r[3] for r in geo.gates_top) + 6
+    bottom = min(r[1] for r in geo.gates_bottom) - 6 if geo.gates_bottom else min(r[1] for r in geo.gates_top) - 6
+    return (x, bottom, x + 60, top)
+
+
+def mr_drain_y(geo):
+    column = geo.columns[1]
+    return (column[1] + column[3]) // 2
+
+
+def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
+    columns = [(c[0] + x0, c[1] + y0, c[2] + x0, c[3] + y0) for c in geo.columns]
+    low = columns[0][1]
+    high = columns[0][3]
+    split = (low + high) // 2
+    supply = device["s"]
+
+    # gate straps and the bar that joins them
+    bar = mos_gate_bar(geo)
+    bar = (bar[0] + x0, bar[1] + y0, bar[2] + x0, bar[3] + y0)
+    for pads in (geo.gates_top, geo.gates_bottom):
+        if not pads:
+            continue
+        y1 = min(r[1] for r in pads) + y0 - 6
+        y2 = max(r[3] for r in pads) + y0 + 6
+        script.paint("metal1", min(r[0] for r in pads) + x0 - 12, y1, bar[2], y2)
+    script.paint("metal1", *bar)
+
+    ring_x, ring_y1, ring_y2 = ring_strap(script, geo, x0, y0)
+
+    if high - low >= 200:
+        source_strap = (ring_x - 40, low - 10, columns[-1][2] + 20, split - 30)
+        drain_strap = (columns[0][0] - 20, split + 30, columns[-1][2] + 20, high + 10)
+        for index, column in enumerate(columns):
+            strap = source_strap if index % 2 == 0 else drain_strap
+            cx = (column[0] + column[2]) // 2
+            script.via("via1", cx - 26, strap[1] + 18, cx + 26, strap[3] - 18, grow_x=0)
+        script.via("via1", ring_x - 30, source_strap[1] + 18, ring_x + 30, source_strap[3] - 18, grow_x=0)
+    else:
+        # one finger: the source column is joined to the ring in li, which leaves
+        # the drain alone on metal2 because two via pads don't fit side by side
+        middle = (low + high) // 2
+        script.paint("locali", ring_x, low, columns[0][2], high)
+        source_strap = (ring_x - 40, middle - 40, ring_x + 40, middle + 40)
+        drain_strap = (columns[1][0] - 12, middle - 40, columns[1][2] + 12, middle + 40)
+        cx = (columns[1][0] + columns[1][2]) // 2
+        script.via("via1", cx - 26, middle - 28, cx + 26, middle + 28, grow_x=0)
+        script.via("via1", ring_x - 30, middle - 28, ring_x + 30, middle + 28, grow_x=0)
+    script.paint("metal2", *source_strap)
+    script.paint("metal2", *drain_strap)
+
+    # sources down to their rail
+    if high - low >= 200:
+        bars = [(c[0] + c[2]) // 2 for c in columns[::2]]
+    else:
+        bars = [ring_x]
+    for cx in bars:
+        if supply == "VSS":
+            script.paint("metal2", cx - 34, vss_rail[0], cx + 34, source_strap[1] + 20)
+        elif supply == "VDD":
+            stop = vss_rail[1] + um(0.5)
+            script.paint("metal2", cx - 34, stop - 40, cx + 34, source_strap[1] + 20)
+            script.via_at("via2", cx, stop)
+            script.paint("metal3", cx - M3_HALF, vdd_rail[0], cx + M3_HALF, stop + 40)
+        else:
+            raise MagicError(f"{name}: source on {supply}, not a supply rail")
+
+    # drain and gate up to the channel
+    if device["d"] not in ("IREF",):
+        middle_drain = columns[len(columns) // 2 if (len(columns) // 2) % 2 == 1 else len(columns) // 2 - 1]
+        dx = (middle_drain[0] + middle_drain[2]) // 2
+        dy = (drain_strap[1] + drain_strap[3]) // 2
+        script.via_at("via2", dx, dy)
+        plan.riser(device["d"], dx, dy, f"{name}.d")
+    if device["g"] not in ("SW1", "SW2", "IREF"):
+        gx = (bar[0] + bar[2]) // 2
+        gy = bar[3] - 40
+        script.via("via1", bar[0] - 4, gy - 30, bar[2] + 4, gy + 30)
+        script.via_at("via2", gx, gy)
+        plan.riser(device["g"], gx, gy, f"{name}.g")
+
+
+def wire_resistor(script, plan, name, device, geo, x0, y0, vss_rail):
+    bottom, top = [(r[0] + x0, r[1] + y0, r[2] + x0, r[3] + y0) for r in geo.ends]
+
+    # ring to VSS
+    if device["b"] != "VSS":
+        raise MagicError(f"{name}: body on {device['b']}, not VSS")
+    ring_x, ring_y1, ring_y2 = ring_strap(script, geo, x0, y0)
+    script.via("via1", ring_x - 30, ring_y1, ring_x + 30, ring_y1 + 60, grow_x=0)
+    script.paint("metal2", ring_x - 40, vss_rail[0], ring_x + 40, ring_y1 + 68)
+
+    # top head straight up
+    tx = (top[0] + top[2]) // 2
+    ty = (top[1] + top[3]) // 2
+    script.via("via1", tx - 28, ty - 60, tx + 28, ty + 60, grow_x=0)
+    script.via_at("via2", tx, ty)
+    plan.riser(device["n"], tx, ty, f"{name}.n")
+
+    # bottom head: IREF stays low, any other net jogs right and rises beside the body
+    bx = (bottom[0] + bottom[2]) // 2
+    by = (bottom[1] + bottom[3]) // 2
+    script.via("via1", bx - 28, by - 60, bx + 28, by + 60, grow_x=0)
+    if device["p"] != "IREF":
+        jog = bx + um(1.2)
+        script.paint("metal2", bx - 40, by - 40, jog + 40, by + 40)
+        script.via_at("via2", jog, by)
+        plan.riser(device["p"], jog, by, f"{name}.p")
+
+
+def wire_mim(script, plan, instance, device, geo, x0, y0, track_y):
+    plate = (geo.bottom_plate[0] + x0, geo.bottom_plate[1] + y0, geo.bottom_plate[2] + x0, geo.bottom_plate[3] + y0)
+    top = (geo.top_plate[0] + x0, geo.top_plate[1] + y0, geo.top_plate[2] + x0, geo.top_plate[3] + y0)
+
+    # bottom plate: a metal3 tongue down from its lower edge, near the left
+    step = um(0.4)
+    bx = plan.free_x(range(plate[0] + um(1.0), top[2], step), f"{instance}.bot")
+    script.paint("metal3", bx - M3_HALF, plate[1] - um(1.0), bx + M3_HALF, plate[1] + 20)
+    plan.riser(device["bot"], bx, plate[1] - um(0.2), f"{instance}.bot")
+
+    # top plate: metal4 down past the plate's edge, then via3 to a riser
+    centre = (top[0] + top[2]) // 2
+    offsets = [k * step * sign for k in range(0, (top[2] - top[0]) // (2 * step)) for sign in (1, -1)]
+    tx = plan.free_x([centre + offset for offset in offsets], f"{instance}.top")
+    via_y = plate[1] - um(2.0)
+    script.paint("metal4", tx - 60, via_y - 50, tx + 60, top[1] + 100)
+    script.via_at("via3", tx, via_y)
+    plan.riser(device["top"], tx, via_y, f"{instance}.top")
+
+
+def draw_tracks(script, plan, track_y):
+    """Check the risers for clashes, then draw them and the tracks."""
+    spans = []
+    for riser in plan.risers:
+        if riser["net"] not in track_y:
+            raise MagicError(f"{riser['name']}: no track for net {riser['net']}")
+        target = track_y[riser["net"]]
+        spans.append((riser, min(riser["y"], target), max(riser["y"], target)))
+    for i, (a, a1, a2) in enumerate(spans):
+        for b, b1, b2 in spans[i + 1:]:
+            if a1 <= b2 and b1 <= a2 and abs(a["x"] - b["x"]) < 2 * M3_HALF + M3_SPACE and a["net"] != b["net"]:
+                raise MagicError(f"risers {a['name']} and {b['name']} clash at x {a['x']} and {b['x']}")
+
+    for riser, y1, y2 in spans:
+        x = riser["x"]
+        script.paint("metal3", x - M3_HALF, y1 - 40, x + M3_HALF, y2 + 40)
+        script.via_at("via2", x, track_y[riser["net"]])
+    for net, y in track_y.items():
+        xs = [r["x"] for r in plan.risers if r["net"] == net]
+        if xs:
+            script.paint("metal2", min(xs) - 60, y - TRACK_HALF, max(xs) + 60, y + TRACK_HALF)
+
+
+def track_span(plan, net, track_y):
+    xs = [r["x"] for r in plan.risers if r["net"] == net]
+    y = track_y[net]
+    return (min(xs) - 60, y - TRACK_HALF, max(xs) + 60, y + TRACK_HALF)

@@ -1,0 +1,236 @@
+Design review
+=============
+
+The design review of the plan lists sixteen findings against Baflin
+architecture, and the plan was changed for each of them. This file keeps every
+finding as it stands in this project, with the test or run that covers it here.
+Only the input pair cell ``lna_core`` is built so far, so most rows name the
+part that will cover them once it exists.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 7 28 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - Followers controlled only by their sink current never turn off
+     - high
+     - With the gates on LNAOUT and DC-coupled ladders, the idle native
+       followers still carried 0.22 to 0.37 mA at tt and 27 C. The gain range
+       was 6.9 dB (6.3 dB at ss and -40 C, 7.1 dB at ff and 125 C).
+     - Each follower reaches the RF network through its own DC block and is
+       biased by its own sink. The ladders and RFOUT are referenced to VSS and
+       carry no DC current.
+     - Not covered yet. The gain_ctrl bench at all corners, with each
+       follower's current printed, will cover it when the followers,
+       attenuator and ACC exist. The 40 dB isolation test first planned here
+       is replaced by the range budget of finding 12.
+   * - 2
+     - The input was matched where the real part at the gate equals the
+       pair's gm
+     - high
+     - At gm = w*Ct the pair's channel noise takes the place of the source, so
+       NF is at least 3.7 dB at tt and 27 C and 4.7 to 5.0 dB at 125 C
+       against 3.5 dB. S21 came to 3 to 10 dB, and the best S11 over the band
+       was -3.8 to -7.4 dB.
+     - A tuned L-network with a small real part at the gate (Miller path, and
+       Rf behind a DC block where needed) and a loaded Q of about 2.5. The
+       budget is carried at ss and 125 C.
+     - Not covered yet. The first sizing's seven-corner table of S11, S21, NF,
+       current and LNAOUT headroom and the equations' tests against ngspice
+       will cover it. The first seven-corner look at the extracted
+       ``lna_core`` reports S11 and LNAOUT's DC level but no NF, so it does
+       not close this row.
+   * - 3
+     - The follower stage costs 10 to 12.7 dB, not 8 dB
+     - high
+     - MB1 at 100 um and 2.4 mA has 11.5 mS at ss and 125 C. Into 50 ohm in
+       parallel with the ladders' 103 ohm it gives -11.6 dB.
+     - Budgeted at -11 dB, with R and MB1's 1/gm sized for S21 first and S22
+       second.
+     - Not covered yet. The first sizing's seven-corner table and the sparam
+       bench will cover it when MB1 and the ladders exist.
+   * - 4
+     - Faults planted in the netlist generator never reach the extracted
+       layout
+     - high
+     - signoff simulates the extraction, so a halved ML1 or swapped ACC
+       outputs changed only the schematic. S21, S11 and monotonicity still
+       passed.
+     - Sizes and connections live in one description that both generators
+       read. Each fault patches it or the layout script, and its build remakes
+       both.
+     - Partly covered. The netlist and the layout of ``lna_core`` both read
+       design/vglna.sizing.json and design/vglna.cells.json, and the build of
+       the deleted_guard_ring fault remakes the layout. The other faults will
+       come with the parts they test.
+   * - 5
+     - Some planted faults move their row less than an honest design's margin
+     - medium
+     - Opening one shunt leg of the -30 dB ladder raises the minimum gain by
+       0.8 to 3.4 dB depending on the leg. Halving ML1 moved S21 by about
+       1.8 dB in one case.
+     - The tool computes each fault's shift before layout and uses the leg
+       that moves most. Where the margin is larger, the fault stays a listed
+       miss with its computed shift.
+     - Not covered yet. The halved_input_nfet and open_2r_leg fault entries
+       and a test that prints each computed shift beside the margin will cover
+       it when the sizing tool, the attenuator and the benches exist.
+   * - 6
+     - The noise bench as planned misreads NF
+     - medium
+     - ``.noise`` counts the 50 ohm load's noise, which adds 0.27 dB at 12 dB
+       of gain and 4.2 to 5.0 dB at -2 dB. A resistor at temp=16.85 gave
+       317 K at every corner.
+     - Port resistors with noisy=0, and
+       ``F = 1 + N_out / (|H|^2 * 4k * 290 K * Rs)`` computed in the bench.
+     - Not covered yet. A test of the noise bench on a matched 50 ohm
+       attenuator, whose NF equals its loss, will cover it when the noise
+       bench exists.
+   * - 7
+     - The pending policy makes CI fail before the parts exist
+     - medium
+     - signoff fails a pending row under which nothing fails, and a check with
+       nothing to judge fails every row under it. Rows such as
+       ``vglna:drc:*`` would turn the first runs to SIGNOFF FAIL.
+     - A vglna: row stands in the project's pending list only while its check
+       runs and its item fails. Unbuilt parts stand under baflin: rows.
+     - Covered by signoff/pending as kept now. It holds vglna: rows only while
+       their check runs and fails, and baflin: rows for the parts not built.
+   * - 8
+     - The area budget left out the attenuator's capacitors and used the wrong
+       MIM density
+     - medium
+     - Magic draws MIM at 1.73 fF/um2, not 2. A shared AC-ground node for the
+       shunt legs needed 30 to 100 pF for the gain range to pass.
+     - The fix of finding 1 removes the AC-ground node. The DC blocks (about
+       24 pF) are in the area model at 1.73 fF/um2, and stacked MIM is
+       allowed for them.
+     - Not covered yet. The area model's test against the extracted bounding
+       box will cover it when the area model exists.
+   * - 9
+     - Mismatch rows in the optimiser's constraints blow the CI time
+     - medium
+     - One mismatch sample needs its own model load (about 3.8 s), so 30
+       samples cost about 111 core-seconds a candidate. The test step's 1,200
+       core-seconds on 2 cores allow about 10 candidates.
+     - The optimiser leaves the mismatch rows out and keeps 3 dB of gain
+       range in hand. Mismatch is checked on the chosen design, and the first
+       bench issue times one corner run and one fault copy.
+     - Not covered yet. The grid-search test and the recorded CI timing will
+       cover it when the optimiser and the first sign-off bench exist.
+   * - 10
+     - A failed -2 dB search could void the binding noise row
+     - low
+     - If the search for the VCTRL that gives -2 dB finds nothing in a run
+       that also prints nf_db, signoff voids that run.
+     - The low-gain NF has a bench of its own (noise_low).
+     - Not covered yet. The noise and noise_low benches will cover it when
+       they exist.
+   * - 11
+     - Excess gain costs IIP3 at the follower
+     - high
+     - A 2.4 mA sink into 33 ohm with S21 of 18 to 19 dB gave IIP3 of
+       -20.6 dBm at tt and 27 C and -18.7 dBm at ss and 125 C, against
+       -14 dBm.
+     - S21 is held near 13 to 14 dB, the sink is raised to 3 mA, the ladder
+       load on RFOUT is lightened, and the three rows are sized together.
+     - Not covered yet. The iip3 bench at all corners and the first sizing's
+       two-tone run will cover it when the followers exist.
+   * - 12
+     - An idle follower's feedthrough sets the minimum gain
+     - high
+     - An off MB1 passes LNAOUT to RFOUT only 33 to 37 dB below the on path.
+       The range fell from 39 to 40 dB to 29.3 to 32.5 dB, and opening a 2R
+       leg then moved it by only 0.7 to 1.0 dB.
+     - A gain-range budget counts every idle follower's feedthrough at every
+       corner after extraction. An ACC-driven switch may ground an idle
+       follower's gate where the range needs it.
+     - Not covered yet. The gain_ctrl and mc_gain_range rows and the tool's
+       range budget will cover it when the followers, attenuator and ACC
+       exist.
+   * - 13
+     - IIP3 was budgeted at the wrong corner, and the S21 to IIP3 window is
+       0.6 dB
+     - high
+     - Output IP3 hardly moves with corner while S21 spreads 2.9 dB. With S21
+       at 13.5 dB at ss and 125 C, IIP3 is -14.4 dBm at ss and -40 C, where
+       LNAOUT at 0.25 V leaves the sink about 70 mV of swing instead of
+       129 mV.
+     - S21 is budgeted at its lowest corner and IIP3 at its highest. The
+       follower gates are AC-coupled and biased near 0.8 V, and a gm-holding
+       bias keeps the gain spread within 2 dB.
+     - Not covered yet. The iip3 and sparam rows at all corners and the first
+       sizing's seven-corner table will cover it when the followers exist.
+   * - 14
+     - The IIP3 tone rule puts the follower past its third-order region
+     - medium
+     - At tones 15 dB below IIP3, per-tone outputs of -14 and -19 dBm gave
+       IIP3 figures 3.2 dB apart at ss and -40 C, so the 1 dB agreement check
+       would fail the row.
+     - The tone powers are fixed in the bench so that each tone leaves RFOUT
+       below about -24 dBm at the highest-gain corner.
+     - Not covered yet. The iip3 bench's two-power agreement check will cover
+       it when the bench exists.
+   * - 15
+     - The budget table's arithmetic did not match the trial
+     - low
+     - 6 + 4 + 9 is 19 dB, not 17, and the trial gives +6.9 dB from gate to
+       RFOUT. The MIM line left out Rf's DC block and the largest Cn.
+     - The table is recomputed from the trial with every MIM (36 pF, about
+       0.049 mm2 in all).
+     - Not covered yet. The first sizing, which recomputes every budget line
+       at all seven corners, and the area model will cover it.
+   * - 16
+     - The noise_low bench had no row on the locked pending list
+     - low
+     - The lock refuses a project pending row that the locked list lacks, so
+       the unbuilt bench could not be listed.
+     - baflin:benches:noise_low is on the locked list.
+     - Not covered yet. signoff's lock check of the project's pending list in
+       CI will cover it.
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 55 21 21
+
+   * - No.
+     - Case
+     - Found here
+     - State
+   * - 1
+     - A constant-sum current handover makes the gain fall as VCTRL rises
+       (Baflin architecture, "Analog control circuit"). With R = 150 ohm and
+       MB1 at 20 mS for 3 mA, RFOUT's load is about 30 mS, so the gain at the
+       end of the MB2 to MB1 handover is 20/(20 + 29.7) = 0.402. Just before
+       it, MB1 has 2.9 mA (19.7 mS) and MB2 has 0.1 mA (about 2.2 mS), and
+       MB2's ladder adds about 0.6 mS of drive, so the gain is
+       20.3/49.6 = 0.409. S21 falls by about 0.14 dB against the 0.01 dB
+       limit. Suggested fix: drop the constant sum, set the sink currents so
+       that the incoming path's gain rise always exceeds the outgoing path's
+       loss, and prove the four-follower curve at all corners before layout.
+     - to be filled
+     - to be filled
+   * - 2
+     - S11 is never checked with the MIM capacitors off their nominal value
+       (Baflin architecture, "Studies outside CI" and "Input pair and Cn
+       array"). The kit's tt, ss and ff sections keep capacitors typical, so
+       the seven corners never move Cn. A Cn 10 % low moves the match up by
+       about 25 MHz and S11 at 470 MHz to about -8 dB. The low setting already
+       has all of Cn switched in, so no other setting can recover it.
+       Suggested fix: run the full S11 sweep in all three settings with
+       capacitors and resistors low and high at the crossings, and size Cn and
+       the band overlap to pass there.
+     - to be filled
+     - to be filled
