@@ -10,7 +10,6 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--out", default=None)
     parser.add_argument("--sizing", default=str(design.SIZING))
-    parser.add_argument("--writer", choices=["spice", "hdl21"], default="spice")
     args = parser.parse_args(argv)
 
     try:

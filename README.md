@@ -1,0 +1,48 @@
+# Baflin
+
+Baflin sizes one block, a 1.2 V variable-gain LNA for 470 to 880 MHz on SKY130, after "An Analog Controlled Variable Gain LNA with Tunable Frequency Bands". A specification goes in and device sizes come out, and every sizing is proved by building the block: a netlist, a Magic layout, extraction and sign-off. The design and its budget are described in doc/ and in the plan that the project started from.
+
+Today the input pair cell `lna_core` is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The rest of the block is listed in signoff/pending.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+    make          # venvs, netlist and layout from source, then signoff run
+    make test     # the tests
+
+.ci/run does the same, installs what it uses, and prints signoff/pending at the end.
+
+## Tools
+
+The project needs these tools of the machine, which no package registry serves: Magic, netgen, ngspice, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. `signoff run signoff/vglna.toml` judges DRC, LVS, extraction, the specification and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which is not a sign-off.
+
+Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-hdl21` holds Hdl21 and sky130-hdl21 from baflin/netlist/hdl21-requirements.txt, apart from the rest because they pin pydantic 2.6.4.
+
+## Flow
+
+| Step | Command | Output |
+|---|---|---|
+| Netlist | `make netlist` (Hdl21 generator) | build/netlist/lna_core.spice |
+| Layout | `make layout` | build/gds/lna_core.gds, with the Magic script in build/layout/lna_core/ |
+| Guard ring | `make guard-ring` | a line that starts `guard ring:` |
+| Sign-off | `make signoff` | build/signoff/vglna/report.json |
+
+The layout is drawn by Python that writes Magic Tcl. Every device comes from Magic's own generators (`magic::gencell`), and the script reads the generated cells back to find their terminals before it wires them.
+
+### Hdl21 and the jinja2 writer
+
+The sign-off netlist is written by Hdl21 with sky130-hdl21's named kit devices. The jinja2 writer (`python -m baflin netlist CELL`) writes the same netlist as plain SPICE, and a test holds the two to the same devices, nets and sizes. Two things Hdl21 could not express as we need them:
+
+- sky130-hdl21 writes every field of its parameter classes on every device (junction areas and perimeters as formulas, `nrd` and `nrs` unlike the kit's defaults, `mult`, `m`, `mf`). The generator keeps only the sizes that the description sets (W, L and nf for MOS, L for resistors, W and L for MIM), so both netlists simulate alike.
+- sky130-hdl21's mapping of generic devices gives a res_xhigh_po with L equal to its width and fails on a low-threshold MOS, so the generator uses the kit's named devices directly.
+
+No part of lna_core needs the jinja2 writer in the sign-off netlist.
+
+## Layout checks of our own
+
+DRC and LVS can't see a missing guard ring, because the layout without it is legal and has the same netlist. baflin/layout/guard_ring.py reads the GDS with KLayout and requires one closed ring of substrate tap, with contacts along it, around the diffusion of ML1 and ML2 together. The fault `deleted_guard_ring` leaves that ring out and must be caught by it.
+
+## CI time
+
+A clean clone through .ci/run took about 3 minutes on this machine (8 cores), most of it in the two pip installs.
