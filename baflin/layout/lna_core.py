@@ -11,6 +11,7 @@ from baflin.layout.magic import MagicError, um
 
 M3_HALF = 50            # riser half width
 M3_SPACE = 70           # riser to riser, a little over the 0.3 um rule
+RISER_END = 40          # riser metal past its two via centres
 TRACK_HALF = 60
 TRACK_PITCH = 220
 VIA_HALF = 30           # half of a via2 or via1 area
@@ -305,22 +306,39 @@ def wire_mim(script, plan, instance, device, geo, x0, y0, track_y):
     plan.riser(device["top"], tx, via_y, f"{instance}.top")
 
 
-def draw_tracks(script, plan, track_y):
-    """Check the risers for clashes, then draw them and the tracks."""
+def riser_spans(risers, track_y):
     spans = []
-    for riser in plan.risers:
+    for riser in risers:
         if riser["net"] not in track_y:
             raise MagicError(f"{riser['name']}: no track for net {riser['net']}")
         target = track_y[riser["net"]]
         spans.append((riser, min(riser["y"], target), max(riser["y"], target)))
+    return spans
+
+
+def clashes(risers, track_y):
+    """Pairs of risers on different nets whose metal3 would touch or break the spacing rule."""
+    reach = RISER_END + M3_SPACE
+    spans = riser_spans(risers, track_y)
+    found = []
     for i, (a, a1, a2) in enumerate(spans):
         for b, b1, b2 in spans[i + 1:]:
-            if a1 <= b2 and b1 <= a2 and abs(a["x"] - b["x"]) < 2 * M3_HALF + M3_SPACE and a["net"] != b["net"]:
-                raise MagicError(f"risers {a['name']} and {b['name']} clash at x {a['x']} and {b['x']}")
+            if a["net"] == b["net"]:
+                continue
+            if a1 - reach < b2 + RISER_END and b1 - reach < a2 + RISER_END and abs(a["x"] - b["x"]) < 2 * M3_HALF + M3_SPACE:
+                found.append((a["name"], b["name"]))
+    return found
 
-    for riser, y1, y2 in spans:
+
+def draw_tracks(script, plan, track_y):
+    """Check the risers for clashes, then draw them and the tracks."""
+    found = clashes(plan.risers, track_y)
+    if found:
+        raise MagicError("risers clash: " + ", ".join(f"{a} and {b}" for a, b in found))
+
+    for riser, y1, y2 in riser_spans(plan.risers, track_y):
         x = riser["x"]
-        script.paint("metal3", x - M3_HALF, y1 - 40, x + M3_HALF, y2 + 40)
+        script.paint("metal3", x - M3_HALF, y1 - RISER_END, x + M3_HALF, y2 + RISER_END)
         script.via_at("via2", x, track_y[riser["net"]])
     for net, y in track_y.items():
         xs = [r["x"] for r in plan.risers if r["net"] == net]
