@@ -23,7 +23,7 @@ $(HDL21_PYTHON): baflin/netlist/hdl21-requirements.txt
 
 # Hdl21 writes the sign-off netlist; the jinja2 writer's copy is held to it in the tests
 netlist:
-	$(foreach cell,$(CELLS),$(HDL21_PYTHON) -m baflin.netlist.hdl21_gen $(cell) --out build/netlist &&) true
+	$(foreach cell,$(CELLS),$(HDL21_PYTHON) -m baflin netlist $(cell) --writer hdl21 --out build/netlist &&) true
 
 layout:
 	$(foreach cell,$(CELLS),$(PYTHON) -m baflin layout $(cell) &&) true

@@ -10,10 +10,15 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--out", default=None)
     parser.add_argument("--sizing", default=str(design.SIZING))
+    parser.add_argument("--writer", choices=["spice", "hdl21"], default="spice",
+                        help="netlist writer; hdl21 runs only in the Hdl21 venv")
     args = parser.parse_args(argv)
 
     try:
-        if args.step == "netlist":
+        if args.step == "netlist" and args.writer == "hdl21":
+            from baflin.netlist import hdl21_gen
+            path = hdl21_gen.write(args.cell, args.out or "build/netlist", args.sizing)
+        elif args.step == "netlist":
             from baflin.netlist import spice
             path = spice.write(args.cell, args.out or "build/netlist", args.sizing)
         else:

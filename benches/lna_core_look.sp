@@ -32,17 +32,19 @@ CLOAD LNAOUT VSS 0.4p
 set numdgt = 6
 
 * one operating point and sweep per Cn setting
-foreach band low mid high
-  if $band eq 'mid'
+set names = ( low mid high )
+foreach setting 1 2 3
+  set band = $names[$setting]
+  if $setting eq 2
     alter vsw2 dc = 0
   end
-  if $band eq 'high'
+  if $setting eq 3
     alter vsw1 dc = 0
     alter vsw2 dc = 0
   end
 
   op
-  if $band eq 'low'
+  if $setting eq 1
     let lnaout_v = v(lnaout)
     let rfin_v = v(rfin)
     * IREF is fed from VDD here, so VVDD's current already holds it
@@ -61,16 +63,22 @@ foreach band low mid high
   let fmhz = real(frequency) / 1e6
   let count = length(fmhz)
 
-  * spot figures, each found on the grid so that a missing point is an error
+  * spot figures; a point missing from the grid stops the run, so it can never print a stale value
   foreach fspot 470 550 630 700 760 800 880
+    let found = 0
     let k = 0
     while k lt count
       if abs(fmhz[k] - $fspot) lt 1e-3
-        let s11_{$band}_{$fspot} = s11_db[k]
+        let spot_db = s11_db[k]
+        let found = 1
       end
       let k = k + 1
     end
-    echo "s11_{$band}_{$fspot} = $&s11_{$band}_{$fspot}"
+    if found eq 0
+      echo "Error: no point at $fspot MHz"
+      quit 1
+    end
+    echo "s11_{$band}_{$fspot} = $&spot_db"
   end
 
   * deepest point and the contiguous band around it
@@ -110,13 +118,19 @@ foreach band low mid high
     echo "s11_{$band}: no frequency at or below -10 dB"
   end
 
-  if $band eq 'low'
+  if $setting eq 1
+    let found = 0
     let k = 0
     while k lt count
       if abs(fmhz[k] - 500) lt 1e-3
         let av_500_db = db(v(lnaout)[k] / v(emf)[k])
+        let found = 1
       end
       let k = k + 1
+    end
+    if found eq 0
+      echo "Error: no point at 500 MHz"
+      quit 1
     end
     echo "av_500_db = $&av_500_db"
   end

@@ -171,7 +171,7 @@ def test_hdl21_netlist_matches_fallback(fallback, tmp_path):
     if not HDL21_PYTHON.exists():
         pytest.fail(f"no Hdl21 venv at {HDL21_PYTHON} (see baflin/netlist/hdl21-requirements.txt)")
     run = subprocess.run(
-        [str(HDL21_PYTHON), "-m", "baflin.netlist.hdl21_gen", CELL, "--out", str(tmp_path)],
+        [str(HDL21_PYTHON), "-m", "baflin", "netlist", CELL, "--writer", "hdl21", "--out", str(tmp_path)],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert run.returncode == 0, run.stderr
@@ -193,7 +193,7 @@ def test_hdl21_generator_imports_nothing_else():
             imported.update(alias.name for alias in node.names)
         elif isinstance(node, ast.ImportFrom):
             imported.update(f"{node.module}.{alias.name}" for alias in node.names)
-    assert imported == {"argparse", "sys", "pathlib.Path", "hdl21", "sky130_hdl21", "baflin.design"}
+    assert imported == {"pathlib.Path", "hdl21", "sky130_hdl21", "baflin.design"}
 
 
 def test_hdl21_generator_fails_on_a_garbled_description(tmp_path):
@@ -201,7 +201,7 @@ def test_hdl21_generator_fails_on_a_garbled_description(tmp_path):
         pytest.fail(f"no Hdl21 venv at {HDL21_PYTHON}")
     sizing = garbled_sizing(tmp_path, device="ML1", kind="nokit")
     run = subprocess.run(
-        [str(HDL21_PYTHON), "-m", "baflin.netlist.hdl21_gen", CELL,
+        [str(HDL21_PYTHON), "-m", "baflin", "netlist", CELL, "--writer", "hdl21",
          "--out", str(tmp_path / "out"), "--sizing", str(sizing)],
         cwd=ROOT, capture_output=True, text=True,
     )

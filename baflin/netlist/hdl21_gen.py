@@ -1,6 +1,4 @@
 """Hdl21 netlist writer with sky130-hdl21 devices, run in its own venv (hdl21-requirements.txt)."""
-import argparse
-import sys
 from pathlib import Path
 
 import hdl21 as h
@@ -93,22 +91,3 @@ def write(cell_name, out_dir, sizing_path=design.SIZING):
         h.netlist(package, dest, fmt="spice")
     return path
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m baflin.netlist.hdl21_gen")
-    parser.add_argument("cell")
-    parser.add_argument("--out", default="build/netlist-hdl21")
-    parser.add_argument("--sizing", default=str(design.SIZING))
-    args = parser.parse_args(argv)
-
-    try:
-        path = write(args.cell, args.out, args.sizing)
-    except design.DesignError as error:
-        print(f"baflin: {error}", file=sys.stderr)
-        return 2
-    print(path)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -23,7 +23,7 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 
 | Step | Command | Output |
 |---|---|---|
-| Netlist | `make netlist` (Hdl21 generator) | build/netlist/lna_core.spice |
+| Netlist | `make netlist` (`python -m baflin netlist CELL --writer hdl21` in the Hdl21 venv) | build/netlist/lna_core.spice |
 | Layout | `make layout` | build/gds/lna_core.gds, with the Magic script in build/layout/lna_core/ |
 | Guard ring | `make guard-ring` | a line that starts `guard ring:` |
 | Sign-off | `make signoff` | build/signoff/vglna/report.json |
