@@ -4,7 +4,7 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 CELLS = lna_core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout guard-ring signoff test clean
+.PHONY: all venv netlist layout guard-ring signoff test clean study-handover
 
 all: venv
 	$(MAKE) netlist layout signoff
@@ -39,3 +39,8 @@ test: venv
 
 clean:
 	rm -rf build
+
+# studies outside CI, plain ngspice with the kit's models
+study-handover:
+	sed "s|PDK_ROOT|$(PDK_ROOT)|" benches/studies/handover.sp > build/handover.sp
+	ngspice -b build/handover.sp 2>/dev/null | grep -E "^[a-z0-9_]+ = "
