@@ -14,7 +14,7 @@ VS EMF 0 dc 0 ac 1
 RS EMF PORT 50 noisy=0
 CBLK PORT LGIN 100n
 
-* Lg of 27 nH, series R = w*L/40 at 500 MHz
+* Lg of 27 nH, with w*L/40 at 500 MHz in series
 LG LGIN LGR 27n
 RLG LGR PAD 2.12
 
@@ -63,7 +63,9 @@ foreach setting 1 2 3
   let fmhz = real(frequency) / 1e6
   let count = length(fmhz)
 
-  * spot figures; a point missing from the grid stops the run, so it can never print a stale value
+  * spot figures
+  * A point missing from the grid stops the run with an error, because the
+  * last setting's value would otherwise be printed under this one's name.
   foreach fspot 470 550 630 700 760 800 880
     let found = 0
     let k = 0
