@@ -14,9 +14,9 @@ VS EMF 0 dc 0 ac 1
 RS EMF PORT 50 noisy=0
 CBLK PORT LGIN 100n
 
-* Lg of 27 nH, with w*L/40 at 500 MHz in series
-LG LGIN LGR 27n
-RLG LGR PAD 2.12
+* Lg of 22 nH, with w*L/40 at 500 MHz in series
+LG LGIN LGR 22n
+RLG LGR PAD 1.73
 
 * pad and bond wire
 LBOND PAD BOND 1n

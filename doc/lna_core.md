@@ -17,7 +17,7 @@ The cell `lna_core` is the input pair of the VGLNA together with its bias, its f
 
 ML1 (nfet_01v8_lvt) and ML2 (pfet_01v8_lvt) form an inverter with both drains on LNAOUT, so the pair's gm is the sum of the two devices. We bias the two gates apart, because a self-biased inverter cannot hold its current over corners at 1.2 V.
 
-ML1's current is set by the mirror. IREF flows into MR, a diode-connected nfet_01v8_lvt of one 0.5 um finger, and RB1 carries MR's gate voltage to RFIN. ML1 has eight 5 um fingers, so the mirror ratio is 1:80, and the pair carries 1.69 mA at tt and 27 C. ML2's gate (node GP) is AC-coupled to RFIN through CC and fed at DC from LNAOUT through RB2. ML2 therefore carries whatever ML1 sinks, and LNAOUT settles at VDD less ML2's VSG.
+ML1's current is set by the mirror. IREF flows into MR, a diode-connected nfet_01v8_lvt of one 0.5 um finger, and RB1 carries MR's gate voltage to RFIN. ML1 has sixteen 2.5 um fingers (40 um in all), so the mirror ratio is 1:80, and the cell draws 1.67 mA at tt and 27 C. Short fingers keep the poly resistance in series with ML1's gate small, because it adds to the noise figure and lowers the Q of the match. ML2's gate (node GP) is AC-coupled to RFIN through CC and fed at DC from LNAOUT through RB2. ML2 therefore carries whatever ML1 sinks, and LNAOUT settles at VDD less ML2's VSG.
 
 RF and its DC block CF close a feedback path from LNAOUT to RFIN. It raises the real part at the gate, which Lg and the shunt capacitance at RFIN then transform to 50 ohm.
 
@@ -35,23 +35,23 @@ The sizes come from the design's sizing file. W is per finger. Capacitor values 
 
 | Device | Type | Size | Value | Between |
 |---|---|---|---|---|
-| ML1 | nfet_01v8_lvt | 8 x 5 / 0.15 um | | LNAOUT, RFIN, VSS |
+| ML1 | nfet_01v8_lvt | 16 x 2.5 / 0.15 um | | LNAOUT, RFIN, VSS |
 | ML2 | pfet_01v8_lvt | 10 x 10 / 0.35 um | | LNAOUT, GP, VDD |
 | MR | nfet_01v8_lvt | 1 x 0.5 / 0.15 um | | IREF (diode) |
 | RB1 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | IREF, RFIN |
 | RB2 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | LNAOUT, GP |
-| RF | res_xhigh_po_1p41 | L = 1.41 um | 2.1 kOhm | LNAOUT, FB |
+| RF | res_xhigh_po_1p41 | L = 1 um | 1.46 kOhm | LNAOUT, FB |
 | CC | cap_mim_m3_1 | 2 x 30 x 30 um | 3.6 pF | GP, RFIN |
 | CF | cap_mim_m3_1 | 30 x 30 um | 1.8 pF | FB, RFIN |
-| CN0 | cap_mim_m3_1 | 22 x 22 um | 0.98 pF | RFIN, VSS |
-| CN1 | cap_mim_m3_1 | 14 x 14 um | 0.40 pF | RFIN, X1 |
-| CN2 | cap_mim_m3_1 | 21.5 x 21.5 um | 0.94 pF | RFIN, X2 |
+| CN0 | cap_mim_m3_1 | 21.5 x 21.5 um | 0.94 pF | RFIN, VSS |
+| CN1 | cap_mim_m3_1 | 17.6 x 17.6 um | 0.63 pF | RFIN, X1 |
+| CN2 | cap_mim_m3_1 | 25.9 x 25.9 um | 1.36 pF | RFIN, X2 |
 | MS1 | nfet_01v8_lvt | 8 x 5 / 0.15 um | | X1, SW1, VSS |
 | MS2 | nfet_01v8_lvt | 8 x 5 / 0.15 um | | X2, SW2, VSS |
 
 ## Bench
 
-The bench `lna_core_look` drives RFIN the way the board will. A 50 ohm port (written with noisy=0) feeds an ideal 100 nF DC block, then Lg of 27 nH with 2.12 ohm in series (w L / 40 at 500 MHz), then the pad and bond wire (1 nH with 0.1 ohm in series, and 100 fF from RFIN to VSS). IREF is an ideal 20 uA source from VDD, so the current from VDD already holds it. A 0.4 pF capacitor on LNAOUT stands for the followers' gate capacitance.
+The bench `lna_core_look` drives RFIN the way the board will. A 50 ohm port (written with noisy=0) feeds an ideal 100 nF DC block, then Lg of 22 nH (E12) with 1.73 ohm in series (w L / 40 at 500 MHz), then the pad and bond wire (1 nH with 0.1 ohm in series, and 100 fF from RFIN to VSS). IREF is an ideal 20 uA source from VDD, so the current from VDD already holds it. A 0.4 pF capacitor on LNAOUT stands for the followers' gate capacitance.
 
 For each Cn setting the bench runs an operating point and an AC sweep from 470 to 880 MHz in 10 MHz steps. S11 is taken at the source side of the DC block, as (Zin - 50) / (Zin + 50).
 
@@ -69,64 +69,71 @@ A band edge of 470 or 880 MHz means that the band reaches the end of the sweep. 
 
 ## Results after extraction
 
-The extracted netlist carries wire resistance and capacitance (parasitics = "rc" in the sign-off configuration). The table below was made by
+The extracted netlist carries wire resistance and capacitance (parasitics = "rc" in the sign-off configuration). The table was made by
 
-    signoff sim signoff/vglna.toml lna_core_look -j 4
+    signoff sim signoff/vglna.toml lna_core_look -j 7 --out build/look/extracted
 
-which runs all seven corners. Running each corner alone with `--corner` gave the same figures.
+which runs all seven corners on the layout built from the committed sizing file.
 
-| Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | Supply current |
-|---|---|---|---|---|---|---|---|
-| tt, 27 C | 470 to 640 | 580 to 770 | 690 to 840 | -8.6 dB at 880 MHz | 15.6 dB | 0.41 V | 1.71 mA |
-| tt, -40 C | 470 to 640 | 580 to 760 | 710 to 830 | -8.3 dB at 880 MHz | 16.1 dB | 0.36 V | 1.65 mA |
-| tt, 125 C | 470 to 640 | 570 to 770 | 680 to 850 | -8.8 dB at 880 MHz | 14.8 dB | 0.49 V | 1.76 mA |
-| ss, -40 C | 470 to 630 | 550 to 750 | 640 to 830 | -7.8 dB at 880 MHz | 14.0 dB | 0.25 V | 1.90 mA |
-| ss, 125 C | 470 to 640 | 560 to 760 | 650 to 840 | -8.3 dB at 880 MHz | 13.7 dB | 0.37 V | 1.97 mA |
-| ff, -40 C | 470 to 640 | 580 to 770 | 710 to 830 | -8.4 dB at 880 MHz | 16.1 dB | 0.47 V | 1.46 mA |
-| ff, 125 C | 470 to 640 | 570 to 770 | 670 to 850 | -8.6 dB at 880 MHz | 14.5 dB | 0.59 V | 1.60 mA |
+| Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | RFIN | Supply current |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 470 to 640 | 550 to 810 | 760 to 880 | -10.9 dB at 800 MHz | 13.6 dB | 0.42 V | 0.83 V | 1.67 mA |
+| tt, -40 C | 470 to 640 | 550 to 800 | 790 to 880 | -10.3 dB at 810 MHz | 14.1 dB | 0.38 V | 0.84 V | 1.54 mA |
+| tt, 125 C | 470 to 650 | 550 to 810 | 730 to 880 | -11.9 dB at 790 MHz | 12.6 dB | 0.48 V | 0.81 V | 1.80 mA |
+| ss, -40 C | 470 to 640 | 530 to 800 | 720 to 880 | -11.3 dB at 880 MHz | 13.0 dB | 0.26 V | 0.92 V | 1.76 mA |
+| ss, 125 C | 470 to 650 | 550 to 810 | 720 to 880 | -12.6 dB at 780 MHz | 11.9 dB | 0.38 V | 0.89 V | 1.91 mA |
+| ff, -40 C | 470 to 630 | 530 to 800 | 740 to 880 | -10.9 dB at 880 MHz | 13.4 dB | 0.47 V | 0.77 V | 1.50 mA |
+| ff, 125 C | 470 to 640 | 540 to 800 | 700 to 880 | -12.6 dB at 770 MHz | 11.8 dB | 0.55 V | 0.74 V | 1.85 mA |
 
-The gain includes the 6 dB that the source loses into a matched input.
+S11 is at or below -10 dB from 470 to 880 MHz at every corner, with the best of the three settings at each frequency. The margin is thin. It is 0.3 dB at tt and -40 C, where the high band is narrowest (790 to 880 MHz) and the gap to the mid band's top edge sits at 800 to 810 MHz. At 470 MHz the low setting has 8 dB in hand.
 
-### Where S11 misses
+The gain includes the 6 dB that the source loses into a matched input. At tt and 27 C, an AC point at 500 MHz in the low setting gives 0.84 from the source EMF to RFIN and 5.7 from RFIN to LNAOUT. So the match gives almost no passive gain. A band of 160 MHz or more per setting needs a loaded Q near 2, and Rf then sets a real part of about 140 ohm at the gate. The first trial's +4 dB to the gate came with bands of about 120 MHz. With the followers' loss of about 11 dB (design review, finding 3), the gain here would leave S21 near 7 to 9 dB (6 dB more than the gain to LNAOUT, less the followers) against the 12 dB limit. This is the main open question for the first sizing of the whole block. Note that SW1 and SW2 have a fourth state (SW1 low, SW2 high), so a fourth band would allow a higher Q in each setting, at the cost of a change to the architecture's band plan.
 
-S11 misses -10 dB at every corner, and only at the top of the band. The three bands overlap everywhere below that, and the low setting keeps 3.2 to 4.9 dB of margin at 470 MHz. No setting reaches -10 dB above 830 MHz at -40 C (every process), above 840 MHz at tt and 27 C and at ss and 125 C, and above 850 MHz at tt and ff at 125 C. At 880 MHz the high setting gives -7.8 dB (ss, -40 C, 2.2 dB short) to -8.8 dB (tt, 125 C, 1.2 dB short).
+The supply current spreads from 1.50 mA (ff, -40 C) to 1.91 mA (ss, 125 C), and it is higher at ss than at ff. The 1:80 mirror does not hold the ratio over process, likely because the single 0.5 um mirror device does not track ML1's fingers. LNAOUT is lowest at ss and -40 C (0.26 V), which is the tightest headroom in the cell.
 
-The high band sits too low after extraction. The extracted netlist adds about 115 fF from RFIN to VSS, and another 62 fF from RFIN to the nodes X1 and X2 under the switched steps, which stay loaded by the off switches in the high setting. At tt and 27 C the schematic puts the deepest point of the high setting at 860 MHz and the extracted layout at 770 MHz (740 to 770 MHz over the seven corners). The wire resistance then narrows the band and costs gain. Worked out from the extracted netlist, about 150 ohm lies between the RFIN port and ML1's gates taken together (about 1 kOhm to each finger), 15 to 24 ohm lies in series with each Cn step's RFIN plate, and about 6 ohm lies in ML1's source wiring. CN0 and the switched steps were set on the schematic, so they do not count any of this.
+### How the sizes were reached
 
-The supply current spreads from 1.46 mA (ff, -40 C) to 1.97 mA (ss, 125 C), and it is higher at ss than at ff. The pair carries 72 to 98 times IREF, so the 1:80 ratio is not held over process, likely because the single 0.5 um mirror device does not track ML1's 5 um fingers. LNAOUT is lowest at ss and -40 C (0.25 V).
+The first sizes (eight 5 um fingers for ML1, Lg of 27 nH, Rf of 2.1 kOhm, CN0 to CN2 of 0.98, 0.40 and 0.94 pF) met S11 on the schematic at tt, 27 C. After extraction they missed at the top of the band at every corner, by 1.2 to 2.2 dB at 880 MHz. The extracted netlist adds about 115 fF from RFIN to VSS and 62 fF to the nodes under the switched steps, and about 150 ohm of poly and wire between the RFIN port and ML1's gates. Three changes were made, each judged with the same bench at the seven corners.
+
+| Step | Change | Worst best-of-three S11 over the seven corners |
+|---|---|---|
+| 1 | ML1 as sixteen 2.5 um fingers, 0.19 pF moved from CN0 to CN1 | -9.8 dB (tt, -40 C) |
+| 2 | Cn steps set again for the overlaps (several runs) | -10.0 dB (tt, -40 C, 0.003 dB short) |
+| 3 | Lg of 22 nH, Rf of 1.46 kOhm, Cn steps scaled for the new Lg | -10.3 dB (tt, -40 C) |
+
+A step with Rf at 1.8 kOhm and Lg of 27 nH was worse (-8.7 dB), because the real part at the gate then no longer matched Lg's transformation ratio in the high band.
 
 ### Schematic against extraction at tt, 27 C
 
-The schematic row was made by `signoff sim signoff/vglna.toml lna_core_look --corner tt_27 --schematic`. The row with capacitance alone came from the same command on a copy of the configuration without `parasitics = "rc"`, to separate the two effects.
+Made by `signoff sim signoff/vglna.toml lna_core_look --corner tt_27 --schematic --out build/look/schematic`.
 
 | Netlist | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | Supply current |
 |---|---|---|---|---|---|---|---|
-| Schematic | 470 to 660 | 620 to 830 | 760 to 880 | -11.4 dB at 470 MHz | 17.7 dB | 0.41 V | 1.82 mA |
-| Extracted, capacitance only | 470 to 630 | 570 to 780 | 670 to 870 | -9.9 dB at 880 MHz | 17.5 dB | 0.41 V | 1.82 mA |
-| Extracted, resistance and capacitance | 470 to 640 | 580 to 770 | 690 to 840 | -8.6 dB at 880 MHz | 15.6 dB | 0.41 V | 1.71 mA |
+| Schematic | 470 to 650 | 600 to 880 | 860 to 880 | -10.7 dB at 880 MHz | 15.7 dB | 0.42 V | 1.72 mA |
+| Extracted, resistance and capacitance | 470 to 640 | 550 to 810 | 760 to 880 | -10.9 dB at 800 MHz | 13.6 dB | 0.42 V | 1.67 mA |
 
-The schematic meets -10 dB over the whole band. The extracted capacitance moves the mid and high bands down by 50 to 90 MHz, and the wire resistance takes another 30 MHz off the top of the high band, 1.9 dB of gain and 0.11 mA.
+The sizes are now set for the extracted layout, so the schematic sits high in frequency. The wiring costs 2.1 dB of gain at 500 MHz.
 
 ## Resistor and capacitor corners
 
-The kit's tt, ss and ff sections keep resistors and capacitors typical, so the seven corners never move Cn. We checked the case where a low MIM moves the low band up and loses 470 MHz (issue 6, case 2) with the same bench at four crossings. The study configuration signoff/crossings.toml includes the sign-off configuration and adds the corners, and signoff reads them directly. The runs were made by
+The kit's tt, ss and ff sections keep resistors and capacitors typical, so the seven corners never move Cn. We checked the case where a low MIM moves the low band up and loses 470 MHz (issue 6, case 2) with the same bench at four crossings. The study configuration signoff/crossings.toml includes the sign-off configuration and adds the corners. The runs were made by
 
-    signoff sim signoff/crossings.toml lna_core_look --corner tt_rc_low,tt_rc_high,ss_m40_rc_low,ff_125_rc_high -j 4 --out build/signoff/crossings
+    signoff sim signoff/crossings.toml lna_core_look --corner tt_rc_low,tt_rc_high,ss_m40_rc_low,ff_125_rc_high -j 4 --out build/look/crossings
 
-In these sections the MIM moves by 12 to 13 % either way, through both its area capacitance and its edge bias. The xhigh_po sheet resistance moves with it, by 300 ohm/sq either way from 2000 ohm/sq, so RF and the bias resistors change too, and the two effects are not separated here. The values below are the kit's MIM model evaluated with the parameters of each cap section.
+In these sections the MIM moves by about 12 % either way, through both its area capacitance and its edge bias. The xhigh_po sheet resistance moves with it, by 300 ohm/sq either way from 2000 ohm/sq, so RF and the bias resistors change too, and the two effects are not separated here. The values below are the kit's MIM model, ca (w + dw) (l + dw), with the parameters of each cap section.
 
 | Section | ca | dw | CN0 | CN1 | CN2 |
 |---|---|---|---|---|---|
-| typical | 2.00 fF/um2 | 0.150 um | 981 fF | 400 fF | 937 fF |
-| low | 1.78 fF/um2 | 0.055 um | 866 fF (-11.8 %) | 352 fF (-12.2 %) | 827 fF (-11.8 %) |
-| high | 2.23 fF/um2 | 0.245 um | 1103 fF (+12.5 %) | 453 fF (+13.0 %) | 1054 fF (+12.5 %) |
+| typical | 2.00 fF/um2 | 0.150 um | 937 fF | 630 fF | 1357 fF |
+| low | 1.78 fF/um2 | 0.055 um | 827 fF (-11.8 %) | 555 fF (-12.0 %) | 1199 fF (-11.6 %) |
+| high | 2.23 fF/um2 | 0.245 um | 1054 fF (+12.5 %) | 710 fF (+12.7 %) | 1524 fF (+12.3 %) |
 
-| Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | S11 at 470 MHz, low setting | S11 at 880 MHz, high setting |
-|---|---|---|---|---|---|
-| tt, 27 C, typical (for reference) | 470 to 640 | 580 to 770 | 690 to 840 | -13.4 dB | -8.6 dB |
-| tt, 27 C, res and cap low | 470 to 670 | 620 to 790 | 780 to 840 | -11.1 dB | -9.2 dB |
-| tt, 27 C, res and cap high | 470 to 610 | 540 to 740 | 640 to 820 | -17.1 dB | -7.4 dB |
-| ss, -40 C, res and cap low | 470 to 650 | 580 to 780 | 690 to 840 | -12.4 dB | -8.7 dB |
-| ff, 125 C, res and cap high | 470 to 610 | 540 to 740 | 630 to 820 | -17.0 dB | -7.2 dB |
+| Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | S11 at 470 MHz, low setting | S11 at 880 MHz, high setting |
+|---|---|---|---|---|---|---|
+| tt, 27 C, typical (for reference) | 470 to 640 | 550 to 810 | 760 to 880 | -10.9 dB at 800 MHz | -18.3 dB | -11.3 dB |
+| tt, 27 C, res and cap low | 470 to 660 | 590 to 830 | none | -9.7 dB at 850 MHz | -15.1 dB | -9.9 dB |
+| tt, 27 C, res and cap high | 470 to 620 | 520 to 780 | 700 to 880 | -11.7 dB at 880 MHz | -24.0 dB | -11.7 dB |
+| ss, -40 C, res and cap low | 470 to 660 | 560 to 820 | 810 to 880 | -10.2 dB at 830 MHz | -16.4 dB | -10.2 dB |
+| ff, 125 C, res and cap high | 470 to 620 | 520 to 770 | 670 to 880 | -12.1 dB at 880 MHz | -24.1 dB | -12.1 dB |
 
-470 MHz stays covered at all four crossings. With resistors and capacitors low at tt, the deepest point of the low setting moves from 540 to 570 MHz and S11 at 470 MHz rises from -13.4 to -11.1 dB, which leaves 1.1 dB of margin. 880 MHz is not covered at any crossing, as at the seven corners. High capacitors make it worse, and the band then ends at 820 MHz with -7.2 dB at 880 MHz (ff, 125 C).
+470 MHz stays covered at all four crossings with 5 dB or more in hand, so the case as written does not occur with these sizes. The other end does. With resistors and capacitors low at tt, the high setting never reaches -10 dB (its best is above -10 dB over the sweep), and S11 is -9.7 dB at 850 MHz. The lower RF then lowers the real part at the gate below what Lg transforms to 50 ohm in the high band, while the lower Cn moves the mid band up only part of the way. The crossings are studies outside CI, and this one stays open on the pending list.
