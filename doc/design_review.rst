@@ -195,8 +195,9 @@ Findings
      - The lock refuses a project pending row that the locked list lacks, so
        the unbuilt bench could not be listed.
      - baflin:benches:noise_low is on the locked list.
-     - Not covered yet. signoff's lock check of the project's pending list in
-       CI will cover it.
+     - Covered by signoff's lock check in every CI run, which compares
+       signoff/pending with the locked list. baflin:benches:noise_low is listed
+       there now.
 
 Cases from the second reading of the plan
 -----------------------------------------
@@ -220,8 +221,13 @@ Cases from the second reading of the plan
        limit. Suggested fix: drop the constant sum, set the sink currents so
        that the incoming path's gain rise always exceeds the outgoing path's
        loss, and prove the four-follower curve at all corners before layout.
-     - to be filled
-     - to be filled
+     - Holds, and the fall is larger. ``make study-handover`` runs four
+       nfet_03v3_nvt followers (100/0.5 um) with their DC blocks, the three
+       ladders and 50 ohm at tt, 27 C. With the sum held at 3 mA, S21 falls
+       0.585 dB from I1 = 2.34 mA to 3 mA. Holding the outgoing sink at 3 mA up
+       to I1 = 2.7 mA makes it 0.799 dB.
+     - Not built yet. The rule is written in the notes "Analog control
+       circuit" and in the reason of baflin:cells:acc on the pending list.
    * - 2
      - S11 is never checked with the MIM capacitors off their nominal value
        (Baflin architecture, "Studies outside CI" and "Input pair and Cn
@@ -232,5 +238,11 @@ Cases from the second reading of the plan
        Suggested fix: run the full S11 sweep in all three settings with
        capacitors and resistors low and high at the crossings, and size Cn and
        the band overlap to pass there.
-     - to be filled
-     - to be filled
+     - Wrong for these sizes at 470 MHz, and true at the other end. The
+       lna_core_look bench at four crossings (lna_core page, "Resistor and
+       capacitor corners") gives -15.1 dB at 470 MHz with resistors and
+       capacitors low at tt, 27 C. The same crossing gives -9.7 dB at 850 MHz,
+       because the high setting no longer matches.
+     - Still open and listed (baflin:study:crossings). The specification's
+       S11 row waits for the sparam bench, and the crossings are to run with
+       it.
