@@ -43,6 +43,16 @@ No part of lna_core needs the jinja2 writer in the sign-off netlist.
 
 DRC and LVS can't see a missing guard ring, because the layout without it is legal and has the same netlist. baflin/layout/guard_ring.py reads the GDS with KLayout and requires one closed ring of substrate tap, with contacts along it, around the diffusion of ML1 and ML2 together. The fault `deleted_guard_ring` leaves that ring out and must be caught by it.
 
+## Documents and studies
+
+| Page | Contents |
+|---|---|
+| doc/lna_core.md | The input pair cell, its sizes, and its first look after extraction at the seven corners and four crossings |
+| doc/acc.md | Rules for the analog control circuit found before it exists |
+| doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
+
+Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, and signoff/crossings.toml adds resistor and capacitor corners for `signoff sim` (see the lna_core page). Neither is part of sign-off.
+
 ## CI time
 
-A clean clone through .ci/run took about 3 minutes on this machine (8 cores), most of it in the two pip installs.
+CI_TIME_LINE
