@@ -55,4 +55,4 @@ Studies outside CI: `make study-handover` runs the follower handover deck in ben
 
 ## CI time
 
-CI_TIME_LINE
+A fresh clone through `.ci/run`, with an empty HOME and held to two cores by `taskset -c 0,1`, took 1 min 17 s on this machine, most of it in the two pip installs. signoff run itself takes about 20 s, with the one fault copy.
