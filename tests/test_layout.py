@@ -42,7 +42,7 @@ def test_riser_without_track_fails():
 
 
 def test_free_x_skips_taken_places():
-    plan = lna_core.Plan(None)
+    plan = lna_core.Plan()
     plan.riser("A", 1000, 0, "a")
     assert plan.free_x([1000, 1000 + CLEAR - 1, 1000 + CLEAR], "b") == 1000 + CLEAR
     with pytest.raises(magic.MagicError):

@@ -17,7 +17,7 @@ from baflin.netlist import spice  # noqa: E402
 
 CELL = "lna_core"
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "PDK_ROOT is not set"))
 RELATIVE = 1e-6
 
 

@@ -25,8 +25,7 @@ PAIR = ("ML1", "ML2")
 class Plan:
     """Risers and the track each one lands on, checked for clashes before drawing."""
 
-    def __init__(self, script):
-        self.script = script
+    def __init__(self):
         self.risers = []
 
     def riser(self, net, x, y_from, name):
@@ -42,20 +41,20 @@ class Plan:
 
 def draw(script, cell, geos):
     devices = cell["devices"]
-    plan = Plan(script)
+    plan = Plan()
 
     # device row
     place = {}
     x = 0
     for name in ROW_ORDER:
-        geo = geos[devs.key(devices[name])]
+        model, params = devs.key(devices[name])
         if name == "ML1":
             x += um(2.5)
         if name == "MS1":
             x += um(3.5)
         place[name] = (x, 0)
-        script.gencell(devs.key(devices[name])[0], name, x, 0, dict(devs.key(devices[name])[1]))
-        x += geo.width + um(2.5)
+        script.gencell(model, name, x, 0, dict(params))
+        x += geos[(model, params)].width + um(2.5)
     row_right = x
     row_top = max(geos[devs.key(devices[n])].height for n in ROW_ORDER)
 
@@ -110,7 +109,8 @@ def draw(script, cell, geos):
         count = int(device.get("count", 1))
         for unit in range(count):
             instance = f"{name}_{unit}" if count > 1 else name
-            script.gencell(devs.key(device)[0], instance, cap_x, cap_y, dict(devs.key(device)[1]))
+            model, params = devs.key(device)
+            script.gencell(model, instance, cap_x, cap_y, dict(params))
             wire_mim(script, plan, instance, device, geo, cap_x, cap_y, track_y)
             cap_x += geo.width + um(3.0)
 
@@ -204,7 +204,7 @@ def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
         script.paint("metal1", min(r[0] for r in pads) + x0 - 12, y1, bar[2], y2)
     script.paint("metal1", *bar)
 
-    ring_x, ring_y1, ring_y2 = ring_strap(script, geo, x0, y0)
+    ring_x, _, _ = ring_strap(script, geo, x0, y0)
 
     if high - low >= 200:
         source_strap = (ring_x - 40, low - 10, columns[-1][2] + 20, split - 30)
@@ -264,7 +264,7 @@ def wire_resistor(script, plan, name, device, geo, x0, y0, vss_rail):
     # ring to VSS
     if device["b"] != "VSS":
         raise MagicError(f"{name}: body on {device['b']}, not VSS")
-    ring_x, ring_y1, ring_y2 = ring_strap(script, geo, x0, y0)
+    ring_x, ring_y1, _ = ring_strap(script, geo, x0, y0)
     script.via("via1", ring_x - 30, ring_y1, ring_x + 30, ring_y1 + 60, grow_x=0)
     script.paint("metal2", ring_x - 40, vss_rail[0], ring_x + 40, ring_y1 + 68)
 

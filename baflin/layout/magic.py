@@ -82,7 +82,9 @@ VIAS = {
 
 def run(script_path, work_dir):
     """Run one Magic batch script; a Tcl error or a missing tool is a failure."""
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise MagicError("PDK_ROOT is not set")
     rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if not rcfile.exists():
         raise MagicError(f"no Magic set-up for sky130A at {rcfile}")
