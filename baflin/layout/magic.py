@@ -63,7 +63,7 @@ class Script:
     def port(self, name, layer, x1, y1, x2, y2, index):
         self.box(x1, y1, x2, y2)
         self.add(f"label {name} c {layer}")
-        self.add(f"select area label")
+        self.add("select area label")
         self.add(f"port make {index}")
         self.add("select clear")
 
