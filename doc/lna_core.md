@@ -40,7 +40,7 @@ The sizes come from the design's sizing file. W is per finger. Capacitor values 
 | MR | nfet_01v8_lvt | 1 x 0.5 / 0.15 um | | IREF (diode) |
 | RB1 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | IREF, RFIN |
 | RB2 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | LNAOUT, GP |
-| RF | res_xhigh_po_1p41 | L = 1 um | 1.46 kOhm | LNAOUT, FB |
+| RF | res_xhigh_po_1p41 | L = 1.8 um | 2.66 kOhm | LNAOUT, FB |
 | CC | cap_mim_m3_1 | 2 x 30 x 30 um | 3.6 pF | GP, RFIN |
 | CF | cap_mim_m3_1 | 30 x 30 um | 1.8 pF | FB, RFIN |
 | CN0 | cap_mim_m3_1 | 21.5 x 21.5 um | 0.94 pF | RFIN, VSS |
@@ -77,31 +77,34 @@ which runs all seven corners on the layout built from the committed sizing file.
 
 | Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | RFIN | Supply current |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 470 to 640 | 550 to 810 | 760 to 880 | -10.9 dB at 800 MHz | 13.6 dB | 0.42 V | 0.83 V | 1.67 mA |
-| tt, -40 C | 470 to 640 | 550 to 800 | 790 to 880 | -10.3 dB at 810 MHz | 14.1 dB | 0.38 V | 0.84 V | 1.54 mA |
-| tt, 125 C | 470 to 650 | 550 to 810 | 730 to 880 | -11.9 dB at 790 MHz | 12.6 dB | 0.48 V | 0.81 V | 1.80 mA |
-| ss, -40 C | 470 to 640 | 530 to 800 | 720 to 880 | -11.3 dB at 880 MHz | 13.0 dB | 0.26 V | 0.92 V | 1.76 mA |
-| ss, 125 C | 470 to 650 | 550 to 810 | 720 to 880 | -12.6 dB at 780 MHz | 11.9 dB | 0.38 V | 0.89 V | 1.91 mA |
-| ff, -40 C | 470 to 630 | 530 to 800 | 740 to 880 | -10.9 dB at 880 MHz | 13.4 dB | 0.47 V | 0.77 V | 1.50 mA |
-| ff, 125 C | 470 to 640 | 540 to 800 | 700 to 880 | -12.6 dB at 770 MHz | 11.8 dB | 0.55 V | 0.74 V | 1.85 mA |
+| tt, 27 C | 470 to 650 | 580 to 820 | 730 to 880 | -13.4 dB at 620 MHz | 15.5 dB | 0.42 V | 0.83 V | 1.67 mA |
+| tt, -40 C | 470 to 650 | 570 to 820 | 730 to 880 | -13.4 dB at 780 MHz | 16.1 dB | 0.38 V | 0.84 V | 1.54 mA |
+| tt, 125 C | 470 to 650 | 580 to 810 | 720 to 880 | -13.3 dB at 620 MHz | 14.5 dB | 0.48 V | 0.81 V | 1.80 mA |
+| ss, -40 C | 470 to 640 | 570 to 810 | 710 to 880 | -13.5 dB at 610 MHz | 14.8 dB | 0.26 V | 0.92 V | 1.76 mA |
+| ss, 125 C | 470 to 650 | 580 to 810 | 720 to 880 | -13.5 dB at 620 MHz | 13.7 dB | 0.38 V | 0.89 V | 1.91 mA |
+| ff, -40 C | 470 to 640 | 570 to 810 | 710 to 880 | -13.4 dB at 610 MHz | 15.3 dB | 0.47 V | 0.77 V | 1.50 mA |
+| ff, 125 C | 470 to 650 | 580 to 800 | 710 to 880 | -13.3 dB at 610 MHz | 13.6 dB | 0.55 V | 0.74 V | 1.85 mA |
 
-S11 is at or below -10 dB from 470 to 880 MHz at every corner, with the best of the three settings at each frequency. The margin is thin. It is 0.3 dB at tt and -40 C, where the high band is narrowest (790 to 880 MHz) and the gap to the mid band's top edge sits at 800 to 810 MHz. At 470 MHz the low setting has 8 dB in hand.
+S11 is at or below -13.3 dB from 470 to 880 MHz at every corner, with the best of the three settings at each frequency. The worst points sit where the low and mid bands cross (610 to 620 MHz), and the bands overlap by 70 to 100 MHz at both crossovers.
 
-The gain includes the 6 dB that the source loses into a matched input. At tt and 27 C, an AC point at 500 MHz in the low setting gives 0.84 from the source EMF to RFIN and 5.7 from RFIN to LNAOUT. So the match gives almost no passive gain. A band of 160 MHz or more per setting needs a loaded Q near 2, and Rf then sets a real part of about 140 ohm at the gate. The first trial's +4 dB to the gate came with bands of about 120 MHz. With the followers' loss of about 11 dB (design review, finding 3), the gain here would leave S21 near 7 to 9 dB (6 dB more than the gain to LNAOUT, less the followers) against the 12 dB limit. This is the main open question for the first sizing of the whole block. Note that SW1 and SW2 have a fourth state (SW1 low, SW2 high), so a fourth band would allow a higher Q in each setting, at the cost of a change to the architecture's band plan.
+The gain includes the 6 dB that the source loses into a matched input. At tt and 27 C, an AC point at 500 MHz in the low setting gives 0.94 from the source EMF to RFIN and 6.4 from RFIN to LNAOUT. So the match gives almost no passive gain. A band of 160 MHz or more per setting needs a loaded Q near 2, and Rf then sets a real part of about 180 ohm at the gate. The first trial's +4 dB to the gate came with bands of about 120 MHz. With the followers' loss of about 11 dB (design review, finding 3), the gain here would leave S21 near 9 to 11 dB (6 dB more than the gain to LNAOUT, less the followers) against the 12 dB limit. This is the main open question for the first sizing of the whole block. The S11 margin here can be traded for gain: Lg of 27 nH with Rf of 3.25 kOhm gave 1.3 dB more gain with 2 dB less S11 margin over the seven corners and four crossings (see below). Note also that SW1 and SW2 have a fourth state (SW1 low, SW2 high), so a fourth band would allow a higher Q in each setting, at the cost of a change to the architecture's band plan.
 
 The supply current spreads from 1.50 mA (ff, -40 C) to 1.91 mA (ss, 125 C), and it is higher at ss than at ff. The 1:80 mirror does not hold the ratio over process, likely because the single 0.5 um mirror device does not track ML1's fingers. LNAOUT is lowest at ss and -40 C (0.26 V), which is the tightest headroom in the cell.
 
 ### How the sizes were reached
 
-The first sizes (eight 5 um fingers for ML1, Lg of 27 nH, Rf of 2.1 kOhm, CN0 to CN2 of 0.98, 0.40 and 0.94 pF) met S11 on the schematic at tt, 27 C. After extraction they missed at the top of the band at every corner, by 1.2 to 2.2 dB at 880 MHz. The extracted netlist adds about 115 fF from RFIN to VSS and 62 fF to the nodes under the switched steps, and about 150 ohm of poly and wire between the RFIN port and ML1's gates. Three changes were made, each judged with the same bench at the seven corners.
+The first sizes (eight 5 um fingers for ML1, Lg of 27 nH, Rf of 2.1 kOhm, CN0 to CN2 of 0.98, 0.40 and 0.94 pF) met S11 on the schematic at tt, 27 C. After extraction they missed at the top of the band at every corner, by 1.2 to 2.2 dB at 880 MHz. The extracted netlist adds about 115 fF from RFIN to VSS and 62 fF to the nodes under the switched steps, and about 150 ohm of poly and wire between the RFIN port and ML1's gates. The changes below were each judged with the same bench on the extracted layout, the last ones at the seven corners and the four crossings of the next section together.
 
-| Step | Change | Worst best-of-three S11 over the seven corners |
-|---|---|---|
-| 1 | ML1 as sixteen 2.5 um fingers, 0.19 pF moved from CN0 to CN1 | -9.8 dB (tt, -40 C) |
-| 2 | Cn steps set again for the overlaps (several runs) | -10.0 dB (tt, -40 C, 0.003 dB short) |
-| 3 | Lg of 22 nH, Rf of 1.46 kOhm, Cn steps scaled for the new Lg | -10.3 dB (tt, -40 C) |
+| Step | Change | Worst best-of-three S11, seven corners | Same, with the four crossings | Least gain to LNAOUT |
+|---|---|---|---|---|
+| 1 | ML1 as sixteen 2.5 um fingers, 0.19 pF moved from CN0 to CN1 | -9.8 dB (tt, -40 C) | | |
+| 2 | Cn steps set again for the overlaps (several runs) | -10.0 dB (tt, -40 C, 0.003 dB short) | | |
+| 3 | Lg of 22 nH, Rf of 1.46 kOhm, Cn steps scaled for the new Lg | -10.3 dB (tt, -40 C) | -9.7 dB (tt, res and cap low) | 11.8 dB |
+| 4 | Rf swept from 1.46 to 2.96 kOhm (L of 1.0 to 2.0 um, seven runs), best at L = 1.8 um | -13.3 dB | -12.8 dB | 13.5 dB |
+| 5 | Rf at L = 1.7 to 1.9 um with CN1 and CN2 varied around step 4 (twelve runs) | -12.7 to -13.3 dB | -12.3 to -12.9 dB | 13.2 to 13.7 dB |
+| 6 | Lg of 27 nH with Rf of 2.66 to 4.44 kOhm (L of 1.8 to 3.0 um) and Cn set again (eight runs) | -10.6 to -11.7 dB | -9.7 to -10.8 dB | 14.5 to 15.5 dB |
 
-A step with Rf at 1.8 kOhm and Lg of 27 nH was worse (-8.7 dB), because the real part at the gate then no longer matched Lg's transformation ratio in the high band.
+Step 4 is the committed design. A step with Rf at 1.8 kOhm and Lg of 27 nH before step 3 was worse (-8.7 dB), because the real part at the gate then no longer matched Lg's transformation ratio in the high band. The runs of steps 4 to 6 were made by setting the sizes in the sizing file and running the two `signoff sim` commands of this page.
 
 ### Schematic against extraction at tt, 27 C
 
@@ -109,10 +112,10 @@ Made by `signoff sim signoff/vglna.toml lna_core_look --corner tt_27 --schematic
 
 | Netlist | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | Supply current |
 |---|---|---|---|---|---|---|---|
-| Schematic | 470 to 650 | 600 to 880 | 860 to 880 | -10.7 dB at 880 MHz | 15.7 dB | 0.42 V | 1.72 mA |
-| Extracted, resistance and capacitance | 470 to 640 | 550 to 810 | 760 to 880 | -10.9 dB at 800 MHz | 13.6 dB | 0.42 V | 1.67 mA |
+| Schematic | 480 to 610 | 650 to 840 | 830 to 880 | -9.4 dB at 630 MHz | 18.1 dB | 0.42 V | 1.72 mA |
+| Extracted, resistance and capacitance | 470 to 650 | 580 to 820 | 730 to 880 | -13.4 dB at 620 MHz | 15.5 dB | 0.42 V | 1.67 mA |
 
-The sizes are now set for the extracted layout, so the schematic sits high in frequency. The wiring costs 2.1 dB of gain at 500 MHz.
+The sizes are set for the extracted layout, so the schematic sits high in frequency and misses at 470 and 630 MHz. The wiring costs 2.6 dB of gain at 500 MHz.
 
 ## Resistor and capacitor corners
 
@@ -130,10 +133,10 @@ In these sections the MIM moves by about 12 % either way, through both its area 
 
 | Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | S11 at 470 MHz, low setting | S11 at 880 MHz, high setting |
 |---|---|---|---|---|---|---|
-| tt, 27 C, typical (for reference) | 470 to 640 | 550 to 810 | 760 to 880 | -10.9 dB at 800 MHz | -18.3 dB | -11.3 dB |
-| tt, 27 C, res and cap low | 470 to 660 | 590 to 830 | none | -9.7 dB at 850 MHz | -15.1 dB | -9.9 dB |
-| tt, 27 C, res and cap high | 470 to 620 | 520 to 780 | 700 to 880 | -11.7 dB at 880 MHz | -24.0 dB | -11.7 dB |
-| ss, -40 C, res and cap low | 470 to 660 | 560 to 820 | 810 to 880 | -10.2 dB at 830 MHz | -16.4 dB | -10.2 dB |
-| ff, 125 C, res and cap high | 470 to 620 | 520 to 770 | 670 to 880 | -12.1 dB at 880 MHz | -24.1 dB | -12.1 dB |
+| tt, 27 C, typical (for reference) | 470 to 650 | 580 to 820 | 730 to 880 | -13.4 dB at 620 MHz | -15.2 dB | -17.4 dB |
+| tt, 27 C, res and cap low | 470 to 680 | 610 to 860 | 770 to 880 | -12.8 dB at 470 MHz | -12.8 dB | -15.7 dB |
+| tt, 27 C, res and cap high | 470 to 620 | 550 to 780 | 690 to 880 | -13.4 dB at 590 MHz | -18.3 dB | -14.5 dB |
+| ss, -40 C, res and cap low | 470 to 670 | 600 to 840 | 750 to 880 | -13.1 dB at 470 MHz | -13.1 dB | -16.2 dB |
+| ff, 125 C, res and cap high | 470 to 620 | 550 to 770 | 680 to 880 | -13.4 dB at 880 MHz | -16.6 dB | -13.4 dB |
 
-470 MHz stays covered at all four crossings with 5 dB or more in hand, so the case as written does not occur with these sizes. The other end does. With resistors and capacitors low at tt, the high setting never reaches -10 dB (its best is above -10 dB over the sweep), and S11 is -9.7 dB at 850 MHz. The lower RF then lowers the real part at the gate below what Lg transforms to 50 ohm in the high band, while the lower Cn moves the mid band up only part of the way. The crossings are studies outside CI, and this one stays open on the pending list.
+The case is real in direction: with resistors and capacitors low, S11 at 470 MHz rises from -15.2 to -12.8 dB at tt. With the sizes of step 4 it keeps 2.8 dB of margin there, and every crossing meets -10 dB over the whole band. The sizes of step 3 missed at the other end instead (-9.7 dB at 850 MHz with resistors and capacitors low), which is why these crossings were added to the sizing runs. The crossings are a study outside CI, and they have not been run with the whole block.
