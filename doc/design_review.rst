@@ -238,11 +238,12 @@ Cases from the second reading of the plan
        Suggested fix: run the full S11 sweep in all three settings with
        capacitors and resistors low and high at the crossings, and size Cn and
        the band overlap to pass there.
-     - Wrong for these sizes at 470 MHz, and true at the other end. The
+     - Holds in direction and was fixed at the other end. The
        lna_core_look bench at four crossings (lna_core page, "Resistor and
-       capacitor corners") gives -15.1 dB at 470 MHz with resistors and
-       capacitors low at tt, 27 C. The same crossing gives -9.7 dB at 850 MHz,
-       because the high setting no longer matches.
-     - Still open and listed (baflin:study:crossings). The specification's
-       S11 row waits for the sparam bench, and the crossings are to run with
-       it.
+       capacitor corners") moves S11 at 470 MHz from -15.2 to -12.8 dB with
+       resistors and capacitors low at tt, 27 C. An earlier sizing kept
+       470 MHz but missed at 850 MHz (-9.7 dB) at that crossing.
+     - Fixed for lna_core. The crossings are part of the sizing runs, and
+       every crossing meets -10 dB from 470 to 880 MHz with 2.8 dB in hand.
+       The whole block's crossings wait for the sparam bench
+       (baflin:study:crossings).
