@@ -186,3 +186,26 @@ def test_command_line(tmp_path, gap, code, line):
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == code
     assert run.stdout.splitlines() == [line]
+
+
+# Layouts written by Magic itself
+
+def test_built_lna_core_passes_and_loses_its_ring_to_the_fault(tmp_path):
+    from baflin.layout import build
+
+    gds = build.write("lna_core", tmp_path / "layout")
+    assert guard_ring.check(gds).ok
+
+    patched = tmp_path / "patched"
+    patched.mkdir()
+    subprocess.run(["cp", "-r", str(ROOT / "baflin"), str(ROOT / "design"), str(patched)], check=True)
+    patch = ROOT / "tests" / "faults" / "deleted_guard_ring.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=patched, check=True)
+    run = subprocess.run(
+        [sys.executable, "-c",
+         "import sys; from baflin.layout import build; print(build.write('lna_core', sys.argv[1]))",
+         str(tmp_path / "fault")],
+        cwd=patched, capture_output=True, text=True, check=True,
+    )
+    result = guard_ring.check(Path(run.stdout.strip()))
+    assert not result.ok
