@@ -42,5 +42,6 @@ clean:
 
 # studies outside CI, plain ngspice with the kit's models
 study-handover:
+	mkdir -p build
 	sed "s|PDK_ROOT|$(PDK_ROOT)|" benches/studies/handover.sp > build/handover.sp
 	ngspice -b build/handover.sp 2>/dev/null | grep -E "^[a-z0-9_]+ = "

@@ -40,6 +40,13 @@ def shift(rect, dx, dy):
     return (rect[0] + dx, rect[1] + dy, rect[2] + dx, rect[3] + dy)
 
 
+def left_side(taps):
+    """The ring's left contact strip: leftmost, and the tallest of those."""
+    if not taps:
+        raise magic.MagicError("device has no tap ring")
+    return min(taps, key=lambda r: (r[0], -(r[3] - r[1])))
+
+
 def geometry(kind, mag_path, use_box):
     """Magic places a generated cell by its FIXED_BBOX where it has one, else by its extent."""
     layers, bbox = magic.read_mag(mag_path)
@@ -61,16 +68,14 @@ def geometry(kind, mag_path, use_box):
         geo.gates_top.sort()
         geo.gates_bottom.sort()
         taps = layers.get("psubdiffcont", []) + layers.get("nsubdiffcont", [])
-        left = min(taps, key=lambda r: (r[0], -(r[3] - r[1])))
-        geo.ring_left = shift(left, dx, dy)
+        geo.ring_left = shift(left_side(taps), dx, dy)
         if len(geo.columns) < 2 or not geo.gates_top:
             raise magic.MagicError(f"{mag_path}: unexpected MOS layout")
     elif kind == "res_xhigh_po":
         geo.ends = sorted((shift(r, dx, dy) for r in layers.get("viali", [])), key=lambda r: r[1])
         if len(geo.ends) != 2:
             raise magic.MagicError(f"{mag_path}: expected two resistor heads")
-        taps = layers.get("psubdiffcont", [])
-        geo.ring_left = shift(min(taps, key=lambda r: (r[0], -(r[3] - r[1]))), dx, dy)
+        geo.ring_left = shift(left_side(layers.get("psubdiffcont", [])), dx, dy)
     else:
         contact = layers.get("mimcapcontact", [])
         if len(contact) != 1:
