@@ -19,8 +19,7 @@ def script_text(cell_name, sizing_path, work_dir):
     script.add("select top cell")
     script.add("writeall force")
     script.add(f"gds write {cell_name}.gds")
-    script.add('puts "BAFLIN DONE"')
-    script.add("quit -noprompt")
+    script.end()
     return script.text()
 
 

@@ -103,8 +103,7 @@ def probe(devices, work_dir):
         script.gencell(k[0], names[k], x, 0, dict(k[1]))
         x += magic.um(200)
     script.add("writeall force")
-    script.add('puts "BAFLIN DONE"')
-    script.add("quit -noprompt")
+    script.end()
     path = work_dir / "probe.tcl"
     path.write_text(script.text())
     magic.run(path, work_dir)

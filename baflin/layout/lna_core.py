@@ -12,6 +12,7 @@ from baflin.layout.magic import MagicError, um
 M3_HALF = 50            # riser half width
 M3_SPACE = 70           # riser to riser, a little over the 0.3 um rule
 RISER_END = 40          # riser metal past its two via centres
+RISER_CLEAR = 2 * M3_HALF + M3_SPACE
 TRACK_HALF = 60
 TRACK_PITCH = 220
 VIA_HALF = 30           # half of a via2 or via1 area
@@ -34,7 +35,7 @@ class Plan:
     def free_x(self, candidates, name):
         """First candidate x that keeps clear of every riser planned so far."""
         for x in candidates:
-            if all(abs(x - r["x"]) >= 2 * M3_HALF + M3_SPACE for r in self.risers):
+            if all(abs(x - r["x"]) >= RISER_CLEAR for r in self.risers):
                 return x
         raise MagicError(f"{name}: no free place for a riser")
 
@@ -81,11 +82,11 @@ def draw(script, cell, geos):
     script.paint("metal2", ring_x - 40, vss_rail[0], ring_x + 40, pair_box[1] + 36)
 
     # diode connection of the mirror, and IREF to RB1
-    iref_y = place["MR"][1] + mr_drain_y(geos[devs.key(devices["MR"])])
+    mr_geo = geos[devs.key(devices["MR"])]
+    iref_y = place["MR"][1] + mr_drain_y(mr_geo)
     rb1 = geos[devs.key(devices["RB1"])]
     rb1_x = place["RB1"][0] + (rb1.ends[0][0] + rb1.ends[0][2]) // 2
     rb1_y = place["RB1"][1] + (rb1.ends[0][1] + rb1.ends[0][3]) // 2
-    mr_geo = geos[devs.key(devices["MR"])]
     mr_gate_x = place["MR"][0] + mos_gate_bar(mr_geo)[0] + 30
     mr_drain_x = place["MR"][0] + (mr_geo.columns[1][0] + mr_geo.columns[1][2]) // 2
     script.paint("metal2", mr_drain_x - 40, iref_y - 40, mr_gate_x + 40, iref_y + 40)
@@ -325,7 +326,7 @@ def clashes(risers, track_y):
         for b, b1, b2 in spans[i + 1:]:
             if a["net"] == b["net"]:
                 continue
-            if a1 - reach < b2 + RISER_END and b1 - reach < a2 + RISER_END and abs(a["x"] - b["x"]) < 2 * M3_HALF + M3_SPACE:
+            if a1 - reach < b2 + RISER_END and b1 - reach < a2 + RISER_END and abs(a["x"] - b["x"]) < RISER_CLEAR:
                 found.append((a["name"], b["name"]))
     return found
 

@@ -67,6 +67,11 @@ class Script:
         self.add(f"port make {index}")
         self.add("select clear")
 
+    def end(self):
+        """The marker that run() looks for, then quit."""
+        self.add('puts "BAFLIN DONE"')
+        self.add("quit -noprompt")
+
     def text(self):
         return "\n".join(self.lines) + "\n"
 
