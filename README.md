@@ -17,6 +17,8 @@ On a fresh machine, from the repository's root:
 
 The project needs these tools of the machine, which no package registry serves: Magic, netgen, ngspice, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. `signoff run signoff/vglna.toml` judges DRC, LVS, extraction, the specification and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which is not a sign-off.
 
+PDK_ROOT must be set to the folder that holds sky130A. The project names no path of its own for it, and .ci/run stops at once (.ci/check-pdk) when the variable is unset or the folder has no sky130A.
+
 Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-hdl21` holds Hdl21 and sky130-hdl21 from baflin/netlist/hdl21-requirements.txt, apart from the rest because they pin pydantic 2.6.4.
 
 ## Flow
@@ -47,11 +49,11 @@ DRC and LVS can't see a missing guard ring, because the layout without it is leg
 
 | Page | Contents |
 |---|---|
-| doc/lna_core.md | The input pair cell, its sizes, and its first look after extraction at the seven corners and four crossings |
+| doc/lna_core.md | The input pair cell, its sizes, and its first look after extraction at the seven corners and six crossings |
 | doc/acc.md | Rules for the analog control circuit found before it exists |
 | doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
 
-Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, and signoff/crossings.toml adds resistor and capacitor corners for `signoff sim` (see the lna_core page). Neither is part of sign-off.
+Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). Neither is part of sign-off.
 
 ## CI time
 

@@ -117,9 +117,9 @@ Made by `signoff sim signoff/vglna.toml lna_core_look --corner tt_27 --schematic
 
 The sizes are set for the extracted layout, so the schematic sits high in frequency and misses at 470 and 630 MHz. The wiring costs 2.6 dB of gain at 500 MHz.
 
-## Resistor and capacitor corners
+## Crossings
 
-The kit's tt, ss and ff sections keep resistors and capacitors typical, so the seven corners never move Cn. We checked the case where a low MIM moves the low band up and loses 470 MHz (issue 6, case 2) with the same bench at four crossings. The study configuration signoff/crossings.toml includes the sign-off configuration and adds the corners. The runs were made by
+The kit's tt, ss and ff sections keep resistors and capacitors typical, so the seven corners never move Cn. We checked the case where a low MIM moves the low band up and loses 470 MHz (issue 6, case 2) with the same bench at four crossings of transistors against resistors and capacitors, and at low supply. The study configuration signoff/crossings.toml includes the sign-off configuration and adds the corners. The runs were made by
 
     signoff sim signoff/crossings.toml lna_core_look --corner tt_rc_low,tt_rc_high,ss_m40_rc_low,ff_125_rc_high -j 4 --out build/look/crossings
 
@@ -138,5 +138,13 @@ In these sections the MIM moves by about 12 % either way, through both its area 
 | tt, 27 C, res and cap high | 470 to 620 | 550 to 780 | 690 to 880 | -13.4 dB at 590 MHz | -18.3 dB | -14.5 dB |
 | ss, -40 C, res and cap low | 470 to 670 | 600 to 840 | 750 to 880 | -13.1 dB at 470 MHz | -13.1 dB | -16.2 dB |
 | ff, 125 C, res and cap high | 470 to 620 | 550 to 770 | 680 to 880 | -13.4 dB at 880 MHz | -16.6 dB | -13.4 dB |
+| ff, 125 C, VDD at 1.14 V | 470 to 650 | 580 to 800 | 710 to 880 | -13.4 dB at 610 MHz | -14.2 dB | -17.5 dB |
+| ss, -40 C, VDD at 1.14 V | 470 to 640 | 580 to 790 | 700 to 880 | -13.2 dB at 610 MHz | -13.8 dB | -16.2 dB |
 
 The case is real in direction: with resistors and capacitors low, S11 at 470 MHz rises from -15.2 to -12.8 dB at tt. With the sizes of step 4 it keeps 2.8 dB of margin there, and every crossing meets -10 dB over the whole band. The sizes of step 3 missed at the other end instead (-9.7 dB at 850 MHz with resistors and capacitors low), which is why these crossings were added to the sizing runs. The crossings are a study outside CI, and they have not been run with the whole block.
+
+The two low-supply rows keep typical resistors and capacitors and were run by
+
+    signoff sim signoff/crossings.toml lna_core_look --corner ff_125_vdd_low,ss_m40_vdd_low -j 2 --out build/look/crossings_vdd
+
+At 1.14 V the bands hardly move, because the match is set by Lg, Cn and RF rather than by the pair's bias. The bias does move. At ff and 125 C the gain to LNAOUT falls from 13.6 to 13.4 dB, LNAOUT from 0.55 to 0.50 V and the supply current from 1.85 to 1.78 mA. At ss and -40 C, a point added here because LNAOUT has the least headroom there, LNAOUT falls from 0.26 to 0.22 V and the gain from 14.8 to 12.8 dB, which is what a pair short of drain voltage does. It is a warning for the sizing of the whole block rather than an S11 miss.
