@@ -4,7 +4,7 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 CELLS = lna_core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout guard-ring signoff test clean study-handover
+.PHONY: all venv netlist layout guard-ring ekv acceptance hand signoff test clean study-handover
 
 all: venv
 	$(MAKE) netlist layout signoff
@@ -30,6 +30,17 @@ layout:
 
 guard-ring:
 	$(PYTHON) -m baflin.layout.guard_ring build/gds/lna_core.gds --cell lna_core --devices ML1 ML2
+
+# EKV parameters fitted to the kit in ngspice, written to baflin/data/ekv.json
+ekv:
+	$(PYTHON) -m baflin.ekv_fit
+
+# hand equations against ngspice on tests/cases, and the hand figures of doc/equations.md
+acceptance:
+	$(PYTHON) -m baflin.acceptance
+
+hand:
+	$(PYTHON) -m baflin.hand
 
 signoff:
 	signoff run signoff/vglna.toml
