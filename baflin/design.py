@@ -71,6 +71,20 @@ def model_name(device):
     return f"sky130_fd_pr__{kind}"
 
 
-def mim_value_ff(w, l):
-    """Kit MIM capacitance: 2 fF/um2 of area and 0.19 fF/um of edge."""
-    return 2.0 * w * l + 0.19 * 2 * (w + l)
+def mim_farads(w, l):
+    """cap_mim_m3_1 at the kit's typical section: 2 fF/um2 on (w + 0.15) (l + 0.15)."""
+    return 2.0e-15 * (w + 0.15) * (l + 0.15)
+
+
+def xhigh_po_ohms(w, l, temp=25.0):
+    """res_xhigh_po at the kit's typical section, without its voltage coefficients.
+
+    The body is 2 kOhm/sq on the trimmed length and width, narrowed again below
+    0.69 um for current crowding, and each end adds a head resistance. Both
+    follow the kit's temperature coefficients about 25 C.
+    """
+    width = w - 0.056 - 0.0672 * max(0.69 - w, 0.0)
+    rise = temp - 25.0
+    body = 2000.0 * (l - 0.0592) / width * (1 - 2.47e-3 * rise + 2.7e-6 * rise ** 2)
+    head = 188.2 / (width + 1.41) * (1 - 4.3e-4 * rise - 1.3e-5 * rise ** 2)
+    return body + 2 * head

@@ -44,11 +44,13 @@ Findings
      - A tuned L-network with a small real part at the gate (Miller path, and
        Rf behind a DC block where needed) and a loaded Q of about 2.5. The
        budget is carried at ss and 125 C.
-     - Not covered yet. The first sizing's seven-corner table of S11, S21, NF,
-       current and LNAOUT headroom and the equations' tests against ngspice
-       will cover it. The first seven-corner look at the extracted
-       ``lna_core`` reports S11 and LNAOUT's DC level but no NF, so it does
-       not close this row.
+     - Partly covered. The equations' tests against ngspice
+       (tests/test_acceptance.py) hold Re[Zin], S11 and the gain to LNAOUT of
+       three input cases at tt and 27 C, and the match search of
+       doc/equations.md finds 0.98 to 1.03 from the source EMF to the gate at
+       the committed band width. The first sizing's seven-corner table of S11,
+       S21, NF, current and LNAOUT headroom will cover the rest. No NF has
+       been run yet.
    * - 3
      - The follower stage costs 10 to 12.7 dB, not 8 dB
      - high
@@ -56,8 +58,12 @@ Findings
        parallel with the ladders' 103 ohm it gives -11.6 dB.
      - Budgeted at -11 dB, with R and MB1's 1/gm sized for S21 first and S22
        second.
-     - Not covered yet. The first sizing's seven-corner table and the sparam
-       bench will cover it when MB1 and the ladders exist.
+     - Partly covered. The case followers_max_gain holds the hand follower
+       and ladder equations to ngspice: four 100/0.5 um instances at 3 mA
+       with R = 300 ohm give -7.2 dB by hand and -7.4 dB in ngspice from
+       LNAOUT to RFOUT, and one instance gives -10.6 dB by hand at
+       R = 150 ohm. The first sizing's seven-corner table and the sparam bench
+       will cover it when MB1 and the ladders exist as cells.
    * - 4
      - Faults planted in the netlist generator never reach the extracted
        layout
@@ -81,9 +87,13 @@ Findings
      - The tool computes each fault's shift before layout and uses the leg
        that moves most. Where the margin is larger, the fault stays a listed
        miss with its computed shift.
-     - Not covered yet. The halved_input_nfet and open_2r_leg fault entries
-       and a test that prints each computed shift beside the margin will cover
-       it when the sizing tool, the attenuator and the benches exist.
+     - Partly covered. ``python -m baflin.hand`` computes the shift of every
+       shunt leg of the -30 dB ladder (doc/equations.md, "Fault shifts"). With
+       the idle followers' feedthrough the largest is 0.22 to 0.44 dB (leg 5),
+       and with their gates grounded 3.4 dB (leg 3), which
+       tests/test_acceptance.py holds to ngspice. The fault entries and a test
+       that prints each shift beside the margin wait for the attenuator and
+       the benches.
    * - 6
      - The noise bench as planned misreads NF
      - medium
@@ -143,8 +153,11 @@ Findings
        -14 dBm.
      - S21 is held near 13 to 14 dB, the sink is raised to 3 mA, the ladder
        load on RFOUT is lightened, and the three rows are sized together.
-     - Not covered yet. The iip3 bench at all corners and the first sizing's
-       two-tone run will cover it when the followers exist.
+     - Partly covered. The hand IIP3 of doc/equations.md trades S21, IIP3
+       and the supply current over the seven corners, and a two-tone run of
+       the case followers_max_gain holds the follower's intercept to ngspice
+       within 0.2 dB. The iip3 bench at all corners will cover it when the
+       followers exist as cells.
    * - 12
      - An idle follower's feedthrough sets the minimum gain
      - high
@@ -154,9 +167,12 @@ Findings
      - A gain-range budget counts every idle follower's feedthrough at every
        corner after extraction. An ACC-driven switch may ground an idle
        follower's gate where the range needs it.
-     - Not covered yet. The gain_ctrl and mc_gain_range rows and the tool's
-       range budget will cover it when the followers, attenuator and ACC
-       exist.
+     - Partly covered. The tool's range budget (``python -m baflin.hand``)
+       counts every idle follower's feedthrough, with the idle state fitted
+       apart in baflin/data/ekv.json, and the case followers_min_gain holds
+       it to ngspice within 0.13 dB at tt and 27 C. The gain_ctrl and
+       mc_gain_range rows will cover it at every corner after extraction when
+       the followers, attenuator and ACC exist.
    * - 13
      - IIP3 was budgeted at the wrong corner, and the S21 to IIP3 window is
        0.6 dB
@@ -239,8 +255,8 @@ Cases from the second reading of the plan
        capacitors and resistors low and high at the crossings, and size Cn and
        the band overlap to pass there.
      - Holds in direction and was fixed at the other end. The
-       lna_core_look bench at four crossings (lna_core page, "Resistor and
-       capacitor corners") moves S11 at 470 MHz from -15.2 to -12.8 dB with
+       lna_core_look bench at four crossings (lna_core page, "Crossings")
+       moves S11 at 470 MHz from -15.2 to -12.8 dB with
        resistors and capacitors low at tt, 27 C. An earlier sizing kept
        470 MHz but missed at 850 MHz (-9.7 dB) at that crossing.
      - Fixed for lna_core. The crossings are part of the sizing runs, and

@@ -2,7 +2,7 @@
 
 Baflin sizes one block, a 1.2 V variable-gain LNA for 470 to 880 MHz on SKY130, after "An Analog Controlled Variable Gain LNA with Tunable Frequency Bands". A specification goes in and device sizes come out, and every sizing is proved by building the block: a netlist, a Magic layout, extraction and sign-off. The design and its budget are described in doc/ and in the plan that the project started from.
 
-Today the input pair cell `lna_core` is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The rest of the block is listed in signoff/pending.
+Today the input pair cell `lna_core` is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The hand equations of the sizing tool (input impedance and match, followers and ladders, linearity and fault shifts) are derived and held to ngspice. The rest of the block is listed in signoff/pending.
 
 ## Set-up
 
@@ -29,6 +29,9 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 | Layout | `make layout` | build/gds/lna_core.gds, with the Magic script in build/layout/lna_core/ |
 | Guard ring | `make guard-ring` | a line that starts `guard ring:` |
 | Sign-off | `make signoff` | build/signoff/vglna/report.json |
+| Device fit | `make ekv` (`python -m baflin.ekv_fit`) | baflin/data/ekv.json, committed |
+| Equations against ngspice | `make acceptance` (`python -m baflin.acceptance`) | a table of each case's hand and ngspice figures |
+| Hand figures | `make hand` (`python -m baflin.hand`), `python -m baflin.match CASE` | ladders, fault shifts, the seven-corner budget and the match search |
 
 The layout is drawn by Python that writes Magic Tcl. Every device comes from Magic's own generators (`magic::gencell`), and the script reads the generated cells back to find their terminals before it wires them.
 
@@ -50,6 +53,7 @@ DRC and LVS can't see a missing guard ring, because the layout without it is leg
 | Page | Contents |
 |---|---|
 | doc/lna_core.md | The input pair cell, its sizes, and its first look after extraction at the seven corners and six crossings |
+| doc/equations.md | The hand equations, the paper's equations and claims recomputed, and the comparison with ngspice |
 | doc/acc.md | Rules for the analog control circuit found before it exists |
 | doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
 
