@@ -1,16 +1,12 @@
 """Hand predictions against ngspice on the cases of tests/cases."""
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from baflin import design, ekv, equations, hand, match
+from baflin import ekv, equations, hand, kit, match
 from baflin.cases import CASES, CaseError, case_cell, load_case, quantities
 from baflin.netlist import spice
 
@@ -53,24 +49,12 @@ def predict(case):
 
 # ngspice
 
-def models_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CaseError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.exists():
-        raise CaseError(f"no SKY130 models under {root}")
-    return path
-
-
 def corner_of(name):
     """Process section and temperature of a corner of the locked specification."""
-    import tomllib
-    limits = tomllib.loads((design.ROOT / "signoff" / "vglna.limits.toml").read_text())
-    for corner in limits["corner"]:
-        if corner["name"] == name:
-            return corner["process"], corner["temp"]
-    raise CaseError(f"no corner {name}")
+    found = kit.corners()
+    if name not in found:
+        raise CaseError(f"no corner {name}")
+    return found[name]["process"], found[name]["temp"]
 
 
 def input_deck(case, cell_file):
@@ -220,16 +204,15 @@ def two_tone(case, folder, amplitudes):
     """IIP3 amplitude at LNAOUT from two runs whose tones differ; they must agree within 1 dB."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    models = models_path()
+    models = kit.models()
     section, temp = corner_of(case["corner"])
-    shutil.copy(models.parent.parent / "ngspice" / "spinit", folder / ".spiceinit")
     found = []
     for number, amplitude in enumerate(amplitudes):
         output = f"tones_{number}.txt"
         deck = folder / f"tones_{number}.sp"
         deck.write_text(f"* two tones on {case['name']}\n.lib {models} {section}\n.temp {temp}\n"
                         f"{two_tone_deck(case, amplitude, output)}\n.end\n")
-        run_ngspice(case, folder, deck)
+        kit.run(deck, NGSPICE_GUARD_SECONDS)
         data = read_columns(folder / output, 2)
         found.append(intercept(amplitude, tone_amplitudes(data[:, 0], data[:, 1])))
     spread = abs(20 * np.log10(found[0] / found[-1]))
@@ -249,48 +232,11 @@ def read_columns(path, columns):
     return data
 
 
-def run_ngspice(case, folder, deck):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                             env=environment, timeout=NGSPICE_GUARD_SECONDS)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise CaseError(f"{case['name']}: ngspice did not finish: {error}") from error
-    (folder / deck.with_suffix(".log").name).write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise CaseError(f"{case['name']}: ngspice exited with {run.returncode}")
-    return run
-
-
-def parse_figures(text, names):
-    """name = value lines; every name must be there once, as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        matched = re.match(r"^([a-z0-9_]+) = (\S+)\s*$", line)
-        if matched and matched.group(1) in names:
-            name = matched.group(1)
-            if name in found:
-                raise CaseError(f"{name} printed twice")
-            try:
-                value = float(matched.group(2))
-            except ValueError as error:
-                raise CaseError(f"{name}: cannot read {matched.group(2)!r}") from error
-            if not math.isfinite(value):
-                raise CaseError(f"{name}: {value}")
-            found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CaseError(f"ngspice printed no {', '.join(missing)}")
-    return found
-
-
 def simulate(case, folder):
     """Runs the case in ngspice with the kit's models, in its own folder, on one thread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    models = models_path()
     section, temp = corner_of(case["corner"])
-    shutil.copy(models.parent.parent / "ngspice" / "spinit", folder / ".spiceinit")
 
     if case["kind"] == "input":
         (folder / "cell.spice").write_text(spice.cell_text("lna_core", case_cell(case)))
@@ -300,10 +246,9 @@ def simulate(case, folder):
         body = back_end_deck(case)
         names = ["gm_on", "gain_db", "re_zout"]
     deck = folder / "case.sp"
-    deck.write_text(f"* acceptance case {case['name']}\n.lib {models} {section}\n.temp {temp}\n{body}\n.end\n")
+    deck.write_text(f"* acceptance case {case['name']}\n.lib {kit.models()} {section}\n.temp {temp}\n{body}\n.end\n")
 
-    run = run_ngspice(case, folder, deck)
-    found = parse_figures(run.stdout, names)
+    found = kit.figures(kit.run(deck, NGSPICE_GUARD_SECONDS), names)
     if "two_tone" in case:
         found["iip3_dbv"] = float(20 * np.log10(two_tone(case, folder, case["two_tone"])))
     return found
@@ -347,7 +292,7 @@ def main(argv=None):
         try:
             case = load_case(path)
             rows = check(case, Path(args.out) / case["name"])
-        except (CaseError, ekv.ModelError) as error:
+        except (CaseError, ekv.ModelError, kit.KitError) as error:
             print(f"acceptance: {error}", file=sys.stderr)
             return 2
         for row in rows:

@@ -2,11 +2,7 @@
 import argparse
 import json
 import os
-import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,11 +10,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from baflin import ekv
-from baflin.design import ROOT
+from baflin import ekv, kit
 
-LIMITS = ROOT / "signoff" / "vglna.limits.toml"
-BUILD = ROOT / "build" / "ekv"
+BUILD = kit.ROOT / "build" / "ekv"
 GENERATOR = "python -m baflin.ekv_fit"
 
 
@@ -97,15 +91,6 @@ NOTE = ("EKV parameters of baflin.ekv fitted to the SKY130 BSIM4 models in ngspi
 
 # Corners and devices
 
-def corners(path=LIMITS):
-    try:
-        limits = tomllib.loads(Path(path).read_text())
-        found = {entry["name"]: {key: entry[key] for key in ("process", "vdd", "temp")} for entry in limits["corner"]}
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise FitError(f"cannot read the corners: {error}") from error
-    return found
-
-
 def select(names, known, what):
     if not names:
         return list(known)
@@ -113,16 +98,6 @@ def select(names, known, what):
     if unknown:
         raise FitError(f"unknown {what}: {', '.join(unknown)}")
     return list(dict.fromkeys(names))
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FitError("PDK_ROOT is not set")
-    models = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.exists():
-        raise FitError(f"no SKY130 models at {models}")
-    return Path(root)
 
 
 # Deck
@@ -232,25 +207,6 @@ def deck(name, corner, devices, models):
 
 # ngspice output
 
-def read_figures(text, names):
-    figures = {}
-    for line in text.splitlines():
-        match = re.match(r"^(\w+) = (.*)$", line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise FitError(f"cannot parse the ngspice line {line.strip()!r}") from None
-        if not np.isfinite(value):
-            raise FitError(f"ngspice gave {line.strip()!r}")
-        figures[match.group(1)] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise FitError(f"ngspice printed no {', '.join(missing)}")
-    return figures
-
-
 def read_sweep(path, names, points):
     try:
         lines = Path(path).read_text().splitlines()
@@ -277,28 +233,17 @@ def read_sweep(path, names, points):
 
 
 def simulate(name, corner, devices, folder):
-    root = pdk_root()
-    models = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("sweep_*.txt"):
         stale.unlink()
-
-    # The kit's init selects ngspice's HSPICE compatibility mode, which its models expect
-    shutil.copy(root / "sky130A" / "libs.tech" / "ngspice" / "spinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(name, corner, devices, models))
-
-    # The timeout only guards against a hung process; a corner takes well under a minute
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise FitError(f"{name}: ngspice stopped with {run.returncode}, see {folder / 'ngspice.log'}")
+    (folder / "deck.sp").write_text(deck(name, corner, devices, kit.models()))
+    output = kit.run(folder / "deck.sp")
 
     checks = ["check_model", "check_measured"]
     if any(device.idles for device in devices):
         checks += ["idle_check_model", "idle_check_measured"]
-    figures = read_figures(run.stdout, [*checks, *operating_figures(devices)])
+    figures = kit.figures(output, [*checks, *operating_figures(devices)])
     check_gate(name, figures["check_model"], figures["check_measured"])
     if "idle_check_model" in figures:
         check_gate(name, figures["idle_check_model"], figures["idle_check_measured"])
@@ -471,12 +416,12 @@ def characterise(name, corner, devices, build):
     return fitted
 
 
-def run(out, corner_names=(), device_keys=(), build=BUILD, limits=LIMITS):
-    known_corners = corners(limits)
+def run(out, corner_names=(), device_keys=(), build=BUILD, limits=kit.LIMITS):
+    known_corners = kit.corners(limits)
     known_devices = {device.key: device for device in DEVICES}
     chosen_corners = select(corner_names, known_corners, "corner")
     devices = [known_devices[key] for key in select(device_keys, known_devices, "device")]
-    pdk_root()
+    kit.root()
 
     # A partial run updates the table already at out; a full one writes it afresh
     out = Path(out)
@@ -511,7 +456,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         run(args.out, args.corner, args.device)
-    except (FitError, subprocess.TimeoutExpired) as error:
+    except (FitError, kit.KitError) as error:
         print(f"ekv_fit: {error}", file=sys.stderr)
         return 2
     print(args.out)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from baflin import acceptance, cases, equations, match
+from baflin import acceptance, cases, equations, kit, match
 
 CASES = sorted(cases.CASES.glob("*.json"))
 
@@ -83,12 +83,12 @@ def test_back_end_case_needs_four_followers(tmp_path):
     "gm_on = 1e-3\ngain_db = 1e-3x\nre_zout = 26\n",
 ])
 def test_unreadable_ngspice_output_fails(text):
-    with pytest.raises(cases.CaseError):
-        acceptance.parse_figures(text, ["gm_on", "gain_db", "re_zout"])
+    with pytest.raises(kit.KitError):
+        kit.figures(text, ["gm_on", "gain_db", "re_zout"])
 
 
 def test_ngspice_output_is_read():
-    figures = acceptance.parse_figures("note\ngm_on = 1e-3\ngain_db = -7.5\nre_zout = 26\n", ["gm_on", "gain_db", "re_zout"])
+    figures = kit.figures("note\ngm_on = 1e-3\ngain_db = -7.5\nre_zout = 26\n", ["gm_on", "gain_db", "re_zout"])
     assert figures == {"gm_on": 1e-3, "gain_db": -7.5, "re_zout": 26.0}
 
 

@@ -1,13 +1,10 @@
 """The EKV table held to ngspice, and the fit arithmetic held to synthetic data."""
 import json
-import os
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from baflin import ekv, ekv_fit
+from baflin import ekv, ekv_fit, kit
 
 CORNER = "tt_27"
 KIND, LENGTH = "nfet_01v8_lvt", 0.15
@@ -35,12 +32,10 @@ def test_table_point_regenerates(fresh):
 
 def test_gm_against_operating_point(tmp_path):
     # Half the fingers of the fitted device, at IC 1.4. ekv.point gave gm 3.7 % low here.
-    root = ekv_fit.pdk_root()
-    shutil.copy(root / "sky130A" / "libs.tech" / "ngspice" / "spinit", tmp_path / ".spiceinit")
     device = f"m.xm1.msky130_fd_pr__{KIND}"
     (tmp_path / "op.sp").write_text(
         f"* {DEVICE} operating point\n"
-        f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+        f".lib {kit.models()} tt\n"
         ".temp 27\n"
         f"XM1 d g 0 0 sky130_fd_pr__{KIND} W=20 L={LENGTH} nf=8\n"
         "Vd d 0 0.6\n"
@@ -54,10 +49,8 @@ def test_gm_against_operating_point(tmp_path):
         ".endc\n"
         ".end\n"
     )
-    run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert run.returncode == 0, run.stdout + run.stderr
-    figures = ekv_fit.read_figures(run.stdout, ["gm", "drain", "body"])
+    output = kit.run(tmp_path / "op.sp")
+    figures = kit.figures(output, ["gm", "drain", "body"])
 
     model = ekv.point(KIND, 20, LENGTH, figures["drain"], CORNER)
     assert model["gm"] == pytest.approx(figures["gm"], rel=0.15)
@@ -150,8 +143,8 @@ def test_zero_current_fails():
 
 
 def test_unparseable_output_fails(tmp_path):
-    with pytest.raises(ekv_fit.FitError, match="cannot parse"):
-        ekv_fit.read_figures("check_model = 7.39e-15\ncheck_measured = 7.38e-1x5\n", ["check_model", "check_measured"])
+    with pytest.raises(kit.KitError, match="cannot parse"):
+        kit.figures("check_model = 7.39e-15\ncheck_measured = 7.38e-1x5\n", ["check_model", "check_measured"])
 
     names = ["@m.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]", "@m.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"]
     path = tmp_path / "sweep_1.txt"
@@ -162,8 +155,8 @@ def test_unparseable_output_fails(tmp_path):
 
 def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(ekv_fit.FitError, match="PDK_ROOT is not set"):
-        ekv_fit.pdk_root()
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.root()
 
 
 # Idle follower
