@@ -45,6 +45,8 @@ def load_case(path):
     if case["kind"] not in QUANTITIES:
         raise CaseError(f"{path.name}: unknown kind {case['kind']!r}")
     _number(case["freq"], f"{path.name}: freq")
+    if not isinstance(case["bench"], dict) or not isinstance(case.get("misses", {}), dict):
+        raise CaseError(f"{path.name}: bench and misses must be tables")
     for name, value in case["bench"].items():
         if name not in ("setting",):
             _number(value, f"{path.name}: bench.{name}")
@@ -59,6 +61,11 @@ def load_case(path):
     if unknown:
         raise CaseError(f"{path.name}: misses name unknown quantities {sorted(unknown)}")
     if case["kind"] == "input":
+        for key in ("vdd", "iref", "lg", "c_load", "setting"):
+            if key not in case["bench"]:
+                raise CaseError(f"{path.name}: bench has no {key}")
+        if case["bench"]["setting"] not in ("low", "mid", "high"):
+            raise CaseError(f"{path.name}: setting must be low, mid or high")
         case_cell(case)
     else:
         _check_back_end(case, path.name)

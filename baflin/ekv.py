@@ -96,12 +96,16 @@ def check_bias(kind, w, l, drain_current):
         raise ModelError(f"{kind}: bad size or current ({w}, {l}, {drain_current})")
 
 
-def point(kind, w, l, drain_current, corner="tt_27", path=PARAMS):
-    """Small-signal values of a device of total width w (um) and length l (um) at drain_current (A)."""
+def biased(kind, w, l, drain_current, corner, path):
+    """The fit, UT and Ispec of a device at a bias, after checking the bias."""
     check_bias(kind, w, l, drain_current)
     fit = params(kind, l, corner, path)
-    ut = thermal_voltage(fit["temp"])
-    specific = fit["i_spec_sq"] * w / l
+    return fit, thermal_voltage(fit["temp"]), fit["i_spec_sq"] * w / l
+
+
+def point(kind, w, l, drain_current, corner="tt_27", path=PARAMS):
+    """Small-signal values of a device of total width w (um) and length l (um) at drain_current (A)."""
+    fit, ut, specific = biased(kind, w, l, drain_current, corner, path)
     gm = float(gm_numeric(drain_current, specific, fit["n"], fit["lambda_c"], ut))
     q = float(charge_numeric(drain_current, specific))
     return {
@@ -129,10 +133,7 @@ def idle(kind, w, l, gate, corner="tt_27", path=PARAMS):
 
 def taylor(kind, w, l, drain_current, corner="tt_27", path=PARAMS):
     """(a1, a2, a3) of the drain current in the gate-source voltage about the bias."""
-    check_bias(kind, w, l, drain_current)
-    fit = params(kind, l, corner, path)
-    ut = thermal_voltage(fit["temp"])
-    specific = fit["i_spec_sq"] * w / l
+    fit, ut, specific = biased(kind, w, l, drain_current, corner, path)
     return tuple(float(term) for term in taylor_numeric(drain_current, specific, fit["n"], fit["lambda_c"], ut))
 
 

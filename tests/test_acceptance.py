@@ -38,8 +38,8 @@ def test_unusable_comparison_raises(kind, predicted, simulated):
 
 # Garbled inputs
 
-def write_case(tmp_path, changes=None, drop=None, text=None):
-    case = json.loads((cases.CASES / "lna_core.json").read_text())
+def write_case(tmp_path, changes=None, drop=None, text=None, name="lna_core"):
+    case = json.loads((cases.CASES / f"{name}.json").read_text())
     case.update(changes or {})
     if drop:
         del case[drop]
@@ -53,9 +53,13 @@ def write_case(tmp_path, changes=None, drop=None, text=None):
     {"text": "[]"},
     {"drop": "bench"},
     {"changes": {"kind": "mixer"}},
+    {"changes": {"bench": [1.2, 20e-6]}},
+    {"changes": {"misses": ["re_zin"]}},
     {"changes": {"freq": "500 MHz"}},
     {"changes": {"misses": {"noise": "not a quantity"}}},
     {"changes": {"sizes": {"ML1": {"w": 2.5, "l": 0.15, "nf": 16}}}},
+    {"changes": {"bench": {"vdd": 1.2, "iref": 20e-6, "lg": 22e-9, "c_load": 0.4e-12, "setting": "top"}}},
+    {"changes": {"bench": {"vdd": 1.2, "iref": 20e-6, "c_load": 0.4e-12, "setting": "low"}}},
 ])
 def test_garbled_case_fails(tmp_path, arguments):
     with pytest.raises(cases.CaseError):
@@ -68,12 +72,9 @@ def test_missing_case_fails(tmp_path):
 
 
 def test_back_end_case_needs_four_followers(tmp_path):
-    case = json.loads((cases.CASES / "followers_max_gain.json").read_text())
-    case["followers"] = case["followers"][:3]
-    path = tmp_path / "case.json"
-    path.write_text(json.dumps(case))
+    followers = json.loads((cases.CASES / "followers_max_gain.json").read_text())["followers"]
     with pytest.raises(cases.CaseError):
-        cases.load_case(path)
+        cases.load_case(write_case(tmp_path, {"followers": followers[:3]}, name="followers_max_gain"))
 
 
 @pytest.mark.parametrize("text", [
@@ -157,12 +158,8 @@ def test_fault_shift_against_ngspice(results):
 
 @pytest.mark.parametrize("changes", [{"open_leg": 6}, {"open_leg": True}, {"open_leg": "3"}, {"idle_gates": "off"}])
 def test_garbled_back_end_options_fail(tmp_path, changes):
-    case = json.loads((cases.CASES / "followers_min_gain.json").read_text())
-    case.update(changes)
-    path = tmp_path / "case.json"
-    path.write_text(json.dumps(case))
     with pytest.raises(cases.CaseError):
-        cases.load_case(path)
+        cases.load_case(write_case(tmp_path, changes, name="followers_min_gain"))
 
 
 def test_every_case_is_listed():
@@ -232,9 +229,5 @@ def test_garbled_two_tone_output_fails(tmp_path):
 
 @pytest.mark.parametrize("tones", [[0.05], [0.05, -0.02], [0.05, "28 mV"]])
 def test_garbled_tone_levels_fail(tmp_path, tones):
-    case = json.loads((cases.CASES / "followers_max_gain.json").read_text())
-    case["two_tone"] = tones
-    path = tmp_path / "case.json"
-    path.write_text(json.dumps(case))
     with pytest.raises(cases.CaseError):
-        cases.load_case(path)
+        cases.load_case(write_case(tmp_path, {"two_tone": tones}, name="followers_max_gain"))

@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
     make          # venvs, netlist and layout from source, then signoff run
     make test     # the tests
 
-.ci/run does the same, installs what it uses, and prints signoff/pending at the end.
+.ci/run does the same, installs what it uses, and prints signoff/pending at the end. The tests print each listed miss with its reason (pytest's `-rxX`). A listed miss is a case that fails and stays in without failing CI.
 
 ## Tools
 
