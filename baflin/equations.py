@@ -215,7 +215,7 @@ def match(freq, parts, source, setting="low"):
 
 # Follower
 
-vin_port, cg, rb, cgs, cj, gmb, gds, ysink = sp.symbols("v_in C_g R_b C_gs C_j g_mb g_ds Y_sink")
+cg, rb, cgs, cj, gmb, gds, ysink = sp.symbols("C_g R_b C_gs C_j g_mb g_ds Y_sink")
 
 
 def stamp_follower(network, jw, values, load=0):
@@ -281,7 +281,7 @@ def follower(freq, device, cg_value, rb_value, sink_admittance=0.0):
 
 # R-2R ladders
 
-series_r, shunt_y = sp.symbols("R_s Y_p")
+series_r = sp.symbols("R_s")
 
 
 def section_abcd(series_value, shunt_value):
@@ -336,8 +336,7 @@ def back_end(freq, paths, r_load=50.0):
     admittance = 0j
     for path in paths:
         source_impedance = path["z_follower"] + 1 / (1j * w * path["c_block"])
-        abcd = ladder_numeric(*path["ladder"]) if path["ladder"][0] else (1.0, 0.0, 0.0, 1.0)
-        short, conductance = path_norton(source_impedance, abcd)
+        short, conductance = path_norton(source_impedance, ladder_numeric(*path["ladder"]))
         current = current + path["gain_follower"] * short
         admittance = admittance + conductance
     z_block = 1 / admittance

@@ -48,7 +48,7 @@ def paths(followers, bench, corner, freq=FREQ, r_ladder=None, open_leg=None, iso
             "gain_follower": gain,
             "z_follower": impedance,
             "c_block": follower["c_block"],
-            "ladder": equations.ladder(resistance, sections, leg) if sections else ([], []),
+            "ladder": equations.ladder(resistance, sections, leg),
         })
     return built
 

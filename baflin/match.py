@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from baflin import design, ekv, equations
+from baflin import cases, design, ekv, equations
 
 GRID = np.arange(470e6, 880e6 + 1, 10e6)
 SPOTS = (470e6, 550e6, 630e6, 700e6, 760e6, 800e6, 880e6)
@@ -207,7 +207,6 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_27")
     args = parser.parse_args(argv)
 
-    from baflin import cases
     try:
         case = cases.load_case(args.case)
         cell = cases.case_cell(case)
