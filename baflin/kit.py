@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -11,6 +10,7 @@ from baflin.design import ROOT
 
 LIMITS = ROOT / "signoff" / "vglna.limits.toml"
 GUARD_SECONDS = 900
+ONE_THREAD = "set num_threads=1"
 
 
 class KitError(ValueError):
@@ -42,8 +42,10 @@ def corners(path=LIMITS):
 def run(deck, guard_seconds=GUARD_SECONDS):
     """Runs one deck in its own folder on one thread and keeps its log beside it; returns what it printed."""
     deck = Path(deck)
-    # the kit's init selects ngspice's HSPICE compatibility mode, which its models expect
-    shutil.copy(root() / "sky130A" / "libs.tech" / "ngspice" / "spinit", deck.parent / ".spiceinit")
+    # The kit's init selects ngspice's HSPICE compatibility mode, which its models expect. ngspice
+    # ignores OMP_NUM_THREADS and starts two OpenMP threads for BSIM4 unless num_threads says otherwise.
+    init = (root() / "sky130A" / "libs.tech" / "ngspice" / "spinit").read_text()
+    (deck.parent / ".spiceinit").write_text(init.rstrip("\n") + "\n" + ONE_THREAD + "\n")
     # the timeout only guards against a hung process
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,

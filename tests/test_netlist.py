@@ -16,6 +16,7 @@ from baflin import design  # noqa: E402
 from baflin.netlist import spice  # noqa: E402
 
 CELL = "lna_core"
+CELLS = ("lna_core", "buffers", "attenuator")
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "PDK_ROOT is not set"))
 RELATIVE = 1e-6
@@ -23,7 +24,7 @@ RELATIVE = 1e-6
 
 # Netlist reading
 
-def parse_netlist(path):
+def parse_netlist(path, cell=CELL):
     """Ports and instances of the one subcircuit in a SPICE file, instance names in lower case."""
     statements = []
     for raw in Path(path).read_text().splitlines():
@@ -43,7 +44,7 @@ def parse_netlist(path):
         head = tokens[0].lower()
         if head == ".subckt":
             assert ports is None, f"{path}: more than one subcircuit"
-            assert tokens[1] == CELL, f"{path}: subcircuit {tokens[1]}"
+            assert tokens[1] == cell, f"{path}: subcircuit {tokens[1]}"
             ports = tokens[2:]
         elif head == ".ends":
             continue
@@ -62,38 +63,39 @@ def parse_netlist(path):
     return ports, devices
 
 
-def described_devices(sizing_path=design.SIZING):
+def described_devices(cell_name=CELL, sizing_path=design.SIZING):
     """What the netlist must hold, read straight from the two JSON files."""
     sizing = json.loads(Path(sizing_path).read_text())
-    cell = json.loads((ROOT / sizing["cells"]).read_text())[CELL]
-    sizes = sizing["sizes"][CELL]
+    cell = json.loads((ROOT / sizing["cells"]).read_text())[cell_name]
+    sizes = sizing["sizes"][cell_name]
 
     expected = {}
     for name, device in cell["devices"].items():
         size = sizes[name]
         kind = device["kind"]
-        if kind == "res_xhigh_po":
+        count = size.get("count", 1)
+        suffixes = [f"_{unit}" for unit in range(count)] if count > 1 else [""]
+        if kind in ("res_xhigh_po", "res_high_po"):
             width = f"{size['w']:.2f}".replace(".", "p")
             expected[f"x{name.lower()}"] = {
-                "model": f"sky130_fd_pr__res_xhigh_po_{width}",
+                "model": f"sky130_fd_pr__{kind}_{width}",
                 "nets": [device["p"], device["n"], device["b"]],
                 "params": {"l": size["l"]},
             }
         elif kind == "cap_mim_m3_1":
-            count = size.get("count", 1)
-            for unit in range(count):
-                suffix = f"_{unit}" if count > 1 else ""
+            for suffix in suffixes:
                 expected[f"x{name.lower()}{suffix}"] = {
                     "model": "sky130_fd_pr__cap_mim_m3_1",
                     "nets": [device["top"], device["bot"]],
                     "params": {"w": size["w"], "l": size["l"]},
                 }
         else:
-            expected[f"x{name.lower()}"] = {
-                "model": f"sky130_fd_pr__{kind}",
-                "nets": [device[pin] for pin in ("d", "g", "s", "b")],
-                "params": {"w": size["w"] * size["nf"], "l": size["l"], "nf": size["nf"]},
-            }
+            for suffix in suffixes:
+                expected[f"x{name.lower()}{suffix}"] = {
+                    "model": f"sky130_fd_pr__{kind}",
+                    "nets": [device[pin] for pin in ("d", "g", "s", "b")],
+                    "params": {"w": size["w"] * size["nf"], "l": size["l"], "nf": size["nf"]},
+                }
     return cell["ports"], expected
 
 
@@ -124,11 +126,26 @@ def fallback(tmp_path_factory):
 
 # Fallback against the description
 
-def test_fallback_holds_the_description(fallback):
-    ports, devices = parse_netlist(fallback)
-    described_ports, expected = described_devices()
+@pytest.mark.parametrize("cell", CELLS)
+def test_fallback_holds_the_description(cell, tmp_path):
+    ports, devices = parse_netlist(spice.write(cell, tmp_path), cell)
+    described_ports, expected = described_devices(cell)
     assert ports == described_ports
     assert differences(devices, expected) == []
+
+
+def test_buffers_hold_four_followers_with_mb1_repeated():
+    _, expected = described_devices("buffers")
+    followers = sorted(name for name, device in expected.items() if device["model"].endswith("nfet_03v3_nvt"))
+    assert followers == ["xmb1_0", "xmb1_1", "xmb1_2", "xmb1_3", "xmb2", "xmb3", "xmb4"]
+    assert all(expected[name]["params"]["w"] <= design.NVT_MAX_WIDTH for name in followers)
+
+
+def test_attenuator_ladders_have_two_four_and_six_sections():
+    _, expected = described_devices("attenuator")
+    shunts = [name for name in expected if name.startswith("xrsh")]
+    assert [sum(name.startswith(f"xrsh{path}_") for name in shunts) for path in (2, 3, 4)] == [2, 4, 6]
+    assert all(expected[name]["nets"][1] == "VSS" for name in shunts)
 
 
 def test_comparison_catches_a_size_just_past_the_tolerance(fallback):
@@ -167,22 +184,25 @@ def test_unparsed_netlist_line_fails(tmp_path):
 
 # Hdl21 generator against the fallback
 
-def test_hdl21_netlist_matches_fallback(fallback, tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_hdl21_netlist_matches_fallback(cell, tmp_path):
     if not HDL21_PYTHON.exists():
         pytest.fail(f"no Hdl21 venv at {HDL21_PYTHON} (see baflin/netlist/hdl21-requirements.txt)")
     run = subprocess.run(
-        [str(HDL21_PYTHON), "-m", "baflin", "netlist", CELL, "--writer", "hdl21", "--out", str(tmp_path)],
+        [str(HDL21_PYTHON), "-m", "baflin", "netlist", cell, "--writer", "hdl21", "--out", str(tmp_path / "hdl21")],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert run.returncode == 0, run.stderr
-    written = tmp_path / f"{CELL}.spice"
+    written = tmp_path / "hdl21" / f"{cell}.spice"
     assert run.stdout.strip() == str(written)
 
     # SPICE names are case-blind, and Hdl21 writes the x prefix in lower case
-    hdl21_ports, hdl21_devices = parse_netlist(written)
-    fallback_ports, fallback_devices = parse_netlist(fallback)
+    hdl21_ports, hdl21_devices = parse_netlist(written, cell)
+    fallback_ports, fallback_devices = parse_netlist(spice.write(cell, tmp_path / "fallback"), cell)
     assert hdl21_ports == fallback_ports
     assert differences(hdl21_devices, fallback_devices) == []
+    _, expected = described_devices(cell)
+    assert differences(hdl21_devices, expected) == []
 
 
 def test_hdl21_generator_imports_nothing_else():
@@ -212,16 +232,16 @@ def test_hdl21_generator_fails_on_a_garbled_description(tmp_path):
 
 # Garbled descriptions
 
-def garbled_sizing(tmp_path, device, kind=None, size=None, drop_size=False):
+def garbled_sizing(tmp_path, device, kind=None, size=None, drop_size=False, cell=CELL):
     """A copy of the description with one device changed, as a sizing file."""
     sizing = json.loads(design.SIZING.read_text())
     cells = json.loads((ROOT / sizing["cells"]).read_text())
     if kind is not None:
-        cells[CELL]["devices"][device]["kind"] = kind
+        cells[cell]["devices"][device]["kind"] = kind
     if size is not None:
-        sizing["sizes"][CELL][device].update(size)
+        sizing["sizes"][cell][device].update(size)
     if drop_size:
-        del sizing["sizes"][CELL][device]
+        del sizing["sizes"][cell][device]
 
     cells_path = tmp_path / "cells.json"
     cells_path.write_text(json.dumps(cells))
@@ -240,14 +260,24 @@ def garbled_sizing(tmp_path, device, kind=None, size=None, drop_size=False):
     ({"device": "CN1", "size": {"l": 1.99}}, "MIM l outside"),
     ({"device": "CC", "size": {"count": 0}}, "bad count"),
     ({"device": "MR", "size": {"nf": 0}}, "bad size"),
+    ({"device": "MB1", "size": {"count": 0}, "cell": "buffers"}, "bad size"),
+    ({"device": "MB2", "size": {"nf": 11}, "cell": "buffers"}, "wider than 100 um"),
+    ({"device": "RSH4_3", "size": {"w": 5.0}, "cell": "attenuator"}, "res_high_po width must be one of"),
+    ({"device": "RSE2_0", "drop_size": True, "cell": "attenuator"}, "RSE2_0: no size"),
 ])
 def test_garbled_description_fails(tmp_path, change, message):
     sizing = garbled_sizing(tmp_path, **change)
+    cell = change.get("cell", CELL)
     with pytest.raises(design.DesignError, match=message):
         design.load(sizing)
     with pytest.raises(design.DesignError):
-        spice.write(CELL, tmp_path / "out", sizing)
-    assert not (tmp_path / "out" / f"{CELL}.spice").exists()
+        spice.write(cell, tmp_path / "out", sizing)
+    assert not (tmp_path / "out" / f"{cell}.spice").exists()
+
+
+def test_a_follower_of_exactly_100_um_loads(tmp_path):
+    cells, _ = design.load(garbled_sizing(tmp_path, device="MB2", size={"w": 10.0, "nf": 10}, cell="buffers"))
+    assert cells["buffers"]["devices"]["MB2"]["w"] * cells["buffers"]["devices"]["MB2"]["nf"] == 100.0
 
 
 @pytest.mark.parametrize("size", [{"l": 0.5}, {"w": 30.0}, {"w": 2.0}])
@@ -277,8 +307,9 @@ def test_fallback_operating_point(fallback, tmp_path):
     assert models.exists(), f"no SKY130 models at {models}"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
 
-    # The kit's ngspice init selects the HSPICE compatibility mode, which it expects
-    shutil.copy(PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit", tmp_path / ".spiceinit")
+    # The kit's ngspice init selects the HSPICE compatibility mode, which it expects; one OpenMP thread
+    init = (PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit").read_text()
+    (tmp_path / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     deck = tmp_path / "deck.sp"
     deck.write_text(
         f"* {CELL} DC operating point\n"
