@@ -74,9 +74,12 @@ def load_case(path):
 
 def case_cell(case):
     """lna_core with the case's own sizes, through the design's own reader."""
+    described = json.loads((design.ROOT / "design" / "vglna.cells.json").read_text())
     with tempfile.TemporaryDirectory() as folder:
+        cells_path = Path(folder) / "cells.json"
+        cells_path.write_text(json.dumps({"lna_core": described["lna_core"]}))
         sizing = Path(folder) / "sizing.json"
-        sizing.write_text(json.dumps({"cells": "design/vglna.cells.json", "sizes": {"lna_core": case["sizes"]}}))
+        sizing.write_text(json.dumps({"cells": str(cells_path), "sizes": {"lna_core": case["sizes"]}}))
         try:
             cells, _ = design.load(sizing)
         except design.DesignError as error:

@@ -5,7 +5,15 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "vglna.sizing.json"
 
 MOS_KINDS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "pfet_01v8", "nfet_01v8", "nfet_03v3_nvt")
+RES_KINDS = ("res_xhigh_po", "res_high_po")
 RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+# the kit refuses a wider nfet_03v3_nvt in one instance, so wide followers are repeated
+NVT_MAX_WIDTH = 100.0
+
+# res_high_po at the kit's typical section: one contact end (ohms) and the body per um of length
+HIGH_PO = {0.35: (589.99, 1112.41), 0.69: (389.90, 491.36), 1.41: (254.77, 230.05),
+           2.85: (130.36, 113.56), 5.73: (68.05, 56.46)}
 
 
 class DesignError(ValueError):
@@ -47,11 +55,13 @@ def check_device(cell_name, name, device):
         for key in ("d", "g", "s", "b", "w", "l", "nf"):
             if key not in device:
                 raise DesignError(f"{where}: missing {key}")
-        if device["w"] <= 0 or device["l"] <= 0 or int(device["nf"]) < 1:
+        if device["w"] <= 0 or device["l"] <= 0 or int(device["nf"]) < 1 or int(device.get("count", 1)) < 1:
             raise DesignError(f"{where}: bad size")
-    elif kind == "res_xhigh_po":
+        if kind == "nfet_03v3_nvt" and device["w"] * device["nf"] > NVT_MAX_WIDTH:
+            raise DesignError(f"{where}: nfet_03v3_nvt wider than {NVT_MAX_WIDTH:g} um in one instance")
+    elif kind in RES_KINDS:
         if device.get("w") not in RES_WIDTHS:
-            raise DesignError(f"{where}: res_xhigh_po width must be one of {sorted(RES_WIDTHS)}")
+            raise DesignError(f"{where}: {kind} width must be one of {sorted(RES_WIDTHS)}")
         if device.get("l", 0) < 0.5:
             raise DesignError(f"{where}: resistor shorter than 0.5 um")
     elif kind == "cap_mim_m3_1":
@@ -66,9 +76,15 @@ def check_device(cell_name, name, device):
 
 def model_name(device):
     kind = device["kind"]
-    if kind == "res_xhigh_po":
-        return f"sky130_fd_pr__res_xhigh_po_{RES_WIDTHS[device['w']]}"
+    if kind in RES_KINDS:
+        return f"sky130_fd_pr__{kind}_{RES_WIDTHS[device['w']]}"
     return f"sky130_fd_pr__{kind}"
+
+
+def instance_names(name, device):
+    """Instance names of a described device, one for each repeated instance or MIM unit."""
+    count = int(device.get("count", 1))
+    return [f"{name}_{unit}" for unit in range(count)] if count > 1 else [name]
 
 
 def mim_farads(w, l):
@@ -88,3 +104,16 @@ def xhigh_po_ohms(w, l, temp=25.0):
     body = 2000.0 * (l - 0.0592) / width * (1 - 2.47e-3 * rise + 2.7e-6 * rise ** 2)
     head = 188.2 / (width + 1.41) * (1 - 4.3e-4 * rise - 1.3e-5 * rise ** 2)
     return body + 2 * head
+
+
+def high_po_ohms(w, l, temp=27.0):
+    """res_high_po at the kit's typical section: the body follows its temperature coefficients, the end does not."""
+    end, per_um = HIGH_PO[w]
+    rise = temp - 27.0
+    return end + per_um * l * (1 + 0.514e-3 * rise + 0.122e-5 * rise ** 2)
+
+
+def high_po_length(w, ohms):
+    """Length of a res_high_po of this width that gives these ohms at 27 C."""
+    end, per_um = HIGH_PO[w]
+    return (ohms - end) / per_um

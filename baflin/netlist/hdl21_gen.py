@@ -20,24 +20,21 @@ def device_calls(cell_name, name, device, kit):
     module = kit[model]
     kind = device["kind"]
 
+    names = design.instance_names(name, device)
     if kind in design.MOS_KINDS:
         params = sky130.MosParams(w=device["w"] * device["nf"], l=device["l"], nf=int(device["nf"]))
         pins = {pin: device[pin] for pin in ("d", "g", "s", "b")}
-        return [(name, module(params), pins, ("w", "l", "nf"))]
+        return [(instance, module(params), pins, ("w", "l", "nf")) for instance in names]
 
-    if kind == "res_xhigh_po":
+    if kind in design.RES_KINDS:
         params = sky130.Sky130PrecResParams(l=device["l"])
         pins = {pin: device[pin] for pin in ("p", "n", "b")}
         return [(name, module(params), pins, ("l",))]
 
     # one instance per MIM unit, top plate on p
-    count = int(device.get("count", 1))
     params = sky130.Sky130MimParams(w=device["w"], l=device["l"])
     pins = {"p": device["top"], "n": device["bot"]}
-    return [
-        (f"{name}_{unit}" if count > 1 else name, module(params), pins, ("w", "l"))
-        for unit in range(count)
-    ]
+    return [(instance, module(params), pins, ("w", "l")) for instance in names]
 
 
 def build(cell_name, cell):

@@ -11,19 +11,16 @@ TEMPLATES = Path(__file__).parent / "templates"
 def device_lines(name, device):
     model = design.model_name(device)
     kind = device["kind"]
+    names = design.instance_names(name, device)
     if kind in design.MOS_KINDS:
         total = device["w"] * device["nf"]
         pins = " ".join(device[pin] for pin in ("d", "g", "s", "b"))
-        return [f"X{name} {pins} {model} W={total:g} L={device['l']:g} nf={device['nf']}"]
-    if kind == "res_xhigh_po":
+        return [f"X{instance} {pins} {model} W={total:g} L={device['l']:g} nf={device['nf']}" for instance in names]
+    if kind in design.RES_KINDS:
         return [f"X{name} {device['p']} {device['n']} {device['b']} {model} L={device['l']:g}"]
     # MIM units are written out one by one, top plate first
-    count = int(device.get("count", 1))
-    return [
-        f"X{name}{'_' + str(unit) if count > 1 else ''} {device['top']} {device['bot']} {model} "
-        f"W={device['w']:g} L={device['l']:g}"
-        for unit in range(count)
-    ]
+    return [f"X{instance} {device['top']} {device['bot']} {model} W={device['w']:g} L={device['l']:g}"
+            for instance in names]
 
 
 def cell_text(name, cell):
