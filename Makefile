@@ -1,10 +1,11 @@
 # Baflin: the committed design through sign-off, and the tests
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 HDL21_PYTHON ?= .venv-hdl21/bin/python
-CELLS = lna_core
+CELLS = lna_core buffers attenuator
+LAYOUT_CELLS = lna_core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout guard-ring ekv acceptance hand signoff test clean study-handover
+.PHONY: all venv netlist layout guard-ring ekv gmid acceptance hand budget signoff test clean study-handover
 
 all: venv
 	$(MAKE) netlist layout signoff
@@ -26,7 +27,7 @@ netlist:
 	$(foreach cell,$(CELLS),$(HDL21_PYTHON) -m baflin netlist $(cell) --writer hdl21 --out build/netlist &&) true
 
 layout:
-	$(foreach cell,$(CELLS),$(PYTHON) -m baflin layout $(cell) &&) true
+	$(foreach cell,$(LAYOUT_CELLS),$(PYTHON) -m baflin layout $(cell) &&) true
 
 guard-ring:
 	$(PYTHON) -m baflin.layout.guard_ring build/gds/lna_core.gds --cell lna_core --devices ML1 ML2
@@ -35,12 +36,21 @@ guard-ring:
 ekv:
 	$(PYTHON) -m baflin.ekv_fit
 
+# device tables against IC and the passives, swept in ngspice, written to baflin/data/gmid.json
+gmid:
+	$(PYTHON) -m baflin.gmid
+
 # hand equations against ngspice on tests/cases, and the hand figures of doc/equations.md
 acceptance:
 	$(PYTHON) -m baflin.acceptance
 
 hand:
 	$(PYTHON) -m baflin.hand
+
+# short benches of the signal path at maximum gain at the seven corners, on the extracted input pair
+budget: netlist layout
+	signoff extract signoff/vglna.toml lna_core
+	$(PYTHON) -m baflin.short
 
 signoff:
 	signoff run signoff/vglna.toml
@@ -53,6 +63,7 @@ clean:
 
 # studies outside CI, plain ngspice with the kit's models
 study-handover:
-	mkdir -p build
-	sed "s|PDK_ROOT|$(PDK_ROOT)|" benches/studies/handover.sp > build/handover.sp
-	ngspice -b build/handover.sp 2>/dev/null | grep -E "^[a-z0-9_]+ = "
+	mkdir -p build/handover
+	sed "s|PDK_ROOT|$(PDK_ROOT)|" benches/studies/handover.sp > build/handover/handover.sp
+	echo "set num_threads=1" > build/handover/.spiceinit
+	cd build/handover && ngspice -b handover.sp 2>/dev/null | grep -E "^[a-z0-9_]+ = "

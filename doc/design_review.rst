@@ -4,8 +4,9 @@ Design review
 The design review of the plan lists sixteen findings against Baflin
 architecture, and the plan was changed for each of them. This file keeps every
 finding as it stands in this project, with the test or run that covers it here.
-Only the input pair cell ``lna_core`` is built so far, so most rows name the
-part that will cover them once it exists.
+Only the input pair cell ``lna_core`` is laid out so far, and the followers
+and ladders exist as schematics, so most rows name the part that will cover
+them once it exists.
 
 Findings
 --------
@@ -62,8 +63,12 @@ Findings
        and ladder equations to ngspice: four 100/0.5 um instances at 3 mA
        with R = 300 ohm give -7.2 dB by hand and -7.4 dB in ngspice from
        LNAOUT to RFOUT, and one instance gives -10.6 dB by hand at
-       R = 150 ohm. The first sizing's seven-corner table and the sparam bench
-       will cover it when MB1 and the ladders exist as cells.
+       R = 150 ohm. The followers and ladders now exist as the schematic
+       cells ``buffers`` and ``attenuator``, and the short sparam bench at the
+       seven corners behind the extracted input pair gives S21 of 10.5 to
+       14.8 dB with four instances at 3 mA and R = 300 ohm ("Signal path at
+       maximum gain", "First look"). The first sizing's table will cover the
+       rest.
    * - 4
      - Faults planted in the netlist generator never reach the extracted
        layout
@@ -102,9 +107,11 @@ Findings
        317 K at every corner.
      - Port resistors with noisy=0, and
        ``F = 1 + N_out / (|H|^2 * 4k * 290 K * Rs)`` computed in the bench.
-     - Not covered yet. A test of the noise bench on a matched 50 ohm
-       attenuator, whose NF equals its loss, will cover it when the noise
-       bench exists.
+     - Covered for the short noise bench. It writes both ports with
+       noisy=0 and computes F from the output noise, and tests/test_short.py
+       holds it within 0.01 dB to matched 6 dB and 10 dB attenuators at 27
+       and 125 C. The sign-off noise deck on the whole block will use the
+       same template.
    * - 7
      - The pending policy makes CI fail before the parts exist
      - medium
@@ -156,8 +163,9 @@ Findings
      - Partly covered. The hand IIP3 of doc/equations.md trades S21, IIP3
        and the supply current over the seven corners, and a two-tone run of
        the case followers_max_gain holds the follower's intercept to ngspice
-       within 0.2 dB. The iip3 bench at all corners will cover it when the
-       followers exist as cells.
+       within 0.2 dB. The short iip3 bench at the seven corners gives -10.9
+       to -16.9 dBm with S21 of 10.5 to 14.8 dB ("Signal path at maximum
+       gain"), so the row is not met yet. The first sizing will cover it.
    * - 12
      - An idle follower's feedthrough sets the minimum gain
      - high
@@ -184,8 +192,10 @@ Findings
      - S21 is budgeted at its lowest corner and IIP3 at its highest. The
        follower gates are AC-coupled and biased near 0.8 V, and a gm-holding
        bias keeps the gain spread within 2 dB.
-     - Not covered yet. The iip3 and sparam rows at all corners and the first
-       sizing's seven-corner table will cover it when the followers exist.
+     - Partly covered. The short iip3 and sparam benches run at all seven
+       corners. tt at -40 C has the most gain (14.8 dB) and ss at -40 C the
+       lowest intercept (-16.9 dBm), with LNAOUT at 0.26 V there. The first
+       sizing's seven-corner table will cover the rest.
    * - 14
      - The IIP3 tone rule puts the follower past its third-order region
      - medium
@@ -194,8 +204,11 @@ Findings
        would fail the row.
      - The tone powers are fixed in the bench so that each tone leaves RFOUT
        below about -24 dBm at the highest-gain corner.
-     - Not covered yet. The iip3 bench's two-power agreement check will cover
-       it when the bench exists.
+     - Covered for the short iip3 bench. Its tones are -45 and -40 dBm, each
+       tone leaves RFOUT at -25.3 dBm at the highest-gain corner, and the post
+       script fails when the two intercepts differ by more than 1 dB, which
+       tests/test_short.py checks at 0.99 and 1.01 dB. The two powers agree
+       within 0.73 dB at the seven corners of the first look.
    * - 15
      - The budget table's arithmetic did not match the trial
      - low

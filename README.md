@@ -2,7 +2,7 @@
 
 Baflin sizes one block, a 1.2 V variable-gain LNA for 470 to 880 MHz on SKY130, after "An Analog Controlled Variable Gain LNA with Tunable Frequency Bands". A specification goes in and device sizes come out, and every sizing is proved by building the block: a netlist, a Magic layout, extraction and sign-off. The design and its budget are described in doc/ and in the plan that the project started from.
 
-Today the input pair cell `lna_core` is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The hand equations of the sizing tool (input impedance and match, followers and ladders, linearity and fault shifts) are derived and held to ngspice. The rest of the block is listed in signoff/pending.
+Today the input pair cell `lna_core` is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The followers (`buffers`) and the R-2R ladders (`attenuator`) exist as schematics from the same description, and short benches measure the signal path at maximum gain at the seven corners. The sizing tool has its hand equations, held to ngspice, and device tables of the kit at the seven corners. The rest of the block is listed in signoff/pending.
 
 ## Set-up
 
@@ -25,13 +25,17 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 
 | Step | Command | Output |
 |---|---|---|
-| Netlist | `make netlist` (`python -m baflin netlist CELL --writer hdl21` in the Hdl21 venv) | build/netlist/lna_core.spice |
+| Netlist | `make netlist` (`python -m baflin netlist CELL --writer hdl21` in the Hdl21 venv) | build/netlist/lna_core.spice, buffers.spice and attenuator.spice |
 | Layout | `make layout` | build/gds/lna_core.gds, with the Magic script in build/layout/lna_core/ |
 | Guard ring | `make guard-ring` | a line that starts `guard ring:` |
 | Sign-off | `make signoff` | build/signoff/vglna/report.json |
 | Device fit | `make ekv` (`python -m baflin.ekv_fit`) | baflin/data/ekv.json, committed |
+| Device tables | `make gmid` (`python -m baflin.gmid`) | baflin/data/gmid.json, committed |
 | Equations against ngspice | `make acceptance` (`python -m baflin.acceptance`) | a table of each case's hand and ngspice figures |
 | Hand figures | `make hand` (`python -m baflin.hand`), `python -m baflin.match CASE` | ladders, fault shifts, the seven-corner budget and the match search |
+| Short benches | `make budget` (`signoff extract`, then `python -m baflin.short`) | S11, S21, NF, IIP3, S22, supply current and headroom at maximum gain at the seven corners, build/short/extracted/figures.json |
+
+The device tables that the plan calls baflin/devices.py are baflin/gmid.py here, because baflin/layout/devices.py already names the layout's device module.
 
 The layout is drawn by Python that writes Magic Tcl. Every device comes from Magic's own generators (`magic::gencell`), and the script reads the generated cells back to find their terminals before it wires them.
 
@@ -42,7 +46,7 @@ The sign-off netlist is written by Hdl21 with sky130-hdl21's named kit devices. 
 - sky130-hdl21 writes every field of its parameter classes on every device (junction areas and perimeters as formulas, `nrd` and `nrs` unlike the kit's defaults, `mult`, `m`, `mf`). The generator keeps only the sizes that the description sets (W, L and nf for MOS, L for resistors, W and L for MIM), so both netlists simulate alike.
 - sky130-hdl21's mapping of generic devices gives a res_xhigh_po with L equal to its width and fails on a low-threshold MOS, so the generator uses the kit's named devices directly.
 
-No part of lna_core needs the jinja2 writer in the sign-off netlist.
+No part of the three cells needs the jinja2 writer in the sign-off netlist.
 
 ## Layout checks of our own
 
@@ -54,10 +58,12 @@ DRC and LVS can't see a missing guard ring, because the layout without it is leg
 |---|---|
 | doc/lna_core.md | The input pair cell, its sizes, and its first look after extraction at the seven corners and six crossings |
 | doc/equations.md | The hand equations, the paper's equations and claims recomputed, and the comparison with ngspice |
+| doc/gmid.md | The device tables and the passives at the seven corners |
+| doc/budget.md | The followers and ladders as cells, the short benches, and the first look at the signal path at maximum gain |
 | doc/acc.md | Rules for the analog control circuit found before it exists |
 | doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
 
-Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). Neither is part of sign-off.
+Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). Neither is part of sign-off.
 
 ## CI time
 
