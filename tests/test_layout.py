@@ -1,5 +1,6 @@
 import pytest
 
+from baflin import design
 from baflin.layout import devices, lna_core, magic
 
 TRACKS = {"A": 1000, "B": 2000}
@@ -70,3 +71,18 @@ def test_magic_failure_is_an_error(tmp_path):
     script.write_text("no_such_command\nquit -noprompt\n")
     with pytest.raises(magic.MagicError):
         magic.run(script, tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [("CN1", "CN0"), ("CN0", "CN1")])
+def test_probe_again_with_other_sizes_matches_a_fresh_probe(tmp_path, first, second):
+    cells, _ = design.load()
+    committed = cells["lna_core"]["devices"]
+
+    def resized(name):
+        return [dict(device, w=21.1, l=21.1) if key == name else device for key, device in committed.items()]
+
+    devices.probe(resized(first), tmp_path / "again")
+    again = devices.probe(resized(second), tmp_path / "again")
+    fresh = devices.probe(resized(second), tmp_path / "fresh")
+    assert {key: (geo.width, geo.height) for key, geo in again.items()} == \
+        {key: (geo.width, geo.height) for key, geo in fresh.items()}

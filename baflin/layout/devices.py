@@ -92,6 +92,10 @@ def probe(devices, work_dir):
     """Draw each distinct device once and read back its terminal shapes."""
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
+    # Cells left on disk by an earlier probe with other sizes broke the next probe (an instance went
+    # missing from probe.mag, or a later layout shorted VSS to SW1), so they go first
+    for stale in work_dir.glob("*.mag"):
+        stale.unlink()
     script = magic.Script("probe")
     names = {}
     x = 0
