@@ -183,8 +183,11 @@ def mos_gate_bar(geo):
 
 
 def mr_drain_y(geo):
-    column = geo.columns[1]
-    return (column[1] + column[3]) // 2
+    low, high = geo.columns[1][1], geo.columns[1][3]
+    if high - low >= 200:
+        # a tall finger has its drain strap over the upper half, clear of the source strap
+        return ((low + high) // 2 + 30 + high + 10) // 2
+    return (low + high) // 2
 
 
 def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
