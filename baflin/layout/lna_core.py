@@ -12,15 +12,21 @@ from baflin.layout.magic import MagicError, um
 M3_HALF = 50            # riser half width
 M3_SPACE = 70           # riser to riser, a little over the 0.3 um rule
 RISER_END = 40          # riser metal past its two via centres
-RISER_CLEAR = 2 * M3_HALF + M3_SPACE
 TRACK_HALF = 60
 TRACK_PITCH = 220
+TRACK_SPACE = TRACK_PITCH - 2 * TRACK_HALF
 VIA_HALF = 30           # half of a via2 or via1 area
+GATE_BUS = um(1.6)      # ML1's gate bus, and the RFIN trunk that rises from it
+
+# RFIN carries the signal to the Cn array as well as to ML1, so its track and risers are wide
+TRACK_HALVES = {"RFIN": um(1.25)}
+RISER_HALVES = {"RFIN": um(0.5)}
 
 ROW_ORDER = ["MR", "RB1", "RB2", "RF", "ML1", "ML2", "MS1", "MS2"]
 CAP_ORDER = ["CF", "CC", "CN0", "CN1", "CN2"]
 TRACKS = ["VSS", "LNAOUT", "RFIN", "GP", "FB", "X1", "X2"]
 PAIR = ("ML1", "ML2")
+INPUT = "ML1"
 
 
 class Plan:
@@ -29,15 +35,35 @@ class Plan:
     def __init__(self):
         self.risers = []
 
-    def riser(self, net, x, y_from, name):
-        self.risers.append({"net": net, "x": x, "y": y_from, "name": name})
+    def riser(self, net, x, y_from, name, half=M3_HALF):
+        self.risers.append({"net": net, "x": x, "y": y_from, "name": name, "half": half})
 
-    def free_x(self, candidates, name):
+    def free_x(self, candidates, name, half=M3_HALF):
         """First candidate x that keeps clear of every riser planned so far."""
         for x in candidates:
-            if all(abs(x - r["x"]) >= RISER_CLEAR for r in self.risers):
+            if all(abs(x - r["x"]) >= clearance(r, {"half": half}) for r in self.risers):
                 return x
         raise MagicError(f"{name}: no free place for a riser")
+
+
+def clearance(a, b):
+    """Least distance between the centres of two risers."""
+    return a.get("half", M3_HALF) + b.get("half", M3_HALF) + M3_SPACE
+
+
+def track_half(net):
+    return TRACK_HALVES.get(net, TRACK_HALF)
+
+
+def channel(bottom):
+    """Centre of each track, stacked up from bottom."""
+    track_y = {}
+    y = bottom - TRACK_SPACE - TRACK_HALF
+    for net in TRACKS:
+        y += TRACK_SPACE + track_half(net)
+        track_y[net] = y
+        y += track_half(net)
+    return track_y, y
 
 
 def draw(script, cell, geos):
@@ -99,8 +125,8 @@ def draw(script, cell, geos):
 
     # channel of tracks over the row
     channel_y = row_top + um(3.0)
-    track_y = {net: channel_y + k * TRACK_PITCH for k, net in enumerate(TRACKS)}
-    cap_y = channel_y + len(TRACKS) * TRACK_PITCH + um(3.0)
+    track_y, channel_top = channel(channel_y)
+    cap_y = channel_top + TRACK_SPACE + um(3.0)
 
     # capacitor row over the channel
     cap_x = 0
@@ -124,7 +150,7 @@ def draw(script, cell, geos):
     ports.update({
         "VSS": ("metal2", (-um(3), vss_rail[0], row_right, vss_rail[1])),
         "VDD": ("metal3", (-um(3), vdd_rail[0], row_right, vdd_rail[1])),
-        "RFIN": ("metal2", track_span(plan, "RFIN", track_y)),
+        "RFIN": ("metal3", trunk_foot(plan, f"{INPUT}.g", track_y)),
         "LNAOUT": ("metal2", track_span(plan, "LNAOUT", track_y)),
     })
     for switch, port in (("MS1", "SW1"), ("MS2", "SW2")):
@@ -194,16 +220,11 @@ def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
     split = (low + high) // 2
     supply = device["s"]
 
-    # gate straps and the bar that joins them
-    bar = mos_gate_bar(geo)
-    bar = (bar[0] + x0, bar[1] + y0, bar[2] + x0, bar[3] + y0)
-    for pads in (geo.gates_top, geo.gates_bottom):
-        if not pads:
-            continue
-        y1 = min(r[1] for r in pads) + y0 - 6
-        y2 = max(r[3] for r in pads) + y0 + 6
-        script.paint("metal1", min(r[0] for r in pads) + x0 - 12, y1, bar[2], y2)
-    script.paint("metal1", *bar)
+    if name == INPUT:
+        input_gate(script, plan, device["g"], geo, x0, y0)
+        bar = None
+    else:
+        bar = gate_straps(script, geo, x0, y0)
 
     ring_x, _, _ = ring_strap(script, geo, x0, y0)
 
@@ -251,12 +272,42 @@ def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
         dy = (drain_strap[1] + drain_strap[3]) // 2
         script.via_at("via2", dx, dy)
         plan.riser(device["d"], dx, dy, f"{name}.d")
-    if device["g"] not in ("SW1", "SW2", "IREF"):
+    if bar and device["g"] not in ("SW1", "SW2", "IREF"):
         gx = (bar[0] + bar[2]) // 2
         gy = bar[3] - 40
         script.via("via1", bar[0] - 4, gy - 30, bar[2] + 4, gy + 30)
         script.via_at("via2", gx, gy)
         plan.riser(device["g"], gx, gy, f"{name}.g")
+
+
+def gate_straps(script, geo, x0, y0):
+    """Metal1 over each row of gate contacts, and the bar on the right that joins them."""
+    bar = mos_gate_bar(geo)
+    bar = (bar[0] + x0, bar[1] + y0, bar[2] + x0, bar[3] + y0)
+    for pads in (geo.gates_top, geo.gates_bottom):
+        if not pads:
+            continue
+        y1 = min(r[1] for r in pads) + y0 - 6
+        y2 = max(r[3] for r in pads) + y0 + 6
+        script.paint("metal1", min(r[0] for r in pads) + x0 - 12, y1, bar[2], y2)
+    script.paint("metal1", *bar)
+    return bar
+
+
+def input_gate(script, plan, net, geo, x0, y0):
+    """ML1's gate: wide metal1 straps over both rows of gate contacts, joined by a bus on the right
+    that stacks metal1 to metal3 and rises as the trunk of its net."""
+    pads = geo.gates_top + geo.gates_bottom
+    left = x0 + min(r[0] for r in pads) - 12
+    bus = (x0 + geo.width + um(0.2), y0 - um(0.5), x0 + geo.width + um(0.2) + GATE_BUS, y0 + geo.height + um(0.5))
+    script.paint("metal1", left, y0 + min(r[1] for r in geo.gates_top) - 6, bus[0], bus[3])
+    script.paint("metal1", left, bus[1], bus[0], y0 + max(r[3] for r in geo.gates_bottom) + 6)
+    for metal in ("metal1", "metal2", "metal3"):
+        script.paint(metal, *bus)
+    inner = (bus[0] + 10, bus[1] + 10, bus[2] - 10, bus[3] - 10)
+    script.via("via1", *inner)
+    script.via("via2", *inner)
+    plan.riser(net, (bus[0] + bus[2]) // 2, bus[3] - GATE_BUS // 2, f"{INPUT}.g", half=GATE_BUS // 2)
 
 
 def wire_resistor(script, plan, name, device, geo, x0, y0, vss_rail):
@@ -293,18 +344,24 @@ def wire_mim(script, plan, instance, device, geo, x0, y0, track_y):
 
     # bottom plate: a metal3 tongue down from its lower edge, near the left
     step = um(0.4)
-    bx = plan.free_x(range(plate[0] + um(1.0), top[2], step), f"{instance}.bot")
-    script.paint("metal3", bx - M3_HALF, plate[1] - um(1.0), bx + M3_HALF, plate[1] + 20)
-    plan.riser(device["bot"], bx, plate[1] - um(0.2), f"{instance}.bot")
+    half = RISER_HALVES.get(device["bot"], M3_HALF)
+    bx = plan.free_x(range(plate[0] + um(1.0), top[2], step), f"{instance}.bot", half)
+    script.paint("metal3", bx - half, plate[1] - um(1.0), bx + half, plate[1] + 20)
+    plan.riser(device["bot"], bx, plate[1] - um(0.2), f"{instance}.bot", half)
 
     # top plate: metal4 down past the plate's edge, then via3 to a riser
+    half = RISER_HALVES.get(device["top"], M3_HALF)
     centre = (top[0] + top[2]) // 2
     offsets = [k * step * sign for k in range(0, (top[2] - top[0]) // (2 * step)) for sign in (1, -1)]
-    tx = plan.free_x([centre + offset for offset in offsets], f"{instance}.top")
+    tx = plan.free_x([centre + offset for offset in offsets], f"{instance}.top", half)
     via_y = plate[1] - um(2.0)
-    script.paint("metal4", tx - 60, via_y - 50, tx + 60, top[1] + 100)
-    script.via_at("via3", tx, via_y)
-    plan.riser(device["top"], tx, via_y, f"{instance}.top")
+    if half > M3_HALF:
+        script.paint("metal4", tx - half, via_y - half, tx + half, top[1] + 100)
+        script.via("via3", tx - half + 12, via_y - half + 12, tx + half - 12, via_y + half - 12)
+    else:
+        script.paint("metal4", tx - 60, via_y - 50, tx + 60, top[1] + 100)
+        script.via_at("via3", tx, via_y)
+    plan.riser(device["top"], tx, via_y, f"{instance}.top", half)
 
 
 def riser_spans(risers, track_y):
@@ -312,8 +369,10 @@ def riser_spans(risers, track_y):
     for riser in risers:
         if riser["net"] not in track_y:
             raise MagicError(f"{riser['name']}: no track for net {riser['net']}")
+        # over a wide track the riser reaches across it for its via array
         target = track_y[riser["net"]]
-        spans.append((riser, min(riser["y"], target), max(riser["y"], target)))
+        beyond = track_half(riser["net"]) - TRACK_HALF
+        spans.append((riser, min(riser["y"], target - beyond), max(riser["y"], target + beyond)))
     return spans
 
 
@@ -326,7 +385,7 @@ def clashes(risers, track_y):
         for b, b1, b2 in spans[i + 1:]:
             if a["net"] == b["net"]:
                 continue
-            if a1 - reach < b2 + RISER_END and b1 - reach < a2 + RISER_END and abs(a["x"] - b["x"]) < RISER_CLEAR:
+            if a1 - reach < b2 + RISER_END and b1 - reach < a2 + RISER_END and abs(a["x"] - b["x"]) < clearance(a, b):
                 found.append((a["name"], b["name"]))
     return found
 
@@ -338,16 +397,27 @@ def draw_tracks(script, plan, track_y):
         raise MagicError("risers clash: " + ", ".join(f"{a} and {b}" for a, b in found))
 
     for riser, y1, y2 in riser_spans(plan.risers, track_y):
-        x = riser["x"]
-        script.paint("metal3", x - M3_HALF, y1 - RISER_END, x + M3_HALF, y2 + RISER_END)
-        script.via_at("via2", x, track_y[riser["net"]])
-    for net, y in track_y.items():
-        xs = [r["x"] for r in plan.risers if r["net"] == net]
-        if xs:
-            script.paint("metal2", min(xs) - 60, y - TRACK_HALF, max(xs) + 60, y + TRACK_HALF)
+        x, half, y = riser["x"], riser["half"], track_y[riser["net"]]
+        script.paint("metal3", x - half, y1 - RISER_END, x + half, y2 + RISER_END)
+        if half > M3_HALF:
+            reach = track_half(riser["net"]) - TRACK_HALF + RISER_END - 10
+            script.via("via2", x - half + 10, y - reach, x + half - 10, y + reach)
+        else:
+            script.via_at("via2", x, y)
+    for net in track_y:
+        if any(r["net"] == net for r in plan.risers):
+            script.paint("metal2", *track_span(plan, net, track_y))
+
+
+def trunk_foot(plan, name, track_y):
+    """Where a riser meets its track."""
+    trunk = next(r for r in plan.risers if r["name"] == name)
+    y, half = track_y[trunk["net"]], track_half(trunk["net"])
+    return (trunk["x"] - trunk["half"], y - half, trunk["x"] + trunk["half"], y + half)
 
 
 def track_span(plan, net, track_y):
-    xs = [r["x"] for r in plan.risers if r["net"] == net]
-    y = track_y[net]
-    return (min(xs) - 60, y - TRACK_HALF, max(xs) + 60, y + TRACK_HALF)
+    risers = [r for r in plan.risers if r["net"] == net]
+    y, half = track_y[net], track_half(net)
+    return (min(r["x"] - r["half"] for r in risers) - 10, y - half,
+            max(r["x"] + r["half"] for r in risers) + 10, y + half)

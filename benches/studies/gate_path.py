@@ -1,0 +1,96 @@
+"""Study: extracted wire resistance from the RFIN and VSS ports to the terminals that hang on them.
+
+Run from the project's root after `make netlist layout` and `signoff extract signoff/vglna.toml lna_core`:
+python benches/studies/gate_path.py [build/extracted/lna_core.spice]
+
+Each figure is the resistance from the port to a group of terminals tied together, through the
+resistors of the port's net alone, so a finger's poly counts and a device's channel does not.
+"""
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+SWITCHES = {"SW1": "ms1", "SW2": "ms2"}
+
+
+def net(node):
+    """Magic names a net's pieces NET__..., so the net is the part before."""
+    return node.split("__")[0]
+
+
+def read(path):
+    """The resistors, and the terminal groups of RFIN and VSS by name."""
+    resistors = []
+    groups = defaultdict(list)
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "RrXx":
+            continue
+        if fields[0][0] in "Rr":
+            resistors.append((fields[1], fields[2], float(fields[3])))
+        elif len(fields) >= 4 and fields[3] == MIM:
+            top, bottom = fields[1:3]
+            for own, other in ((top, bottom), (bottom, top)):
+                if net(own) in ("RFIN", "VSS"):
+                    groups[(net(own), f"cap_{net(other).lower()}")].append(own)
+        elif len(fields) >= 6 and fields[5] == NFET:
+            drain, gate, source, _ = fields[1:5]
+            if net(drain) == "VSS":
+                drain, source = source, drain
+            if net(gate) == "RFIN":
+                groups[("RFIN", "gates")].append(gate)
+                groups[("VSS", "ml1_sources")].append(source)
+            elif net(gate) in SWITCHES:
+                groups[("VSS", f"{SWITCHES[net(gate)]}_sources")].append(source)
+    if ("RFIN", "gates") not in groups:
+        raise SystemExit(f"{path}: no {NFET} with its gate on RFIN")
+    return resistors, groups
+
+
+def resistance(resistors, port, targets):
+    """Resistance from port to the targets tied together."""
+    tied = set(targets)
+
+    def merged(node):
+        return "TIED" if node in tied else node
+
+    edges = [(merged(a), merged(b), r) for a, b, r in resistors if net(a) == net(port) and merged(a) != merged(b)]
+    nodes = sorted({n for a, b, _ in edges for n in (a, b)} | {port, "TIED"})
+    index = {node: k for k, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for a, b, r in edges:
+        i, j = index[a], index[b]
+        laplacian[i, i] += 1 / r
+        laplacian[j, j] += 1 / r
+        laplacian[i, j] -= 1 / r
+        laplacian[j, i] -= 1 / r
+
+    # port grounded, one ampere into the tied terminals
+    keep = [k for k, node in enumerate(nodes) if node != port]
+    current = np.zeros(len(keep))
+    current[keep.index(index["TIED"])] = 1.0
+    volts = np.linalg.solve(laplacian[np.ix_(keep, keep)], current)
+    return volts[keep.index(index["TIED"])]
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else EXTRACTED
+    resistors, groups = read(path)
+    gates = groups[("RFIN", "gates")]
+    fingers = sorted(resistance(resistors, "RFIN", [gate]) for gate in gates)
+    print(f"fingers = {len(gates)}")
+    print(f"rfin_to_gates_ohm = {resistance(resistors, 'RFIN', gates):.2f}")
+    print(f"rfin_to_one_gate_ohm = {fingers[0]:.1f} to {fingers[-1]:.1f}")
+    for (port, name), nodes in sorted(groups.items()):
+        if name != "gates":
+            print(f"{port.lower()}_to_{name}_ohm = {resistance(resistors, port, nodes):.2f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
