@@ -28,6 +28,7 @@ class Geometry:
     width: int
     height: int
     columns: list = field(default_factory=list)     # MOS source and drain contacts, left to right
+    fingers: list = field(default_factory=list)     # MOS channels, left to right
     gates_top: list = field(default_factory=list)
     gates_bottom: list = field(default_factory=list)
     ring_left: tuple = None                          # MOS ring contact strip on the left side
@@ -65,6 +66,8 @@ def geometry(kind, mag_path, use_box):
             else:
                 geo.columns.append(shift(rect, dx, dy))
         geo.columns.sort()
+        channels = [rect for name, rects in layers.items() if name.startswith(("nmos", "pmos")) for rect in rects]
+        geo.fingers = sorted(shift(rect, dx, dy) for rect in channels)
         geo.gates_top.sort()
         geo.gates_bottom.sort()
         taps = layers.get("psubdiffcont", []) + layers.get("nsubdiffcont", [])

@@ -17,6 +17,7 @@ TRACK_PITCH = 220
 TRACK_SPACE = TRACK_PITCH - 2 * TRACK_HALF
 VIA_HALF = 30           # half of a via2 or via1 area
 GATE_BUS = um(1.6)      # ML1's gate bus, and the RFIN trunk that rises from it
+POLY_AROUND = 16        # poly around a gate contact, as the generator draws it
 
 # RFIN carries the signal to the Cn array as well as to ML1, so its track and risers are wide
 TRACK_HALVES = {"RFIN": um(1.25)}
@@ -299,6 +300,24 @@ def input_gate(script, plan, net, geo, x0, y0):
     that stacks metal1 to metal3 and rises as the trunk of its net."""
     pads = geo.gates_top + geo.gates_bottom
     left = x0 + min(r[0] for r in pads) - 12
+
+    # The generator contacts each finger at one end only, top and bottom in turn, when L is
+    # under 0.26 um. We add a contact at every bare end and join each row with a bar of poly,
+    # because the contact pads are too close for poly spacing unless they merge.
+    first = x0 + geo.fingers[0][0] - POLY_AROUND - 2
+    last = x0 + geo.fingers[-1][2] + POLY_AROUND + 2
+    pitch = geo.fingers[1][0] - geo.fingers[0][0]
+    for row in (geo.gates_top, geo.gates_bottom):
+        y1, y2 = y0 + row[0][1], y0 + row[0][3]
+        half = (row[0][2] - row[0][0]) // 2
+        script.paint("poly", first, y1 - POLY_AROUND, last, y2 + POLY_AROUND)
+        script.paint("locali", first, y1, last, y2)
+        taken = [(r[0] + r[2]) // 2 for r in row]
+        for finger in geo.fingers:
+            centre = (finger[0] + finger[2]) // 2
+            if all(abs(centre - x) >= pitch // 2 for x in taken):
+                script.paint("pc", x0 + centre - half, y1, x0 + centre + half, y2)
+                script.paint("viali", x0 + centre - half, y1, x0 + centre + half, y2)
     bus = (x0 + geo.width + um(0.2), y0 - um(0.5), x0 + geo.width + um(0.2) + GATE_BUS, y0 + geo.height + um(0.5))
     script.paint("metal1", left, y0 + min(r[1] for r in geo.gates_top) - 6, bus[0], bus[3])
     script.paint("metal1", left, bus[1], bus[0], y0 + max(r[3] for r in geo.gates_bottom) + 6)
