@@ -19,9 +19,10 @@ VIA_HALF = 30           # half of a via2 or via1 area
 GATE_BUS = um(1.6)      # ML1's gate bus, and the RFIN trunk that rises from it
 POLY_AROUND = 16        # poly around a gate contact, as the generator draws it
 
-# RFIN carries the signal to the Cn array as well as to ML1, so its track and risers are wide
-TRACK_HALVES = {"RFIN": um(1.25)}
-RISER_HALVES = {"RFIN": um(0.5)}
+# The Cn array's current runs on RFIN and VSS, and any resistance in series with it adds
+# to the noise figure, so those two tracks and their risers are wide
+TRACK_HALVES = {"RFIN": um(1.25), "VSS": um(1.0)}
+RISER_HALVES = {"RFIN": um(0.5), "VSS": um(0.5)}
 
 ROW_ORDER = ["MR", "RB1", "RB2", "RF", "ML1", "ML2", "MS1", "MS2"]
 CAP_ORDER = ["CF", "CC", "CN0", "CN1", "CN2"]
@@ -87,8 +88,8 @@ def draw(script, cell, geos):
     row_top = max(geos[devs.key(devices[n])].height for n in ROW_ORDER)
 
     # supply rails under the row
-    vss_rail = (-um(3.5), -um(2.5))
-    vdd_rail = (-um(5.5), -um(4.5))
+    vss_rail = (-um(4.5), -um(2.5))
+    vdd_rail = (-um(6.5), -um(5.5))
     script.paint("metal2", -um(3), vss_rail[0], row_right, vss_rail[1])
     script.paint("metal3", -um(3), vdd_rail[0], row_right, vdd_rail[1])
 
@@ -143,8 +144,9 @@ def draw(script, cell, geos):
             cap_x += geo.width + um(3.0)
 
     # VSS from the rail up to its track, at the left edge
-    plan.riser("VSS", -um(2), vss_rail[0] + 60, "rail")
-    script.via_at("via2", -um(2), vss_rail[0] + 60)
+    half = RISER_HALVES["VSS"]
+    plan.riser("VSS", -um(2), (vss_rail[0] + vss_rail[1]) // 2, "rail", half)
+    script.via("via2", -um(2) - half + 10, vss_rail[0] + 10, -um(2) + half - 10, vss_rail[1] - 10)
 
     draw_tracks(script, plan, track_y)
 
@@ -250,8 +252,11 @@ def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
     script.paint("metal2", *source_strap)
     script.paint("metal2", *drain_strap)
 
-    # sources down to their rail
-    if high - low >= 200:
+    # sources down to their rail, ML1's as one sheet of metal2 as wide as the device
+    if name == INPUT:
+        script.paint("metal2", source_strap[0], vss_rail[0], source_strap[2], source_strap[1] + 20)
+        bars = []
+    elif high - low >= 200:
         bars = [(c[0] + c[2]) // 2 for c in columns[::2]]
     else:
         bars = [ring_x]
