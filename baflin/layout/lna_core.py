@@ -223,6 +223,7 @@ def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
     split = (low + high) // 2
     supply = device["s"]
 
+    # gate straps
     if name == INPUT:
         input_gate(script, plan, device["g"], geo, x0, y0)
         bar = None
@@ -301,14 +302,12 @@ def gate_straps(script, geo, x0, y0):
 
 
 def input_gate(script, plan, net, geo, x0, y0):
-    """ML1's gate: wide metal1 straps over both rows of gate contacts, joined by a bus on the right
-    that stacks metal1 to metal3 and rises as the trunk of its net."""
-    pads = geo.gates_top + geo.gates_bottom
-    left = x0 + min(r[0] for r in pads) - 12
+    """ML1's gate, fed at both ends of every finger. Wide metal1 straps over both rows of gate
+    contacts meet a bus on the right that stacks metal1 to metal3 and rises as the net's trunk."""
 
     # The generator contacts each finger at one end only, top and bottom in turn, when L is
     # under 0.26 um. We add a contact at every bare end and join each row with a bar of poly,
-    # because the contact pads are too close for poly spacing unless they merge.
+    # because the pads would break the poly spacing rule unless they merge.
     first = x0 + geo.fingers[0][0] - POLY_AROUND - 2
     last = x0 + geo.fingers[-1][2] + POLY_AROUND + 2
     pitch = geo.fingers[1][0] - geo.fingers[0][0]
@@ -323,7 +322,11 @@ def input_gate(script, plan, net, geo, x0, y0):
             if all(abs(centre - x) >= pitch // 2 for x in taken):
                 script.paint("pc", x0 + centre - half, y1, x0 + centre + half, y2)
                 script.paint("viali", x0 + centre - half, y1, x0 + centre + half, y2)
-    bus = (x0 + geo.width + um(0.2), y0 - um(0.5), x0 + geo.width + um(0.2) + GATE_BUS, y0 + geo.height + um(0.5))
+
+    # straps and bus
+    bus_x = x0 + geo.width + um(0.2)
+    bus = (bus_x, y0 - um(0.5), bus_x + GATE_BUS, y0 + geo.height + um(0.5))
+    left = x0 + min(r[0] for r in geo.gates_top + geo.gates_bottom) - 12
     script.paint("metal1", left, y0 + min(r[1] for r in geo.gates_top) - 6, bus[0], bus[3])
     script.paint("metal1", left, bus[1], bus[0], y0 + max(r[3] for r in geo.gates_bottom) + 6)
     for metal in ("metal1", "metal2", "metal3"):

@@ -1,10 +1,7 @@
-"""Study: extracted wire resistance from the RFIN and VSS ports to the terminals that hang on them.
+"""Study: extracted resistance from the RFIN and VSS ports to the terminals on those nets.
 
 Run from the project's root after `make netlist layout` and `signoff extract signoff/vglna.toml lna_core`:
 python benches/studies/gate_path.py [build/extracted/lna_core.spice]
-
-Each figure is the resistance from the port to a group of terminals tied together, through the
-resistors of the port's net alone, so a finger's poly counts and a device's channel does not.
 """
 import sys
 from collections import defaultdict
@@ -25,14 +22,18 @@ def net(node):
 
 
 def read(path):
-    """The resistors, and the terminal groups of RFIN and VSS by name."""
+    """The resistors, the wiring capacitance on RFIN, and the terminal groups of RFIN and VSS by name."""
     resistors = []
     groups = defaultdict(list)
+    rfin_farads = 0.0
     for line in Path(path).read_text().splitlines():
         fields = line.split()
-        if not fields or fields[0][0] not in "RrXx":
+        if not fields or fields[0][0] not in "CcRrXx":
             continue
-        if fields[0][0] in "Rr":
+        if fields[0][0] in "Cc":
+            if "RFIN" in (net(fields[1]), net(fields[2])):
+                rfin_farads += float(fields[3])
+        elif fields[0][0] in "Rr":
             resistors.append((fields[1], fields[2], float(fields[3])))
         elif len(fields) >= 4 and fields[3] == MIM:
             top, bottom = fields[1:3]
@@ -50,11 +51,12 @@ def read(path):
                 groups[("VSS", f"{SWITCHES[net(gate)]}_sources")].append(source)
     if ("RFIN", "gates") not in groups:
         raise SystemExit(f"{path}: no {NFET} with its gate on RFIN")
-    return resistors, groups
+    return resistors, groups, rfin_farads
 
 
 def resistance(resistors, port, targets):
-    """Resistance from port to the targets tied together."""
+    """Resistance from port to the targets tied together, through the resistors of the port's net
+    alone, so a finger's poly and contacts count and a device's channel does not."""
     tied = set(targets)
 
     def merged(node):
@@ -81,7 +83,7 @@ def resistance(resistors, port, targets):
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else EXTRACTED
-    resistors, groups = read(path)
+    resistors, groups, rfin_farads = read(path)
     gates = groups[("RFIN", "gates")]
     fingers = sorted(resistance(resistors, "RFIN", [gate]) for gate in gates)
     print(f"fingers = {len(gates)}")
@@ -90,6 +92,7 @@ def main(argv):
     for (port, name), nodes in sorted(groups.items()):
         if name != "gates":
             print(f"{port.lower()}_to_{name}_ohm = {resistance(resistors, port, nodes):.2f}")
+    print(f"rfin_wiring_ff = {rfin_farads * 1e15:.1f}")
 
 
 if __name__ == "__main__":

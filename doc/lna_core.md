@@ -148,3 +148,51 @@ The two low-supply rows keep typical resistors and capacitors and were run by
     signoff sim signoff/crossings.toml lna_core_look --corner ff_125_vdd_low,ss_m40_vdd_low -j 2 --out build/look/crossings_vdd
 
 At 1.14 V the bands hardly move, because the match is set by Lg, Cn and RF rather than by the pair's bias. The bias does move. At ff and 125 C the gain to LNAOUT falls from 13.6 to 13.4 dB, LNAOUT from 0.55 to 0.50 V and the supply current from 1.85 to 1.78 mA. At ss and -40 C, a point added here because LNAOUT has the least headroom there, LNAOUT falls from 0.26 to 0.22 V and the gain from 14.8 to 12.8 dB, which is what a pair short of drain voltage does. It is a warning for the sizing of the whole block rather than an S11 miss.
+
+## Gate and source paths
+
+After extraction, most of what separates the extracted cell's noise figure from the schematic's is resistance in series with ML1's gate and with the Cn array. Both hang on RFIN, and the Cn array returns through VSS, so these two nets are drawn wide and with many vias.
+
+ML1's gate is fed at both ends of every finger. Magic's generator contacts each finger at one end only, top and bottom in turn, whenever L is under 0.26 um, because a contact pad on every finger would break the poly spacing rule. The layout script therefore adds a contact at each bare end and joins each row of contacts with a bar of poly, so the pads merge. Wide metal1 straps over the two rows meet a 1.6 um bus on ML1's right, which stacks metal1, metal2 and metal3 with via arrays over its whole area. The bus rises as a metal3 trunk of the same width to the RFIN track.
+
+The RFIN port is the metal3 where the trunk meets the RFIN track, so the signal reaches ML1 without running along the track. The route from the pad must land there. The RFIN track is 2.5 um wide and every RFIN riser from the capacitor row is 1 um wide with via arrays, because a few ohms in series with Cn add noise just as gate resistance does. With the port on the trunk but the track still 0.6 um wide, the gates sat 40 ohm from RFIN and CN0 to CN2 sat 25 to 36 ohm from it, and NF was 0.3 dB worse than before at both corners.
+
+ML1's sources reach the VSS rail through one sheet of metal2 as wide as the device. The VSS rail is 2 um wide. CN0 returns through the VSS track, which is 2 um wide, and the track's riser from the rail at the left edge is 1 um wide with via arrays.
+
+Note that Magic lumps each finger's poly at the middle of the finger and charges 152 ohm for each poly contact. A finger then extracts as about 250 ohm with both ends contacted and about 650 ohm with one, which is more than a distributed gate would give. Sixteen such fingers in parallel account for about 15.6 ohm of the 19.7 ohm that remains from RFIN to the gates. The resistance to ML1's sources hardly moved, because almost all of it lies in the diffusion contacts inside the device.
+
+The figures below were made with
+
+    make netlist layout
+    signoff extract signoff/vglna.toml lna_core
+    .venv/bin/python benches/studies/gate_path.py
+    .venv/bin/python -m baflin.short --corners tt_27,ss_125 --benches sparam,noise
+
+where the study script gives the resistance from a port to a group of terminals tied together and the wiring capacitance on RFIN, and the short benches run the whole signal path at maximum gain on the extracted cell. Before is the layout of commit 8b858e1.
+
+| Figure | Before | After |
+|---|---|---|
+| RFIN to ML1's sixteen gates, tied | 63.7 ohm | 19.7 ohm |
+| RFIN to one gate | 647 to 652 ohm | 245 to 258 ohm |
+| RFIN to CN0, CN1, CN2 | 14.1, 18.9, 24.1 ohm | 5.9, 7.1, 8.3 ohm |
+| VSS to ML1's sources, tied | 4.24 ohm | 3.90 ohm |
+| VSS to CN0 | 38.3 ohm | 11.3 ohm |
+| S21, tt and 27 C | 13.6 dB | 14.2 dB |
+| S21, ss and 125 C | 10.8 dB | 11.4 dB |
+| NF, tt and 27 C | 5.5 dB | 4.6 dB |
+| NF, ss and 125 C | 7.1 dB | 6.2 dB |
+| Worst S11, tt and 27 C | -13.3 dB | -11.8 dB |
+| Worst S11, ss and 125 C | -13.2 dB | -11.6 dB |
+| Wiring capacitance on RFIN | 456 fF | 472 fF |
+
+S11 is now above -12 dB at both corners, at the crossover near 620 MHz. The input network has less loss, so the bands are narrower, and the wiring capacitance on RFIN grew by 17 fF. Lg, Rf and the Cn steps have not been set again for this layout, and the look-bench tables earlier on this page come from the layout before this change.
+
+We also tried shorter fingers of the same total width on the layout with both gate ends contacted, before the VSS changes, by setting ML1's w and nf in the sizing file and running the same commands (with `--benches dc` for the supply current).
+
+| ML1 | RFIN to gates | S21, tt / ss | NF, tt / ss | Worst S11, tt / ss | Supply at tt, 27 C |
+|---|---|---|---|---|---|
+| 16 x 2.5 um | 19.7 ohm | 14.0 / 11.2 dB | 4.8 / 6.4 dB | -12.5 / -12.3 dB | 4.8 mA |
+| 32 x 1.25 um | 7.4 ohm | 14.1 / 11.7 dB | 4.7 / 6.3 dB | -12.3 / -12.3 dB | 4.6 mA |
+| 40 x 1 um | 5.7 ohm | 14.2 / 11.9 dB | 4.7 / 6.4 dB | -12.3 / -12.0 dB | 4.5 mA |
+
+Shorter fingers buy at most 0.1 dB of NF. The gain they add at ss comes with a shift of bias rather than from the wiring, since the supply falls by 0.2 to 0.3 mA and LNAOUT sits 0.04 to 0.06 V higher at ss. The 1 um fingers also need source and drain straps of another shape, because their contact columns are too short for two rows of via1. The hand equations and the EKV fit use 2.5 um fingers, so ML1 stays at sixteen 2.5 um fingers.
