@@ -5,7 +5,7 @@ CELLS = lna_core buffers attenuator
 LAYOUT_CELLS = lna_core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout guard-ring ekv gmid acceptance hand budget signoff test clean study-handover
+.PHONY: all venv netlist layout guard-ring ekv gmid acceptance hand size budget signoff test clean study-handover
 
 all: venv
 	$(MAKE) netlist layout signoff
@@ -46,6 +46,10 @@ acceptance:
 
 hand:
 	$(PYTHON) -m baflin.hand
+
+# first sizing: the pair and its mirror from the current budget, Lg and Rf by hand, Cn on the extracted cell
+size:
+	$(PYTHON) -m baflin.sizing
 
 # short benches of the signal path at maximum gain at the seven corners, on the extracted input pair
 budget: netlist layout

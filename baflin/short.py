@@ -192,6 +192,7 @@ def main(argv=None):
     parser.add_argument("--benches", default=",".join(FIGURES))
     parser.add_argument("--schematic", action="store_true", help="lna_core's schematic in place of its extraction")
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--sizing", default=str(design.SIZING), help="the sizing file whose bench values to use")
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
     benches = args.benches.split(",")
@@ -199,7 +200,7 @@ def main(argv=None):
     jobs = [(corner, bench) for corner in corners for bench in benches]
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            done = list(pool.map(lambda job: design_run(*job, schematic=args.schematic), jobs))
+            done = list(pool.map(lambda job: design_run(*job, schematic=args.schematic, sizing_path=args.sizing), jobs))
     except (BenchError, kit.KitError, design.DesignError) as error:
         print(f"short: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,239 @@
+"""First sizing of the signal path at maximum gain.
+
+The pair's current comes from the current budget and its mirror is one of ML1's own fingers, so the
+mirror tracks ML1 over process. Lg and Rf come from the hand match. The Cn steps are then set on the
+extracted cell: each round lays lna_core out, extracts it, finds the deepest S11 of each Cn setting in
+ngspice with the back end in place, and moves the setting's capacitance to put it on its target.
+"""
+import argparse
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from baflin import design, ekv, kit, match, short
+
+BUILD = design.ROOT / "build" / "sizing"
+HDL21_PYTHON = design.ROOT / ".venv-hdl21" / "bin" / "python"
+LOOK = design.ROOT / "benches" / "lna_core_look.sp"
+GENERATOR = "python -m baflin.sizing"
+
+# current budget at maximum gain
+PAIR_CURRENT = 1.6e-3
+SINK_CURRENT = 3.0e-3
+SINK_RATIO = 60
+
+# the three settings share 470 to 880 MHz in equal steps of log frequency, each centred on its target
+EDGES_MHZ = [470.0 * (880.0 / 470.0) ** (step / 3) for step in range(4)]
+TARGET_MHZ = {setting: math.sqrt(low * high) for setting, low, high in zip(match.SETTINGS, EDGES_MHZ, EDGES_MHZ[1:])}
+HAND_TARGET_DB = -13.0
+ROUNDS = 5
+TOLERANCE_MHZ = 10.0
+BOND_HENRY = 1e-9
+RF_WIDTH = 1.41
+MIM_DENSITY = 2e-15
+MIM_SIDE_MAX = 30.0
+
+
+class SizingError(ValueError):
+    pass
+
+
+# Rules
+
+def pair(sizes, iref):
+    """ML1's finger count from the pair's current, and MR as one finger of ML1."""
+    ml1 = sizes["ML1"]
+    fingers = round(PAIR_CURRENT / iref)
+    if fingers < 1:
+        raise SizingError(f"IREF of {iref * 1e6:g} uA is more than the pair's {PAIR_CURRENT * 1e3:g} mA")
+    return {"ML1": dict(ml1, nf=fingers), "MR": {"w": ml1["w"], "l": ml1["l"], "nf": 1}}
+
+
+def sink_mirror(sizes):
+    """The reference device of each sink is one of its fingers, SINK_RATIO to one."""
+    found = {}
+    for number in range(1, 5):
+        sink = sizes[f"MS{number}"]
+        found[f"MS{number}"] = dict(sink, nf=SINK_RATIO)
+        found[f"MR{number}"] = {"w": sink["w"], "l": sink["l"], "nf": 1}
+    return found
+
+
+def mim(farads):
+    """Square cap_mim_m3_1 units of at most 30 um a side that give this capacitance."""
+    if not farads > 0:
+        raise SizingError(f"no MIM for {farads} F")
+    count = 1
+    while True:
+        side = math.sqrt(farads / count / MIM_DENSITY) - 0.15
+        if side <= MIM_SIDE_MAX:
+            break
+        count += 1
+    if side < 2.0:
+        raise SizingError(f"{farads * 1e12:.3f} pF needs a MIM side under 2 um")
+    side = round(side, 2)
+    return {"w": side, "l": side, "count": count} if count > 1 else {"w": side, "l": side}
+
+
+def mim_value(size):
+    return design.mim_farads(size["w"], size["l"]) * int(size.get("count", 1))
+
+
+def feedback_length(ohms):
+    """Length of the res_xhigh_po feedback resistor that gives these ohms at 27 C."""
+    return round(brentq(lambda length: design.xhigh_po_ohms(RF_WIDTH, length) - ohms, 0.5, 100.0), 2)
+
+
+def corrected_totals(totals, measured_mhz, lg):
+    """Each setting's Cn total moved so that its deepest S11 lands on its target frequency.
+
+    The gate node resonates with Lg and the bond wire, so its capacitance at the measured frequency
+    is 1 / (w^2 L), and a move from f to the target needs that capacitance times (f / target)^2 - 1.
+    """
+    inductance = lg + BOND_HENRY
+    found = []
+    for setting, total in zip(match.SETTINGS, totals):
+        frequency = measured_mhz[setting] * 1e6
+        node = 1 / ((2 * math.pi * frequency) ** 2 * inductance)
+        found.append(total + node * ((measured_mhz[setting] / TARGET_MHZ[setting]) ** 2 - 1))
+    if not found[0] >= found[1] >= found[2] > 0:
+        raise SizingError(f"the settings' capacitances are out of order: {[value * 1e12 for value in found]} pF")
+    return found
+
+
+def on_target(measured_mhz):
+    return all(abs(measured_mhz[setting] - TARGET_MHZ[setting]) <= TOLERANCE_MHZ for setting in match.SETTINGS)
+
+
+# Hand match
+
+def hand_match(cell, bench):
+    """Lg, Rf and the setting totals of Cn from the hand equations at tt_27."""
+    case_bench = {"vdd": 1.2, "iref": bench["iref_ua"] * 1e-6, "c_load": bench["lna_load_pf"] * 1e-12}
+    parts = match.input_parts(cell, case_bench, "tt_27")
+    resistors = np.round(np.geomspace(500, 20000, 21), -1)
+    best = match.search(parts, match.e12_inductors(), resistors, HAND_TARGET_DB)
+    if best is None:
+        raise SizingError(f"the hand match finds no cover at {HAND_TARGET_DB} dB")
+    return best
+
+
+# Layout, extraction and the deepest S11 of each setting
+
+def build(sizing_path):
+    commands = [[str(HDL21_PYTHON), "-m", "baflin", "netlist", cell, "--writer", "hdl21", "--out", "build/netlist",
+                 "--sizing", str(sizing_path)] for cell in ("lna_core", "buffers", "attenuator")]
+    commands += [
+        [sys.executable, "-m", "baflin", "layout", "lna_core", "--sizing", str(sizing_path)],
+        ["signoff", "extract", "signoff/vglna.toml", "lna_core"],
+    ]
+    for command in commands:
+        try:
+            result = subprocess.run(command, cwd=design.ROOT, capture_output=True, text=True)
+        except OSError as error:
+            raise SizingError(f"{command[0]}: {error}") from error
+        if result.returncode != 0:
+            raise SizingError(f"{' '.join(command[:4])} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+
+
+def deepest(sizing, folder):
+    """Frequency of the deepest S11 of each setting at tt_27, from lna_core_look with the back end on LNAOUT."""
+    bench = sizing["bench"]
+    head = short.header("tt_27", [short.EXTRACTED, short.NETLISTS / "buffers.spice",
+                                  short.NETLISTS / "attenuator.spice"])
+    back_end = [f"IBIAS VDD IBIAS {bench['level_ua']:g}u", f"IB1 VDD IB1 {bench['sink_reference_ua']:g}u",
+                "IB2 VDD IB2 0", "IB3 VDD IB3 0", "IB4 VDD IB4 0",
+                "X2 VDD VSS LNAOUT IBIAS IB1 IB2 IB3 IB4 RFOUT OUT2 OUT3 OUT4 buffers",
+                "X3 VSS OUT2 OUT3 OUT4 RFOUT attenuator", "RLOAD RFOUT VSS 50"]
+    lines = []
+    for line in LOOK.read_text().splitlines():
+        if line.startswith("CLOAD"):
+            lines += back_end
+        elif line.startswith("LG "):
+            lines.append(f"LG LGIN LGR {bench['lg_nh']:g}n")
+        elif line.startswith("RLG "):
+            lines.append(f"RLG LGR PAD {2 * math.pi * 500e6 * bench['lg_nh'] * 1e-9 / 40:.4g}")
+        elif line.startswith("IREF "):
+            lines.append(f"IREF VDD IREF {bench['iref_ua']:g}u")
+        else:
+            lines.append(line)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text("\n".join([lines[0], head, *lines[1:]]) + "\n")
+    names = [f"s11_{setting}_min_mhz" for setting in match.SETTINGS]
+    found = kit.figures(kit.run(deck), names)
+    return {setting: found[f"s11_{setting}_min_mhz"] for setting in match.SETTINGS}
+
+
+# The whole sizing
+
+def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS, log=print):
+    cells, sizing = design.load(sizing_path)
+    sized = copy.deepcopy(json.loads(Path(sizing_path).read_text()))
+    core = sized["sizes"]["lna_core"]
+    bench = sized["bench"]
+
+    core.update(pair(core, bench["iref_ua"] * 1e-6))
+    sized["sizes"]["buffers"].update(sink_mirror(sized["sizes"]["buffers"]))
+
+    # hand match on the new pair
+    trial = {**cells["lna_core"], "devices": {name: {**cells["lna_core"]["devices"][name], **core[name]}
+                                               for name in cells["lna_core"]["devices"]}}
+    best = hand_match(trial, bench)
+    bench["lg_nh"] = round(best["lg"] * 1e9, 1)
+    core["RF"] = dict(core["RF"], w=RF_WIDTH, l=feedback_length(best["rf"]))
+    totals = list(best["setting_totals"])
+    log(f"hand match: Lg {bench['lg_nh']:g} nH, Rf {best['rf']:.0f} ohm, "
+        f"settings {'/'.join(f'{value * 1e12:.3f}' for value in totals)} pF")
+
+    # Cn on the extracted cell
+    build_folder = Path(build_folder)
+    build_folder.mkdir(parents=True, exist_ok=True)
+    path = build_folder / "sizing.json"
+    for round_number in range(1, rounds + 1):
+        for name, value in zip(("CN0", "CN1", "CN2"), match.steps_from_settings(totals)):
+            core[name] = mim(value)
+        totals = [mim_value(core["CN0"]) + mim_value(core["CN1"]) + mim_value(core["CN2"]),
+                  mim_value(core["CN0"]) + mim_value(core["CN1"]), mim_value(core["CN0"])]
+        path.write_text(json.dumps(sized, indent=2) + "\n")
+        build(path)
+        measured = deepest(sized, build_folder / f"round{round_number}")
+        log(f"round {round_number}: deepest S11 at " + ", ".join(f"{setting} {measured[setting]:.0f}"
+                                                                  for setting in match.SETTINGS) + " MHz")
+        if on_target(measured):
+            break
+        totals = corrected_totals(totals, measured, bench["lg_nh"] * 1e-9)
+    else:
+        raise SizingError(f"Cn is not on target after {rounds} rounds")
+
+    sized["source"] = f"written by {GENERATOR}: pair and mirror from the current budget, Lg and Rf from the " \
+                      f"hand match, Cn set on the extracted lna_core at tt_27"
+    text = json.dumps(sized, indent=2) + "\n"
+    if out is not None:
+        Path(out).write_text(text)
+    return sized
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--sizing", default=str(design.SIZING), help="the description to start from")
+    parser.add_argument("--out", default=str(design.SIZING))
+    args = parser.parse_args(argv)
+    try:
+        size(args.sizing, args.out)
+    except (SizingError, design.DesignError, kit.KitError, short.BenchError, ekv.ModelError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    print(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
