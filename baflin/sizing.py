@@ -28,8 +28,9 @@ PAIR_CURRENT = 1.6e-3
 SINK_CURRENT = 3.0e-3
 SINK_RATIO = 60
 
-# the three settings share 470 to 880 MHz in equal steps of log frequency, each centred on its target
-EDGES_MHZ = [470.0 * (880.0 / 470.0) ** (step / 3) for step in range(4)]
+# The three settings share 460 to 900 MHz in equal steps of log frequency, each centred on its target.
+# The span reaches past the band because the ff corners pull the high setting's upper edge below 880 MHz.
+EDGES_MHZ = [460.0 * (900.0 / 460.0) ** (step / 3) for step in range(4)]
 TARGET_MHZ = {setting: math.sqrt(low * high) for setting, low, high in zip(match.SETTINGS, EDGES_MHZ, EDGES_MHZ[1:])}
 HAND_TARGET_DB = -13.0
 ROUNDS = 5

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan lists sixteen findings against Baflin
+The design review of the plan lists twenty-one findings against Baflin
 architecture, and the plan was changed for each of them. This file keeps every
 finding as it stands in this project, with the test or run that covers it here.
 Only the input pair cell ``lna_core`` is laid out so far, and the followers
@@ -227,6 +227,70 @@ Findings
      - Covered by signoff's lock check in every CI run, which compares
        signoff/pending with the locked list. baflin:benches:noise_low is listed
        there now.
+   * - 17
+     - The handover window was measured with too weak an outgoing path
+     - high
+     - The sweep's ladder put MB2's path 15.4 dB below MB1 instead of 10 dB.
+       With MB2's path 12.9 dB below, the sweep met 0.01 dB only at d = -5
+       and -6 and fell 0.038 dB at d = -4.
+     - The window is measured again with the sized ladders and followers, for
+       all three handovers, before the offset becomes the ACC's sizing
+       figure.
+     - Not covered yet. The followers and ladders now exist as the schematic
+       cells ``buffers`` and ``attenuator``, so the window can be measured on
+       them, but no handover sweep has run on them. The ACC's handover sweep
+       at seven corners and gain_ctrl's worst_drop_db will cover it.
+   * - 18
+     - A threshold spacing fixed in volts drifts out of the window over
+       temperature
+     - high
+     - One slope unit is about 28 mV at -40 C and 48 mV at 125 C, so a
+       spacing of 4.5 units at 125 C becomes 7.7 units at -40 C, where the
+       sweep fell 0.52 dB.
+     - The ACC spaces its thresholds in proportion to absolute temperature.
+     - Not covered yet. gain_ctrl's worst_drop_db at -40 and 125 C and the
+       mc_gain_monotonic row will cover it when the ACC exists.
+   * - 19
+     - Scaling VCTRL into the lvt PMOS pair's input range leaves no room for
+       the offsets
+     - medium
+     - Three offsets and MB1's rise need about 16.5 slope units, 0.60 V at tt
+       and 27 C and 0.79 V at 125 C, against about 0.5 V of input range at ss
+       and -40 C.
+     - The thresholds spread over the whole 0 to 1.2 V, and the upper ones
+       are NMOS or level-shifted stages.
+     - Not covered yet. The saturation margin of every ACC device over the
+       VCTRL sweep at seven corners will cover it when the ACC exists.
+   * - 20
+     - The NF line kept the trial's 2.2 dB after the gate lost its passive
+       gain
+     - high
+     - With 0.94 from the source EMF to the gate, the pair's noise referred to
+       the source rises about 3.1 times. The extracted estimate gave 6.8 to
+       6.9 dB at 125 C, 2.5 dB of it from wire resistance.
+     - The budget carries the extracted estimate. The next sizing raises the
+       match's loaded Q, shortens and double-contacts ML1's fingers with wide
+       metal from RFIN, and straps ML1's sources.
+     - Partly covered. The short noise bench runs at seven corners on the
+       extracted input pair with the followers and ladders behind it, and
+       gives 4.4 to 7.1 dB at maximum gain ("Signal path at maximum gain",
+       "First look"). The schematic of the same cell gives 2.0 to 4.3 dB.
+       The row is not met, and the first sizing works on the gate path and
+       the match.
+   * - 21
+     - IIP3 was keyed to ss at -40 C while tt at -40 C has the most gain
+     - medium
+     - tt at -40 C is the highest-gain corner in every column of the
+       extracted estimate, and the spread over seven corners is 4.3 to
+       4.6 dB. Lifting ff at 125 C to 12 dB puts IIP3 at about -14.3 dBm.
+     - IIP3 is budgeted at the highest-gain corner, whichever it is, with
+       the full spread over seven corners.
+     - Partly covered. The short iip3 bench runs at all seven corners. In the
+       first look tt at -40 C has the most gain (14.8 dB, IIP3 -13.4 dBm), the
+       spread is 4.3 dB, and the lowest intercept is at ss and -40 C
+       (-16.9 dBm), where S21 is 13.5 dB. So the intercept does not follow
+       the gain alone, and the first sizing must find the stage that limits
+       it at ss and -40 C.
 
 Cases from the second reading of the plan
 -----------------------------------------

@@ -85,8 +85,8 @@ def test_on_target_holds_to_the_tolerance(offset, inside):
 
 
 def test_targets_share_the_band_in_equal_steps_of_log_frequency():
-    # 470 MHz times (880 / 470)^(k / 3) gives edges at 470, 579.1, 713.6 and 880 MHz
-    assert [sizing.TARGET_MHZ[setting] for setting in match.SETTINGS] == pytest.approx([521.7, 642.9, 792.4], abs=0.3)
+    # 460 MHz times (900 / 460)^(k / 3) gives edges at 460, 575.3, 719.6 and 900 MHz
+    assert [sizing.TARGET_MHZ[setting] for setting in match.SETTINGS] == pytest.approx([514.4, 643.4, 804.8], abs=0.1)
 
 
 def test_feedback_resistor_length_gives_its_ohms():
