@@ -31,12 +31,52 @@ def models():
 
 
 def corners(path=LIMITS):
-    """Process, supply and temperature of each corner of the locked specification, by name."""
+    """Process, supply and temperature of each corner of the locked specification, by name.
+
+    A corner of the crossings also has res and cap, each low or high.
+    """
     try:
         limits = tomllib.loads(Path(path).read_text())
-        return {entry["name"]: {key: entry[key] for key in ("process", "vdd", "temp")} for entry in limits["corner"]}
+        found = {}
+        for entry in limits["corner"]:
+            found[entry["name"]] = {key: entry[key] for key in ("process", "vdd", "temp")}
+            found[entry["name"]].update({key: entry[key] for key in ("res", "cap") if key in entry})
+        return found
     except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
         raise KitError(f"cannot read the corners: {error}") from error
+
+
+def model_lines(corner):
+    """Deck lines that load the kit's models for a corner, with its resistors and capacitors where it sets them."""
+    process = corner["process"]
+    if "res" not in corner and "cap" not in corner:
+        return [f".lib {models()} {process}"]
+    res, cap = corner.get("res"), corner.get("cap")
+    if res not in ("low", "high") or cap not in ("low", "high"):
+        raise KitError(f"res and cap must both be low or high, not {res!r} and {cap!r}")
+
+    # the process's own section of the combined library, with the resistor and capacitor files swapped
+    text = models().read_text().splitlines()
+    try:
+        start = text.index(f".lib {process}")
+        end = text.index(f".endl {process}")
+    except ValueError:
+        raise KitError(f"no section {process} in {models()}") from None
+    swaps = {"parameters_res_nom": f"parameters_res_{res}", "parameters_cap_nom": f"parameters_cap_{cap}",
+             "res_typical__cap_typical": f"res_{res}__cap_{cap}"}
+    lines = []
+    for line in text[start + 1:end]:
+        if line.startswith(".include "):
+            name = line.split(maxsplit=1)[1]
+            for old, new in swaps.items():
+                name = name.replace(old, new)
+            path = models().parent / name
+            if not path.exists():
+                raise KitError(f"the kit has no {path}")
+            lines.append(f".include {path}")
+        elif line.startswith(".param "):
+            lines.append(line)
+    return lines
 
 
 def run(deck, guard_seconds=GUARD_SECONDS):

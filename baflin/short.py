@@ -15,6 +15,7 @@ TEMPLATES = design.ROOT / "benches" / "short"
 POST = {"iip3": design.ROOT / "benches" / "iip3_fft.py"}
 BUILD = design.ROOT / "build" / "short"
 EXTRACTED = design.ROOT / "build" / "extracted" / "lna_core.spice"
+CROSSINGS = design.ROOT / "signoff" / "crossings.toml"
 NETLISTS = design.ROOT / "build" / "netlist"
 
 FIGURES = {
@@ -103,12 +104,12 @@ def design_probes():
     return lines
 
 
-def header(corner, cells):
+def header(corner, cells, corners_path=kit.LIMITS):
     """Models, temperature and supply of one corner, and the cells' netlists."""
-    found = kit.corners()
+    found = kit.corners(corners_path)
     if corner not in found:
         raise BenchError(f"no corner {corner}")
-    lines = [f".lib {kit.models()} {found[corner]['process']}", f".temp {found[corner]['temp']}",
+    lines = [*kit.model_lines(found[corner]), f".temp {found[corner]['temp']}",
              f".param vdd = {found[corner]['vdd']}"]
     for path in cells:
         if not Path(path).exists():
@@ -151,14 +152,14 @@ def run(bench, folder, text, names=None):
     return kit.figures(printed, names or FIGURES[bench])
 
 
-def design_run(corner, bench, schematic=False, sizing_path=design.SIZING, build=BUILD):
+def design_run(corner, bench, schematic=False, sizing_path=design.SIZING, build=BUILD, corners_path=kit.LIMITS):
     _, sizing = design.load(sizing_path)
     core = NETLISTS / "lna_core.spice" if schematic else EXTRACTED
-    head = header(corner, [core, NETLISTS / "buffers.spice", NETLISTS / "attenuator.spice"])
+    head = header(corner, [core, NETLISTS / "buffers.spice", NETLISTS / "attenuator.spice"], corners_path)
     view = "schematic" if schematic else "extracted"
     title = f"{bench} short bench, lna_core {view} with buffers and attenuator at maximum gain, {corner}"
     text = render(bench, title, head, design_source(sizing), design_dut(sizing),
-                  vdd=kit.corners()[corner]["vdd"], probes=design_probes() if bench == "dc" else ())
+                  vdd=kit.corners(corners_path)[corner]["vdd"], probes=design_probes() if bench == "dc" else ())
     return run(bench, Path(build) / view / corner / bench, text)
 
 
@@ -188,19 +189,22 @@ def table(results, corners):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m baflin.short")
-    parser.add_argument("--corners", default=",".join(kit.corners()))
+    parser.add_argument("--corners", help="corner names, by default all of the specification or of the crossings")
+    parser.add_argument("--crossings", action="store_true", help="the corners of signoff/crossings.toml")
     parser.add_argument("--benches", default=",".join(FIGURES))
     parser.add_argument("--schematic", action="store_true", help="lna_core's schematic in place of its extraction")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--sizing", default=str(design.SIZING), help="the sizing file whose bench values to use")
     args = parser.parse_args(argv)
-    corners = args.corners.split(",")
+    corners_path = CROSSINGS if args.crossings else kit.LIMITS
+    corners = args.corners.split(",") if args.corners else list(kit.corners(corners_path))
     benches = args.benches.split(",")
 
     jobs = [(corner, bench) for corner in corners for bench in benches]
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            done = list(pool.map(lambda job: design_run(*job, schematic=args.schematic, sizing_path=args.sizing), jobs))
+            done = list(pool.map(lambda job: design_run(*job, schematic=args.schematic, sizing_path=args.sizing,
+                                                        corners_path=corners_path), jobs))
     except (BenchError, kit.KitError, design.DesignError) as error:
         print(f"short: {error}", file=sys.stderr)
         return 1
@@ -210,7 +214,8 @@ def main(argv=None):
 
     view = "schematic" if args.schematic else "extracted"
     (BUILD / view).mkdir(parents=True, exist_ok=True)
-    (BUILD / view / "figures.json").write_text(json.dumps(results, indent=1) + "\n")
+    name = "crossings.json" if args.crossings else "figures.json"
+    (BUILD / view / name).write_text(json.dumps(results, indent=1) + "\n")
     print(table(results, corners))
     return 0
 

@@ -302,3 +302,43 @@ def test_dc_bench_on_the_design_against_hand_values(tmp_path):
     pair = bench["iref_ua"] * 1e-6 * width(core["ML1"]) / width(core["MR"])
     references = (bench["iref_ua"] + bench["level_ua"] + bench["sink_reference_ua"]) * 1e-6
     assert found["idd_ma"] == pytest.approx((pair + sink + references) * 1e3, rel=0.05)
+
+
+# Crossings of resistors and capacitors
+
+def test_specification_corner_loads_the_plain_section():
+    assert kit.model_lines({"process": "ss", "vdd": 1.2, "temp": -40}) == [f".lib {kit.models()} ss"]
+
+
+def test_crossing_swaps_the_resistor_and_capacitor_files():
+    lines = kit.model_lines({"process": "ff", "vdd": 1.2, "temp": 125, "res": "high", "cap": "low"})
+    text = "\n".join(lines)
+    assert "parameters_fet_ff.spice" in text
+    assert "parameters_res_high.spice" in text and "parameters_cap_low.spice" in text
+    assert "res_high__cap_low.spice" in text and "nom" not in text and "typical" not in text
+    assert all(Path(line.split()[1]).is_absolute() for line in lines if line.startswith(".include"))
+
+
+@pytest.mark.parametrize("corner", [{"process": "tt", "res": "mid", "cap": "low"},
+                                    {"process": "tt", "res": "low"},
+                                    {"process": "nokit", "res": "low", "cap": "low"}])
+def test_garbled_crossing_fails(corner):
+    with pytest.raises(kit.KitError):
+        kit.model_lines(dict(corner, vdd=1.2, temp=27))
+
+
+def test_crossing_moves_a_resistor_and_a_capacitor_the_named_way(tmp_path):
+    found = {}
+    for name, corner in (("typical", {"process": "tt"}), ("high", {"process": "tt", "res": "high", "cap": "high"}),
+                         ("low", {"process": "tt", "res": "low", "cap": "low"})):
+        deck = tmp_path / name / "run.sp"
+        deck.parent.mkdir()
+        deck.write_text("\n".join([f"* resistor and MIM at {name}", *kit.model_lines(dict(corner, vdd=1.2, temp=27)),
+                                   "V1 A 0 0.01 ac 1", "XR A 0 0 sky130_fd_pr__res_high_po_5p73 L=4.11",
+                                   "V2 B 0 0 ac 1", "XC B 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20",
+                                   ".control", "op", "let ohms = 0.01 / -i(v1)", "echo \"ohms = $&ohms\"",
+                                   "ac lin 1 1meg 1meg", "let farads = mag(i(v2)) / (2 * pi * 1e6)",
+                                   "echo \"farads = $&farads\"", ".endc", ".end", ""]))
+        found[name] = kit.figures(kit.run(deck), ("ohms", "farads"))
+    assert found["low"]["ohms"] < found["typical"]["ohms"] < found["high"]["ohms"]
+    assert found["low"]["farads"] < found["typical"]["farads"] < found["high"]["farads"]
