@@ -42,11 +42,11 @@ STARTUP_STOP = 60e-6
 
 
 def ideal_currents(variant):
-    """IREF and IB1 in uA of a variant named ideal_IREF_IB1, ideal sources in place of a bias; else None."""
+    """IREF, IB1 and IBIAS in uA of a variant named ideal_IREF_IB1 or ideal_IREF_IB1_IBIAS, else None."""
     if not variant.startswith("ideal_"):
         return None
-    _, iref, sink = variant.split("_")
-    return float(iref), float(sink)
+    values = [float(part) for part in variant.split("_")[1:]]
+    return tuple(values) if len(values) == 3 else (*values, None)
 
 
 def bias_cell(variant):
@@ -91,7 +91,11 @@ def dut_text(variant, sizing):
         raise short.BenchError("the design's DUT no longer has the IREF and IB1 lines this study replaces")
     ideal = ideal_currents(variant)
     if ideal:
-        return text.replace(iref_line, f"IREF VDD IREF {ideal[0]:g}u").replace(sink_line, f"IB1 VDD IB1 {ideal[1]:g}u")
+        iref, sink, level = ideal
+        text = text.replace(iref_line, f"IREF VDD IREF {iref:g}u").replace(sink_line, f"IB1 VDD IB1 {sink:g}u")
+        if level is not None:
+            text = text.replace(f"IBIAS VDD IBIAS {sizing['bench']['level_ua']:g}u", f"IBIAS VDD IBIAS {level:g}u")
+        return text
     cell = bias_cell(variant)
     if cell is None:
         return text
@@ -118,6 +122,11 @@ def bias_probes(variant):
     if feeds_sink(variant):
         lines += ["let share_ua = 1e6 * i(vmsink)", "echo \"share_ua = $&share_ua\""]
         names.append("share_ua")
+    if "MC3" in cell["devices"]:
+        # the bias's own draw: both core branches and the start-up sense branch (IREF itself not counted)
+        own = " + ".join(f"abs(@m.xbias.x{name}.{MOS['pfet_01v8_lvt']}[id])" for name in ("mc3", "mc4", "mu3"))
+        lines += [f"let own_ua = 1e6 * ({own})", "echo \"own_ua = $&own_ua\""]
+        names.append("own_ua")
     for name, device in cell["devices"].items():
         if device["kind"] not in MOS:
             continue
@@ -204,7 +213,7 @@ def corner_table(results, corners):
     lines = ["| Variant | Figure | " + " | ".join(corners) + " | Spread |", "|---|---|" + "---|" * (len(corners) + 1)]
     rows = [("S21 (dB)", "s21_db", 2), ("NF (dB)", "nf_db", 2), ("S11 worst (dB)", "s11_db", 1),
             ("Supply (mA)", "idd_ma", 2), ("LNAOUT (V)", "lnaout_v", 2), ("Pair bias out (uA)", "pair_ua", 1),
-            ("PTAT share (uA)", "share_ua", 1)]
+            ("PTAT share (uA)", "share_ua", 1), ("Bias own draw (uA)", "own_ua", 1)]
     for variant, found in results.items():
         for label, name, digits in rows:
             if name not in found[corners[0]]:
@@ -266,7 +275,8 @@ def main(argv=None):
     variants = args.variants.split(",")
     corners = args.corners.split(",")
 
-    jobs = [(variant, corner, bench) for variant in variants for corner in corners for bench in ("sparam", "noise", "dc")]
+    benches = ("sparam", "noise", "dc")
+    jobs = [(variant, corner, bench) for variant in variants for corner in corners for bench in benches]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         done = list(pool.map(lambda job: bench_run(*job), jobs))
     results = {variant: {corner: {} for corner in corners} for variant in variants}

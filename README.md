@@ -60,10 +60,11 @@ DRC and LVS can't see a missing guard ring, because the layout without it is leg
 | doc/equations.md | The hand equations, the paper's equations and claims recomputed, and the comparison with ngspice |
 | doc/gmid.md | The device tables and the passives at the seven corners |
 | doc/budget.md | The followers and ladders as cells, the short benches, and the first look at the signal path at maximum gain |
+| doc/pair_bias.md | A beta multiplier from IREF for the input pair, with a PTAT share for MB1's sink, at the seven corners |
 | doc/acc.md | Rules for the analog control circuit found before it exists |
 | doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
 
-Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). Neither is part of sign-off.
+Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/pair_bias.py` runs bias variants for the input pair through the short benches, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). Neither is part of sign-off.
 
 ## CI time
 
