@@ -18,7 +18,7 @@ The pair bias is a small beta multiplier that IREF starts. It feeds MR in place 
     XMO2 ISINK PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4
     .ends pair_bias
 
-The core is MC1 to MC4 and RC. MC2 is four times MC1 and has RC in its source, and the pfet mirror MC3 and MC4 forces equal currents in both branches. The loop settles where the difference of the two gate-source voltages equals the drop on RC, so gm of the core devices is set by RC. RC is res_high_po, which keeps its temperature coefficient in ngspice, so the simulated temperature shift is the real one. MO1 copies twice the branch current into IPAIR, which drives MR's diode and so ML1 at 1:80. That is 11.2 uA at tt and 27 C. MO2 copies four times the branch current into ISINK.
+The core is MC1 to MC4 and RC. MC2 is four times MC1 and has RC in its source, and the pfet mirror MC3 and MC4 forces equal currents in both branches. The loop settles where the difference of the two gate-source voltages equals the drop on RC, so gm of the core devices is set by RC. RC is res_high_po, which keeps its temperature coefficient in ngspice, so the simulated shift with temperature follows the kit's model. MO1 copies twice the branch current into IPAIR, which drives MR's diode and so ML1 at 1:80. That is 11.2 uA at tt and 27 C. MO2 copies four times the branch current into ISINK.
 
 A beta multiplier also has a state with no current, so it needs a start-up. We let IREF drive it, so it draws nothing once the core runs. IREF flows into the diode MU1, and MU2 sinks a few uA from node SU. MU3 copies the core current into SU. With the core off, SU is held low and MU4 pushes current into NG, which starts the loop. Once the core runs, MU3 carries more than MU2 sinks, so SU rises to VDD and MU4 is off. MU3 therefore sits in triode in normal operation, which is intended.
 
