@@ -27,7 +27,7 @@ FIGURES = {
 }
 
 # two-tone timing: 100 ns is one period of the 10 MHz spacing
-TONE_DBM = (-45.0, -40.0)
+TONE_DBM = (-47.0, -42.0)
 STEP = 20e-12
 SETTLE = 20e-9
 WINDOW = 100e-9

@@ -50,8 +50,9 @@ Findings
        three input cases at tt and 27 C, and the match search of
        doc/equations.md finds 0.98 to 1.03 from the source EMF to the gate at
        the committed band width. The first sizing's seven-corner table of S11,
-       S21, NF, current and LNAOUT headroom will cover the rest. No NF has
-       been run yet.
+       S21, NF, current and LNAOUT headroom ("Signal path at maximum gain",
+       "Seven corners") gives NF of 2.6 to 4.7 dB with S11 met, so the row
+       stays open at 125 C.
    * - 3
      - The follower stage costs 10 to 12.7 dB, not 8 dB
      - high
@@ -163,9 +164,9 @@ Findings
      - Partly covered. The hand IIP3 of doc/equations.md trades S21, IIP3
        and the supply current over the seven corners, and a two-tone run of
        the case followers_max_gain holds the follower's intercept to ngspice
-       within 0.2 dB. The short iip3 bench at the seven corners gives -10.9
-       to -16.9 dBm with S21 of 10.5 to 14.8 dB ("Signal path at maximum
-       gain"), so the row is not met yet. The first sizing will cover it.
+       within 0.2 dB. After the first sizing the short iip3 bench at the
+       seven corners gives -12.1 to -14.9 dBm with S21 of 13.4 to 17.8 dB
+       ("Signal path at maximum gain"), so the row is not met yet.
    * - 12
      - An idle follower's feedthrough sets the minimum gain
      - high
@@ -271,12 +272,13 @@ Findings
      - The budget carries the extracted estimate. The next sizing raises the
        match's loaded Q, shortens and double-contacts ML1's fingers with wide
        metal from RFIN, and straps ML1's sources.
-     - Partly covered. The short noise bench runs at seven corners on the
-       extracted input pair with the followers and ladders behind it, and
-       gives 4.4 to 7.1 dB at maximum gain ("Signal path at maximum gain",
-       "First look"). The schematic of the same cell gives 2.0 to 4.3 dB.
-       The row is not met, and the first sizing works on the gate path and
-       the match.
+     - Partly covered. The gate path now has both ends of every finger
+       contacted and wide RFIN and VSS metal, and the first sizing widened
+       ML1 to eighty fingers at the same current. The short noise bench on
+       the extracted pair gives 2.6 to 4.7 dB at maximum gain, against 4.4
+       to 7.1 dB in the first look ("Signal path at maximum gain", "Seven
+       corners"). The row is still missed at 125 C, with six attempts
+       recorded under "Open rows and attempts".
    * - 21
      - IIP3 was keyed to ss at -40 C while tt at -40 C has the most gain
      - medium
@@ -285,12 +287,13 @@ Findings
        4.6 dB. Lifting ff at 125 C to 12 dB puts IIP3 at about -14.3 dBm.
      - IIP3 is budgeted at the highest-gain corner, whichever it is, with
        the full spread over seven corners.
-     - Partly covered. The short iip3 bench runs at all seven corners. In the
-       first look tt at -40 C has the most gain (14.8 dB, IIP3 -13.4 dBm), the
-       spread is 4.3 dB, and the lowest intercept is at ss and -40 C
-       (-16.9 dBm), where S21 is 13.5 dB. So the intercept does not follow
-       the gain alone, and the first sizing must find the stage that limits
-       it at ss and -40 C.
+     - Partly covered. The short iip3 bench runs at all seven corners. After
+       the first sizing ss at -40 C has the most gain (17.8 dB) and the lowest
+       intercept (-14.9 dBm), and the spread is 4.4 dB. The pair bias study
+       found that no pair current narrows the spread, because the pair's gain
+       is close to gm/gds, and that the cold intercept follows LNAOUT's
+       headroom. The row stays open with its attempts recorded under "Open
+       rows and attempts".
 
 Cases from the second reading of the plan
 -----------------------------------------

@@ -298,8 +298,15 @@ def test_dc_bench_on_the_design_against_hand_values(tmp_path):
     vgs = float(np.interp(level_ic, np.log(table["ic"]), table["vgs"]))
     assert found["sink1_v"] == pytest.approx(level - vgs, abs=0.04)
 
-    # the pair copies IREF by ML1 over MR, and every reference is drawn from VDD
-    pair = bench["iref_ua"] * 1e-6 * width(core["ML1"]) / width(core["MR"])
+    # The pair copies IREF by ML1 over MR, at ML1's drain voltage (LNAOUT) against MR's, which is its own VGS,
+    # through the fitted Early voltage. Every reference is drawn from VDD.
+    from baflin import ekv
+    mirror = gmid.table_of("nfet_01v8_lvt", 0.15, "tt_27")
+    reference = bench["iref_ua"] * 1e-6
+    mirror_ic = np.interp(np.log(reference / width(core["MR"])), np.log(mirror["id_w"]), np.log(mirror["ic"]))
+    mirror_vgs = float(np.interp(mirror_ic, np.log(mirror["ic"]), mirror["vgs"]))
+    early = ekv.params("nfet_01v8_lvt", 0.15, "tt_27")["va"]
+    pair = reference * width(core["ML1"]) / width(core["MR"]) * (1 + (found["lnaout_v"] - mirror_vgs) / early)
     references = (bench["iref_ua"] + bench["level_ua"] + bench["sink_reference_ua"]) * 1e-6
     assert found["idd_ma"] == pytest.approx((pair + sink + references) * 1e3, rel=0.05)
 

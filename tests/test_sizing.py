@@ -1,4 +1,9 @@
+import json
 import math
+import os
+import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -92,3 +97,18 @@ def test_targets_share_the_band_in_equal_steps_of_log_frequency():
 def test_feedback_resistor_length_gives_its_ohms():
     length = sizing.feedback_length(3800.0)
     assert design.xhigh_po_ohms(sizing.RF_WIDTH, length) == pytest.approx(3800.0, rel=0.002)
+
+
+# The committed sizing is the tool's own output
+
+def test_make_size_writes_the_committed_sizing(tmp_path):
+    # The tool lays the cell out and extracts it in its build folder, so it runs in a copy of the project.
+    copy = tmp_path / "project"
+    shutil.copytree(design.ROOT, copy, symlinks=True,
+                    ignore=shutil.ignore_patterns("build", ".git", ".venv", ".venv-hdl21", "__pycache__", ".pytest_cache"))
+    (copy / ".venv-hdl21").symlink_to(design.ROOT / ".venv-hdl21")
+    out = tmp_path / "sized.json"
+    result = subprocess.run([sys.executable, "-m", "baflin.sizing", "--out", str(out)], cwd=copy,
+                            capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert json.loads(out.read_text()) == json.loads(design.SIZING.read_text())

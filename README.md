@@ -33,6 +33,7 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 | Device tables | `make gmid` (`python -m baflin.gmid`) | baflin/data/gmid.json, committed |
 | Equations against ngspice | `make acceptance` (`python -m baflin.acceptance`) | a table of each case's hand and ngspice figures |
 | Hand figures | `make hand` (`python -m baflin.hand`), `python -m baflin.match CASE` | ladders, fault shifts, the seven-corner budget and the match search |
+| First sizing | `make size` (`python -m baflin.sizing`) | design/vglna.sizing.json, committed: the pair and its mirror, Lg, Rf and the Cn steps, set on the extracted lna_core |
 | Short benches | `make budget` (`signoff extract`, then `python -m baflin.short`) | S11, S21, NF, IIP3, S22, supply current and headroom at maximum gain at the seven corners, build/short/extracted/figures.json |
 
 The device tables that the plan calls baflin/devices.py are baflin/gmid.py here, because baflin/layout/devices.py already names the layout's device module.

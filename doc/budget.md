@@ -1,6 +1,6 @@
 # Signal path at maximum gain
 
-At maximum gain the whole follower current sits in MB1's sink, and the signal runs from RFIN through the input pair to LNAOUT, through MB1 and its DC block to RFOUT. The three idle followers still hang on LNAOUT through their gate capacitors, and their ladders still load RFOUT. This page describes the two cells behind the input pair, `buffers` and `attenuator`, the short benches that measure the path, and the first look at the seven corners with the extracted `lna_core` in front of the two schematics.
+At maximum gain the whole follower current sits in MB1's sink, and the signal runs from RFIN through the input pair to LNAOUT, through MB1 and its DC block to RFOUT. The three idle followers still hang on LNAOUT through their gate capacitors, and their ladders still load RFOUT. This page describes the two cells behind the input pair, `buffers` and `attenuator`, the short benches that measure the path, the first sizing of the path with the extracted `lna_core` in front of the two schematics, and the first look that came before it.
 
 ## buffers
 
@@ -53,7 +53,7 @@ The short benches are jinja2 templates in benches/short/, rendered by `baflin.sh
 
 Both ports are 50 ohm resistors written with noisy=0. S11 and S22 are taken as 2 V/E - 1 at the driven port, and S21 as 2 V(RFOUT)/E. NF is F = 1 + N_out / (|H|^2 4k 290 K 50 ohm) with H from the source EMF to RFOUT, as the specification defines it. A sink margin is the sink's VDS less BSIM4's vdsat, and the follower margin is MB1's VDS less its vdsat.
 
-The two-tone run puts 500 and 510 MHz tones of -45 and then -40 dBm each, as available power, into the source port. RFOUT is read on a 20 ps grid over the last 100 ns, one period of the 10 MHz spacing, after 20 ns of settling, so every tone and third-order product falls on an exact bin. The post script takes the mean of the two fundamentals and the larger of the two products, reports the lower of the two intercepts as iip3_dbm, and exits with an error when the two differ by more than 1 dB. A settling time of 100 ns moved the intercept at tt and 27 C from -14.03 to -13.97 dBm.
+The two-tone run puts 500 and 510 MHz tones of -47 and then -42 dBm each, as available power, into the source port. With the first sizing each tone then leaves RFOUT at -24.3 dBm at the highest-gain corner (ss, -40 C). The first look below used -45 and -40 dBm, which put the tones at -22.3 dBm there once the sizing raised the gain. RFOUT is read on a 20 ps grid over the last 100 ns, one period of the 10 MHz spacing, after 20 ns of settling, so every tone and third-order product falls on an exact bin. The post script takes the mean of the two fundamentals and the larger of the two products, reports the lower of the two intercepts as iip3_dbm, and exits with an error when the two differ by more than 1 dB. A settling time of 100 ns moved the intercept at tt and 27 C from -14.03 to -13.97 dBm.
 
 Each kind of figure is held to a hand calculation in tests/test_short.py:
 
@@ -62,13 +62,129 @@ Each kind of figure is held to a hand calculation in tests/test_short.py:
 | IIP3 and tone power | y = 4x - 5333x^3 behind a matched input, against the exact two-tone amplitudes | 0.02 dB |
 | NF | matched 6 dB and 10 dB T-pads at 27 and 125 C, F = 1 + (L - 1) T / 290 | 0.01 dB |
 | S11 best and worst, S21, S22 | a parallel RLC whose C the two switches step, a gain of 3 behind 75 ohm | 0.01 dB, same frequency |
-| Supply, level, sink current and source voltage | the design at tt and 27 C: the references times the mirror ratios, IBIAS times RL, the level less MB1's VGS from the device tables | 5 %, 2 %, 5 % and 40 mV |
+| Supply, level, sink current and source voltage | the design at tt and 27 C: the references times the mirror ratios, the pair's ratio corrected for ML1's drain voltage against MR's by the fitted Early voltage, IBIAS times RL, the level less MB1's VGS from the device tables | 5 %, 2 %, 5 % and 40 mV |
 
 The post script is also given missing and garbled run folders, a run with no third-order product, and two powers 0.99 and 1.01 dB apart, and fails where it must.
 
-## First look at the seven corners
+## First sizing
 
-The present `lna_core` (extracted by `signoff extract`, resistors and capacitors) drives the two schematics, with MB1 as four 100/0.5 um instances at 3 mA and R = 300 ohm, all at maximum gain. The table was made by `make budget`, which runs `python -m baflin.short -j 4` after the extraction.
+`make size` (baflin/sizing.py) writes the sizing file from the current budget, the hand match and the extracted cell. It follows these rules:
+
+- The pair's current is 1.6 mA of the budget, so ML1 gets 1.6 mA / 20 uA = 80 fingers of its 2.5/0.15 um finger, and MR is one finger of the same size. The mirror then runs at ML1's own density and tracks it over process.
+- Each sink reference is one finger of its sink, 1:60.
+- Lg and Rf are the hand match's best gain at 500 MHz among those that cover 470 to 880 MHz at -13 dB (baflin/match.py). That gives Lg of 22 nH and Rf of 3.8 kOhm.
+- The Cn steps are set on the extracted cell. Each round lays lna_core out, extracts it, and finds the deepest S11 of each setting at tt and 27 C with the back end on LNAOUT. The setting's capacitance then moves by the node's own capacitance at that frequency, 1 / (w^2 (Lg + 1 nH)), times (f / target)^2 - 1. The targets split 460 to 900 MHz into three equal steps of log frequency (514, 643 and 805 MHz), because the ff corners pull the high setting's top below 880 MHz. The committed sizing took three rounds.
+
+The back end keeps the sizes of the first look. A test runs `make size` in a copy of the project and requires the committed sizing file back, which takes about 50 s.
+
+### Seven corners
+
+Made by `make budget` with the committed sizing (`python -m baflin.short -j 7` after `signoff extract`, tones of -47 and -42 dBm).
+
+| Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | IIP3 (dBm) | IIP3 apart (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) | Sink margin (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | -13.6 | 880 | 16.3 | 3.4 | -14.6 | 0.29 | -8.3 | 4.4 | 0.48 | 0.61 |
+| tt_m40 | -12.9 | 880 | 17.4 | 2.6 | -13.8 | 0.09 | -7.2 | 4.1 | 0.44 | 0.60 |
+| tt_125 | -12.6 | 470 | 14.5 | 4.6 | -14.8 | 0.34 | -9.9 | 4.6 | 0.53 | 0.64 |
+| ss_m40 | -13.7 | 730 | 17.8 | 2.6 | -14.9 | 0.13 | -7.4 | 4.1 | 0.36 | 0.56 |
+| ss_125 | -13.0 | 740 | 14.9 | 4.7 | -14.5 | 0.11 | -10.4 | 4.5 | 0.47 | 0.59 |
+| ff_m40 | -11.1 | 880 | 16.2 | 2.6 | -12.1 | 0.45 | -6.9 | 4.2 | 0.51 | 0.64 |
+| ff_125 | -11.1 | 470 | 13.4 | 4.6 | -14.9 | 0.61 | -9.4 | 4.8 | 0.58 | 0.69 |
+
+### Crossings
+
+Made by `python -m baflin.short --crossings -j 6`, the same benches at the corners of signoff/crossings.toml. A crossing loads the kit's section of its process with the resistor and capacitor files of its res and cap swapped in.
+
+| Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | IIP3 (dBm) | IIP3 apart (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) | Sink margin (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_rc_low | -13.2 | 470 | 15.9 | 3.2 | -13.7 | 0.00 | -8.4 | 4.3 | 0.48 | 0.51 |
+| tt_rc_high | -10.9 | 880 | 16.3 | 3.7 | -15.3 | 0.05 | -8.3 | 4.4 | 0.48 | 0.71 |
+| ss_m40_rc_low | -13.1 | 760 | 17.3 | 2.4 | -14.1 | 0.31 | -7.4 | 4.1 | 0.36 | 0.46 |
+| ff_125_rc_high | -9.0 | 880 | 12.8 | 5.0 | -15.4 | 0.30 | -9.2 | 4.8 | 0.58 | 0.78 |
+| ff_125_vdd_low | -10.9 | 470 | 12.9 | 4.7 | -15.0 | 0.31 | -9.2 | 4.7 | 0.54 | 0.68 |
+| ss_m40_vdd_low | -13.3 | 730 | 17.5 | 2.7 | -16.1 | 0.24 | -7.4 | 4.0 | 0.31 | 0.55 |
+
+With resistors and capacitors high at ff and 125 C, the high setting no longer reaches 880 MHz and S11 there is -9.0 dB. The MIM is 12 % high in that section, which moves every band down by about 6 %. The attempts below show that covering it costs S21 at the specification's own corners, so this crossing stays a listed miss of the crossings study.
+
+### Schematic at 125 C
+
+Made by `python -m baflin.short --schematic --corners tt_125,ss_125,ff_125 --benches sparam,noise,dc`. The match is set for the extraction, so the schematic misses S11 at 470 MHz.
+
+| Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) |
+|---|---|---|---|---|---|---|---|
+| tt_125 | -9.4 | 470 | 16.5 | 3.4 | -9.9 | 4.6 | 0.54 |
+| ss_125 | -10.3 | 470 | 17.2 | 3.4 | -10.3 | 4.6 | 0.46 |
+| ff_125 | -7.9 | 470 | 15.2 | 3.4 | -9.3 | 4.8 | 0.60 |
+
+Extraction still costs 1.2 to 1.3 dB of NF and 1.8 to 2.3 dB of S21 at 125 C, against 2.8 dB of both in the first look.
+
+### Against the architecture's budget
+
+| Item | Architecture's budget | First sizing |
+|---|---|---|
+| Input pair current | 1.8 mA | 1.04 to 1.65 mA (lna_core_look), 1.26 mA at tt and 27 C |
+| Follower sinks | 3.0 mA, all in MB1 | 3.00 to 3.07 mA |
+| ACC and mirrors | 0.4 mA | set aside, not built |
+| References | 0.02 mA (IREF) | 0.08 mA (IREF, and the bench's 10 uA into IBIAS and 50 uA into IB1, which the ACC will take over) |
+| Supply current | 5.2 mA, limit 6 mA | 4.1 to 4.8 mA measured, 4.5 to 5.2 mA with the ACC's 0.4 mA |
+| S21 at its lowest corner | 13 dB, limit 12 dB | 13.4 dB (ff, 125 C) |
+| S21 spread | at most 2 dB | 4.4 dB |
+| NF | 2.2 dB in the trial | 2.6 to 4.7 dB, limit 3.5 dB |
+| IIP3 at the highest-gain corner | -13 dBm, limit -14 dBm | -14.9 dBm (ss, -40 C, S21 of 17.8 dB) |
+| MIM | 36 pF | 40 pF (lna_core 8.0 pF, buffers 32 pF) |
+| Area | 0.049 mm2 | lna_core laid out at 11,981 um2 (signoff's lvs figure), the rest not laid out |
+
+Against the specification at the seven corners, S11 (worst -11.1 dB), S21 (least 13.4 dB) and the supply current (at most 5.2 mA with the ACC's share) are met. NF is met at 27 and -40 C (3.4 dB at most) and missed by 1.1 to 1.2 dB at 125 C. IIP3 is met only at tt and ff at -40 C, and misses by up to 0.9 dB elsewhere. S22, a stretch row, reaches -10 dB only at ss and 125 C. Against the aims of the issue (S21 of 13 dB, NF of 2.5 dB, IIP3 of -12 dBm, 5.5 mA), S21 and the current are met, and NF and IIP3 are not.
+
+## Open rows and attempts
+
+### NF at 125 C: 4.6 to 4.7 dB against 3.5 dB
+
+The pair's channel noise at 125 C sets it. The gate gets no passive gain from the source EMF (between -0.3 and +0.5 dB over the corners, from `python benches/studies/gain_split.py`), so the pair's noise is referred to the source almost one to one, and at 398 K it is a third larger than at 300 K.
+
+| Attempt | NF at 125 C | What it cost | Made by |
+|---|---|---|---|
+| First look, sixteen ML1 fingers, narrow gate path | 7.0 to 7.1 dB | | `make budget` at commit 7428b83 |
+| Gate path: both ends of every finger contacted, wide RFIN and VSS metal | 6.2 dB (ss) | S11 margin 1.5 dB | lna_core page, "Gate and source paths" |
+| Eighty ML1 fingers at the same current, tracking mirror, Cn set again | 4.6 to 4.7 dB | S11 margin 2 dB at ff | this page, "Seven corners" |
+| Lg of 27 nH with Rf of 7.95 kOhm (a higher Q) | 4.1 to 4.2 dB | S11 of -10.7 dB, S21 of 19.3 dB at ss and -40 C | `python benches/studies/sizing_variants.py 460 900 -11` |
+| Pair bias from IREF (beta multiplier) | 0.3 to 0.6 dB worse | | Pair bias page |
+| Sink gate capacitor of 2 pF on the first look | 0.1 dB better | 4,600 um2 of MIM for four | `python benches/studies/back_end_sweep.py` |
+
+The higher Q would lower NF further but leaves no S11 margin and raises the cold gain, which IIP3 cannot afford. NF stays an open row with 4.7 dB at ss and 125 C as the best figure that meets the other binding rows.
+
+### IIP3: -14.9 dBm at worst against -14 dBm
+
+The intercept falls where the gain is high (ss and -40 C, 17.8 dB) and where the output intercept is low (the 125 C corners, -1.5 to +0.4 dBm, taken as IIP3 plus S21). The window analysis of the architecture needs the S21 spread near 2 dB, and it is 4.4 dB. The pair gives 1.6 dB of it over temperature and about 1.6 dB over process at 125 C, and the back end 1.3 dB over temperature (tt and -40 C against tt and 125 C). These come from the gains from the source EMF to LNAOUT and from LNAOUT to RFOUT at 500 MHz, made by `python benches/studies/gain_split.py`.
+
+| Attempt | IIP3 at worst | S21 spread | Made by |
+|---|---|---|---|
+| First look | -16.9 dBm (ss, -40 C) | 4.3 dB | `make budget` at commit 7428b83 |
+| Eighty ML1 fingers at the same current | -14.9 dBm (ss, -40 C) | 4.4 dB | this page |
+| Constant-gm or PTAT pair current from IREF | spread 4.1 to 6.6 dB | | Pair bias page |
+| Lower pair current (8 to 12 uA into MR on the first look) | -12.6 dBm at ss, -40 C | 4.8 to 5.2 dB, NF 0.3 to 0.6 dB worse | Pair bias page |
+
+The pair's gain is close to gm/gds, and near weak inversion both scale with the current, so no pair bias narrows the spread. The lower pair current helps the cold intercept through LNAOUT's headroom but costs NF, which misses already. IIP3 stays an open row, with -14.9 dBm as the best figure beside S21 and S11 met.
+
+### S11 at ff, 125 C with resistors and capacitors high
+
+| Attempt | That crossing | Worst at the seven corners | S21 at ff, 125 C | Made by |
+|---|---|---|---|---|
+| Targets over 460 to 900 MHz, hand target -13 dB (committed) | -9.0 dB | -11.1 dB | 13.4 dB | `make size` |
+| Targets over 450 to 920 MHz | -9.5 dB | -11.6 dB | 13.0 dB | `python benches/studies/sizing_variants.py 450 920 -13` |
+| Hand target -14 dB (Rf lower, wider bands) | -9.3 dB | -12.2 dB | 11.7 dB | `python benches/studies/sizing_variants.py 460 900 -14` |
+| Both, targets over 445 to 930 MHz | -10.3 dB | -12.7 dB | 11.4 dB | `python benches/studies/sizing_variants.py 445 930 -14` |
+
+Only the last covers the crossing, and it misses S21 at ff and 125 C. The crossing is a study outside the specification's corners, so the committed sizing keeps S21 and lists the crossing as missed.
+
+## Things to know
+
+- In ngspice the kit's res_xhigh_po does not change with temperature. Its body is a voltage-dependent resistor, and ngspice-45 drops the temperature coefficients of its model card (Device tables). RL, RG, RB1, RB2 and RF therefore hold one value at every corner in these benches, while the kit's coefficients would move them by +17 % at -40 C and -22 % at 125 C. For RL that would move the gate level from 0.94 to 0.62 V, and since the native threshold falls with temperature too, the follower's source would move less than the level. res_high_po keeps its coefficient in ngspice.
+- The sink's gate is not decoupled. A 10 pF capacitor on IB1 recovered 0.36 dB of S21 in the study above, and 2 pF recovered 0.26 dB, for 1,150 um2 of MIM per follower.
+
+## First look before the sizing
+
+The `lna_core` of commit 7428b83 (sixteen ML1 fingers, the narrow gate path, extracted by `signoff extract` with resistors and capacitors) drove the two schematics, with MB1 as four 100/0.5 um instances at 3 mA and R = 300 ohm, all at maximum gain. The table was made by `make budget` at that commit, which ran `python -m baflin.short -j 4` after the extraction, with tones of -45 and -40 dBm.
 
 | Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | IIP3 (dBm) | IIP3 apart (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) | Sink margin (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -82,7 +198,7 @@ The present `lna_core` (extracted by `signoff extract`, resistors and capacitors
 
 Against the specification, S11 and the supply current pass at every corner. S21 misses the 12 dB limit at the three 125 C corners (10.5 to 11.5 dB), NF misses 3.5 dB everywhere (4.4 to 7.1 dB), and IIP3 misses -14 dBm at ss and -40 C (-16.9 dBm), at both ss and tt at 125 C, and sits on the limit at tt and 27 C. S22, a stretch row, reaches -10 dB only at the hot corners. The idle sinks have 1.14 to 1.17 V of margin, and MB1's own margin falls to 0.16 V at ff and 125 C, where its source sits highest.
 
-The IIP3 figure is not the follower's alone. At ss and -40 C, S21 is the same as at tt and 27 C, but the intercept is 2.9 dB lower, and LNAOUT sits at 0.26 V there. The pair's own headroom is the likely cause, but no run has yet separated the two stages at that corner. At the hot corners the two powers give intercepts up to 0.73 dB apart, which is inside the 1 dB check but shows the tones are near the edge of the third-order region.
+The IIP3 figure is not the follower's alone. At ss and -40 C, S21 is the same as at tt and 27 C, but the intercept is 2.9 dB lower, and LNAOUT sits at 0.26 V there. The pair study below (Pair bias) found the cause in the pair: with less pair current LNAOUT rises and the intercept there rose from -16.9 to -12.6 dBm. At the hot corners the two powers give intercepts up to 0.73 dB apart, which is inside the 1 dB check but shows the tones are near the edge of the third-order region.
 
 With the schematic of `lna_core` in place of its extraction (`python -m baflin.short --schematic`), S21 is 13.2 to 17.4 dB and NF 2.0 to 4.3 dB over the corners, while S11 misses (-7.7 to -9.4 dB), because the match was tuned on the extraction. So the extraction of the input cell costs about 2.4 to 2.8 dB of NF and 2.4 to 2.9 dB of S21 here, much as the review estimate found, although the schematic runs off its match.
 
@@ -97,9 +213,3 @@ The review estimate (Baflin architecture, "After the first extracted cell", n = 
 | ss_125 | 11.1 dB | 10.76 dB | 11.11 dB | 11.16 dB | 6.8 to 6.9 dB | 7.12 dB | 6.86 dB |
 
 Ideal capacitors, an ideal level and ideal ladder resistors each moved S21 by less than 0.05 dB. With every part ideal the estimate is reproduced within 0.05 dB. The sink costs 0.4 to 0.5 dB because its gate is not decoupled. MS1's gate-drain capacitance couples the follower's source back onto its own gate, whose only load is the small reference device MR1, so the sink's current follows the signal and loads RFOUT. A 10 pF capacitor from IB1 to VSS in the same study recovered 0.36 of the 0.44 dB at tt and 27 C (13.93 dB). That capacitor would cost about 5,800 um2 of MIM for each follower, so the first sizing has to choose between it, a gate filter, a longer sink and the area row.
-
-## Notes for the first sizing
-
-- The 125 C corners need about 1 dB more S21 and the NF needs 1 to 3.6 dB at every corner. The decoupled sink gives 0.3 to 0.4 dB of S21 and 0.1 to 0.2 dB of NF for no current. The rest is the input cell's wire resistance and the match (design review, finding 20).
-- The intercept at ss and -40 C needs the stage that compresses there to be found first.
-- In ngspice the kit's res_xhigh_po does not change with temperature. Its body is a voltage-dependent resistor, and ngspice-45 drops the temperature coefficients of its model card (Device tables). RL, RG, RB1, RB2 and RF therefore hold one value at every corner in these benches, while the kit's coefficients would move them by +17 % at -40 C and -22 % at 125 C. For RL that would move the gate level from 0.94 to 0.62 V, and since the native threshold falls with temperature too, the follower's source would move less than the level. res_high_po keeps its coefficient in ngspice.

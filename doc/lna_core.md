@@ -8,7 +8,7 @@ The cell `lna_core` is the input pair of the VGLNA together with its bias, its f
 |---|---|---|
 | VDD | 1.2 V | Supply of the pair and the mirror |
 | VSS | 0 V | Ground and substrate |
-| RFIN | ML1's gate bias, 0.74 to 0.92 V | Gate node, fed through the off-chip Lg and DC block |
+| RFIN | ML1's gate bias, 0.55 to 0.75 V | Gate node, fed through the off-chip Lg and DC block |
 | LNAOUT | VDD less ML2's VSG | Joined drains of the pair |
 | SW1, SW2 | 0 or 1.2 V | Band select, high connects a Cn step |
 | IREF | 20 uA into the cell | Bias reference, drives the mirror |
@@ -17,7 +17,7 @@ The cell `lna_core` is the input pair of the VGLNA together with its bias, its f
 
 ML1 (nfet_01v8_lvt) and ML2 (pfet_01v8_lvt) form an inverter with both drains on LNAOUT, so the pair's gm is the sum of the two devices. We bias the two gates apart, because a self-biased inverter cannot hold its current over corners at 1.2 V.
 
-ML1's current is set by the mirror. IREF flows into MR, a diode-connected nfet_01v8_lvt of one 0.5 um finger, and RB1 carries MR's gate voltage to RFIN. ML1 has sixteen 2.5 um fingers (40 um in all), so the mirror ratio is 1:80, and the cell draws 1.67 mA at tt and 27 C. Short fingers keep the poly resistance in series with ML1's gate small, because it adds to the noise figure and lowers the Q of the match. ML2's gate (node GP) is AC-coupled to RFIN through CC and fed at DC from LNAOUT through RB2. ML2 therefore carries whatever ML1 sinks, and LNAOUT settles at VDD less ML2's VSG.
+ML1's current is set by the mirror. IREF flows into MR, a diode-connected nfet_01v8_lvt of one 2.5 um finger, and RB1 carries MR's gate voltage to RFIN. ML1 has eighty fingers of the same 2.5 um (200 um in all), so the mirror ratio is 1:80 and MR runs at ML1's own current density, which lets it track ML1 over process. The sizing tool (`make size`, baflin/sizing.py) sets the finger count from the pair's current budget of 1.6 mA and IREF. Short fingers keep the poly resistance in series with ML1's gate small, because it adds to the noise figure and lowers the Q of the match. ML2's gate (node GP) is AC-coupled to RFIN through CC and fed at DC from LNAOUT through RB2. ML2 therefore carries whatever ML1 sinks, and LNAOUT settles at VDD less ML2's VSG.
 
 RF and its DC block CF close a feedback path from LNAOUT to RFIN. It raises the real part at the gate, which Lg and the shunt capacitance at RFIN then transform to 50 ohm.
 
@@ -31,21 +31,21 @@ The Cn array sits from RFIN to VSS. CN0 is always in circuit. CN1 and CN2 reach 
 
 ### Sizes
 
-The sizes come from the design's sizing file. W is per finger. Capacitor values follow the kit's MIM model, ca (w + dw) (l + dw) with ca = 2 fF/um2 and dw = 0.15 um at typical. Resistor values come from an operating point of the kit's models alone at tt and 27 C.
+The sizes come from the design's sizing file, which `make size` writes. W is per finger. Capacitor values follow the kit's MIM model, ca (w + dw) (l + dw) with ca = 2 fF/um2 and dw = 0.15 um at typical. RB1 and RB2 come from an operating point of the kit's models alone at tt and 27 C, and RF from baflin/design.py's hand value of res_xhigh_po.
 
 | Device | Type | Size | Value | Between |
 |---|---|---|---|---|
-| ML1 | nfet_01v8_lvt | 16 x 2.5 / 0.15 um | | LNAOUT, RFIN, VSS |
+| ML1 | nfet_01v8_lvt | 80 x 2.5 / 0.15 um | | LNAOUT, RFIN, VSS |
 | ML2 | pfet_01v8_lvt | 10 x 10 / 0.35 um | | LNAOUT, GP, VDD |
-| MR | nfet_01v8_lvt | 1 x 0.5 / 0.15 um | | IREF (diode) |
+| MR | nfet_01v8_lvt | 1 x 2.5 / 0.15 um | | IREF (diode) |
 | RB1 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | IREF, RFIN |
 | RB2 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | LNAOUT, GP |
-| RF | res_xhigh_po_1p41 | L = 1.8 um | 2.66 kOhm | LNAOUT, FB |
+| RF | res_xhigh_po_1p41 | L = 2.54 um | 3.8 kOhm | LNAOUT, FB |
 | CC | cap_mim_m3_1 | 2 x 30 x 30 um | 3.6 pF | GP, RFIN |
 | CF | cap_mim_m3_1 | 30 x 30 um | 1.8 pF | FB, RFIN |
-| CN0 | cap_mim_m3_1 | 21.5 x 21.5 um | 0.94 pF | RFIN, VSS |
-| CN1 | cap_mim_m3_1 | 17.6 x 17.6 um | 0.63 pF | RFIN, X1 |
-| CN2 | cap_mim_m3_1 | 25.9 x 25.9 um | 1.36 pF | RFIN, X2 |
+| CN0 | cap_mim_m3_1 | 18.45 x 18.45 um | 0.69 pF | RFIN, VSS |
+| CN1 | cap_mim_m3_1 | 19.69 x 19.69 um | 0.79 pF | RFIN, X1 |
+| CN2 | cap_mim_m3_1 | 23.35 x 23.35 um | 1.10 pF | RFIN, X2 |
 | MS1 | nfet_01v8_lvt | 8 x 5 / 0.15 um | | X1, SW1, VSS |
 | MS2 | nfet_01v8_lvt | 8 x 5 / 0.15 um | | X2, SW2, VSS |
 
@@ -77,23 +77,21 @@ which runs all seven corners on the layout built from the committed sizing file.
 
 | Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | RFIN | Supply current |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 470 to 650 | 580 to 820 | 730 to 880 | -13.4 dB at 620 MHz | 15.5 dB | 0.42 V | 0.83 V | 1.67 mA |
-| tt, -40 C | 470 to 650 | 570 to 820 | 730 to 880 | -13.4 dB at 780 MHz | 16.1 dB | 0.38 V | 0.84 V | 1.54 mA |
-| tt, 125 C | 470 to 650 | 580 to 810 | 720 to 880 | -13.3 dB at 620 MHz | 14.5 dB | 0.48 V | 0.81 V | 1.80 mA |
-| ss, -40 C | 470 to 640 | 570 to 810 | 710 to 880 | -13.5 dB at 610 MHz | 14.8 dB | 0.26 V | 0.92 V | 1.76 mA |
-| ss, 125 C | 470 to 650 | 580 to 810 | 720 to 880 | -13.5 dB at 620 MHz | 13.7 dB | 0.38 V | 0.89 V | 1.91 mA |
-| ff, -40 C | 470 to 640 | 570 to 810 | 710 to 880 | -13.4 dB at 610 MHz | 15.3 dB | 0.47 V | 0.77 V | 1.50 mA |
-| ff, 125 C | 470 to 650 | 580 to 800 | 710 to 880 | -13.3 dB at 610 MHz | 13.6 dB | 0.55 V | 0.74 V | 1.85 mA |
+| tt, 27 C | 470 to 610 | 510 to 740 | 650 to 880 | -12.3 dB at 880 MHz | 18.3 dB | 0.48 V | 0.66 V | 1.26 mA |
+| tt, -40 C | 470 to 600 | 510 to 740 | 640 to 880 | -12.1 dB at 880 MHz | 18.7 dB | 0.44 V | 0.70 V | 1.08 mA |
+| tt, 125 C | 470 to 610 | 520 to 740 | 660 to 880 | -12.4 dB at 880 MHz | 17.6 dB | 0.53 V | 0.62 V | 1.47 mA |
+| ss, -40 C | 470 to 620 | 510 to 750 | 660 to 880 | -13.4 dB at 880 MHz | 19.1 dB | 0.36 V | 0.75 V | 1.04 mA |
+| ss, 125 C | 470 to 620 | 530 to 760 | 680 to 880 | -13.8 dB at 720 MHz | 18.0 dB | 0.47 V | 0.67 V | 1.38 mA |
+| ff, -40 C | 470 to 580 | 530 to 720 | 640 to 880 | -10.4 dB at 880 MHz | 17.5 dB | 0.51 V | 0.64 V | 1.17 mA |
+| ff, 125 C | 470 to 590 | 540 to 720 | 660 to 880 | -10.3 dB at 880 MHz | 16.4 dB | 0.58 V | 0.55 V | 1.65 mA |
 
-S11 is at or below -13.3 dB from 470 to 880 MHz at every corner, with the best of the three settings at each frequency. The worst points sit where the low and mid bands cross (610 to 620 MHz), and the bands overlap by 70 to 100 MHz at both crossovers.
+S11 is at or below -10.3 dB from 470 to 880 MHz at every corner, with the best of the three settings at each frequency. The worst points sit at 880 MHz, the top of the high setting, and are lowest at the ff corners. This bench loads LNAOUT with 0.4 pF, while `make size` sets the Cn steps with the followers and ladders on LNAOUT, where the worst point over the seven corners is -11.1 dB (Signal path at maximum gain, "Seven corners").
 
-The gain includes the 6 dB that the source loses into a matched input. At tt and 27 C, an AC point at 500 MHz in the low setting gives 0.94 from the source EMF to RFIN and 6.4 from RFIN to LNAOUT. So the match gives almost no passive gain. A band of 160 MHz or more per setting needs a loaded Q near 2, and Rf then sets a real part of about 180 ohm at the gate. The first trial's +4 dB to the gate came with bands of about 120 MHz. With the followers' loss of about 11 dB (design review, finding 3), the gain here would leave S21 near 9 to 11 dB (6 dB more than the gain to LNAOUT, less the followers) against the 12 dB limit. This is the main open question for the first sizing of the whole block. The S11 margin here can be traded for gain: Lg of 27 nH with Rf of 3.25 kOhm gave 1.3 dB more gain with 2 dB less S11 margin over the seven corners and four crossings (see below). Note also that SW1 and SW2 have a fourth state (SW1 low, SW2 high), so a fourth band would allow a higher Q in each setting, at the cost of a change to the architecture's band plan.
+The gain includes the 6 dB that the source loses into a matched input. The gate still gets almost no passive gain from the source EMF, and the gain comes from the wider ML1, which runs at about a sixth of its former current density and so at a higher gm/ID. The supply current now follows the process the way ML1 does, lowest at ss and -40 C (1.04 mA) and highest at ff and 125 C (1.65 mA), and it sits below the 1.6 mA that 1:80 of IREF would give, by 21 % at tt and 27 C. The schematic gives 1.30 mA, so the wiring is not the cause. ML1's drain sits at LNAOUT (0.48 V) while MR's sits at its own VGS (0.66 V at RFIN), and at this length the drain voltage moves the current, so the mirror reads low. The hand check of the supply current in the tests corrects the ratio with the fitted Early voltage for that reason. LNAOUT is lowest at ss and -40 C (0.36 V), 0.10 V higher than with the former sixteen fingers.
 
-The supply current spreads from 1.50 mA (ff, -40 C) to 1.91 mA (ss, 125 C), and it is higher at ss than at ff. The 1:80 mirror does not hold the ratio over process, likely because the single 0.5 um mirror device does not track ML1's fingers. LNAOUT is lowest at ss and -40 C (0.26 V), which is the tightest headroom in the cell.
+### How the former sizes were reached
 
-### How the sizes were reached
-
-The first sizes (eight 5 um fingers for ML1, Lg of 27 nH, Rf of 2.1 kOhm, CN0 to CN2 of 0.98, 0.40 and 0.94 pF) met S11 on the schematic at tt, 27 C. After extraction they missed at the top of the band at every corner, by 1.2 to 2.2 dB at 880 MHz. The extracted netlist adds about 115 fF from RFIN to VSS and 62 fF to the nodes under the switched steps, and about 150 ohm of poly and wire between the RFIN port and ML1's gates. The changes below were each judged with the same bench on the extracted layout, the last ones at the seven corners and the four crossings of the next section together.
+This records how the sizes before `make size` were set by hand (sixteen ML1 fingers, MR of one 0.5 um finger, Rf of 2.66 kOhm). The first sizes (eight 5 um fingers for ML1, Lg of 27 nH, Rf of 2.1 kOhm, CN0 to CN2 of 0.98, 0.40 and 0.94 pF) met S11 on the schematic at tt, 27 C. After extraction they missed at the top of the band at every corner, by 1.2 to 2.2 dB at 880 MHz. The extracted netlist adds about 115 fF from RFIN to VSS and 62 fF to the nodes under the switched steps, and about 150 ohm of poly and wire between the RFIN port and ML1's gates. The changes below were each judged with the same bench on the extracted layout, the last ones at the seven corners and the four crossings of the next section together.
 
 | Step | Change | Worst best-of-three S11, seven corners | Same, with the four crossings | Least gain to LNAOUT |
 |---|---|---|---|---|
@@ -104,50 +102,46 @@ The first sizes (eight 5 um fingers for ML1, Lg of 27 nH, Rf of 2.1 kOhm, CN0 to
 | 5 | Rf at L = 1.7 to 1.9 um with CN1 and CN2 varied around step 4 (twelve runs) | -12.7 to -13.3 dB | -12.3 to -12.9 dB | 13.2 to 13.7 dB |
 | 6 | Lg of 27 nH with Rf of 2.66 to 4.44 kOhm (L of 1.8 to 3.0 um) and Cn set again (eight runs) | -10.6 to -11.7 dB | -9.7 to -10.8 dB | 14.5 to 15.5 dB |
 
-Step 4 is the committed design. A step with Rf at 1.8 kOhm and Lg of 27 nH before step 3 was worse (-8.7 dB), because the real part at the gate then no longer matched Lg's transformation ratio in the high band. The runs of steps 4 to 6 were made by setting the sizes in the sizing file and running the two `signoff sim` commands of this page.
+Step 4 was the design until the first sizing. A step with Rf at 1.8 kOhm and Lg of 27 nH before step 3 was worse (-8.7 dB), because the real part at the gate then no longer matched Lg's transformation ratio in the high band. The runs of steps 4 to 6 were made by setting the sizes in the sizing file and running the two `signoff sim` commands of this page.
 
 ### Schematic against extraction at tt, 27 C
 
 Made by `signoff sim signoff/vglna.toml lna_core_look --corner tt_27 --schematic --out build/look/schematic`.
 
-| Netlist | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | Supply current |
-|---|---|---|---|---|---|---|---|
-| Schematic | 480 to 610 | 650 to 840 | 830 to 880 | -9.4 dB at 630 MHz | 18.1 dB | 0.42 V | 1.72 mA |
-| Extracted, resistance and capacitance | 470 to 650 | 580 to 820 | 730 to 880 | -13.4 dB at 620 MHz | 15.5 dB | 0.42 V | 1.67 mA |
+| Netlist | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | RFIN | Supply current |
+|---|---|---|---|---|---|---|---|---|
+| Schematic | 470 to 600 | 560 to 780 | 730 to 880 | -10.6 dB at 470 MHz | 20.1 dB | 0.48 V | 0.66 V | 1.30 mA |
+| Extracted, resistance and capacitance | 470 to 610 | 510 to 740 | 650 to 880 | -12.3 dB at 880 MHz | 18.3 dB | 0.48 V | 0.66 V | 1.26 mA |
 
-The sizes are set for the extracted layout, so the schematic sits high in frequency and misses at 470 and 630 MHz. The wiring costs 2.6 dB of gain at 500 MHz.
+The sizes are set for the extracted layout, so the schematic sits higher in frequency and is worst at 470 MHz. The wiring costs 1.8 dB of gain at 500 MHz, against 2.6 dB before the gate and source paths were widened.
 
 ## Crossings
 
-The kit's tt, ss and ff sections keep resistors and capacitors typical, so the seven corners never move Cn. We checked the case where a low MIM moves the low band up and loses 470 MHz (issue 6, case 2) with the same bench at four crossings of transistors against resistors and capacitors, and at low supply. The study configuration signoff/crossings.toml includes the sign-off configuration and adds the corners. The runs were made by
+The kit's tt, ss and ff sections keep resistors and capacitors typical, so the seven corners never move Cn. We checked the case where a low MIM moves the low band up and loses 470 MHz (design review, second reading, case 2) with the same bench at four crossings of transistors against resistors and capacitors, and at low supply. The study configuration signoff/crossings.toml includes the sign-off configuration and adds the corners. The runs were made by
 
-    signoff sim signoff/crossings.toml lna_core_look --corner tt_rc_low,tt_rc_high,ss_m40_rc_low,ff_125_rc_high -j 4 --out build/look/crossings
+    signoff sim signoff/crossings.toml lna_core_look --corner tt_rc_low,tt_rc_high,ss_m40_rc_low,ff_125_rc_high,ff_125_vdd_low,ss_m40_vdd_low -j 6 --out build/look/crossings
 
 In these sections the MIM moves by about 12 % either way, through both its area capacitance and its edge bias. The xhigh_po sheet resistance moves with it, by 300 ohm/sq either way from 2000 ohm/sq, so RF and the bias resistors change too, and the two effects are not separated here. The values below are the kit's MIM model, ca (w + dw) (l + dw), with the parameters of each cap section.
 
 | Section | ca | dw | CN0 | CN1 | CN2 |
 |---|---|---|---|---|---|
-| typical | 2.00 fF/um2 | 0.150 um | 937 fF | 630 fF | 1357 fF |
-| low | 1.78 fF/um2 | 0.055 um | 827 fF (-11.8 %) | 555 fF (-12.0 %) | 1199 fF (-11.6 %) |
-| high | 2.23 fF/um2 | 0.245 um | 1054 fF (+12.5 %) | 710 fF (+12.7 %) | 1524 fF (+12.3 %) |
+| typical | 2.00 fF/um2 | 0.150 um | 692 fF | 787 fF | 1104 fF |
+| low | 1.78 fF/um2 | 0.055 um | 610 fF (-11.9 %) | 694 fF (-11.9 %) | 975 fF (-11.7 %) |
+| high | 2.23 fF/um2 | 0.245 um | 779 fF (+12.6 %) | 886 fF (+12.6 %) | 1241 fF (+12.4 %) |
 
-| Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | S11 at 470 MHz, low setting | S11 at 880 MHz, high setting |
-|---|---|---|---|---|---|---|
-| tt, 27 C, typical (for reference) | 470 to 650 | 580 to 820 | 730 to 880 | -13.4 dB at 620 MHz | -15.2 dB | -17.4 dB |
-| tt, 27 C, res and cap low | 470 to 680 | 610 to 860 | 770 to 880 | -12.8 dB at 470 MHz | -12.8 dB | -15.7 dB |
-| tt, 27 C, res and cap high | 470 to 620 | 550 to 780 | 690 to 880 | -13.4 dB at 590 MHz | -18.3 dB | -14.5 dB |
-| ss, -40 C, res and cap low | 470 to 670 | 600 to 840 | 750 to 880 | -13.1 dB at 470 MHz | -13.1 dB | -16.2 dB |
-| ff, 125 C, res and cap high | 470 to 620 | 550 to 770 | 680 to 880 | -13.4 dB at 880 MHz | -16.6 dB | -13.4 dB |
-| ff, 125 C, VDD at 1.14 V | 470 to 650 | 580 to 800 | 710 to 880 | -13.4 dB at 610 MHz | -14.2 dB | -17.5 dB |
-| ss, -40 C, VDD at 1.14 V | 470 to 640 | 580 to 790 | 700 to 880 | -13.2 dB at 610 MHz | -13.8 dB | -16.2 dB |
+| Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | RFIN | Supply current |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, typical (for reference) | 470 to 610 | 510 to 740 | 650 to 880 | -12.3 dB at 880 MHz | 18.3 dB | 0.48 V | 0.66 V | 1.26 mA |
+| tt, 27 C, res and cap low | 470 to 640 | 530 to 780 | 670 to 880 | -13.5 dB at 470 MHz | 18.2 dB | 0.48 V | 0.66 V | 1.26 mA |
+| tt, 27 C, res and cap high | 470 to 570 | 500 to 700 | 630 to 870 | -9.9 dB at 880 MHz | 18.2 dB | 0.48 V | 0.66 V | 1.26 mA |
+| ss, -40 C, res and cap low | 470 to 650 | 530 to 790 | 700 to 880 | -13.1 dB at 760 MHz | 19.0 dB | 0.36 V | 0.75 V | 1.04 mA |
+| ff, 125 C, res and cap high | 470 to 550 | 530 to 680 | 650 to 850 | -8.2 dB at 880 MHz | 16.2 dB | 0.58 V | 0.55 V | 1.65 mA |
+| ff, 125 C, VDD at 1.14 V | 470 to 590 | 540 to 720 | 660 to 880 | -10.5 dB at 880 MHz | 16.2 dB | 0.54 V | 0.55 V | 1.55 mA |
+| ss, -40 C, VDD at 1.14 V | 470 to 620 | 520 to 750 | 670 to 880 | -13.4 dB at 720 MHz | 18.9 dB | 0.31 V | 0.75 V | 0.97 mA |
 
-The case is real in direction: with resistors and capacitors low, S11 at 470 MHz rises from -15.2 to -12.8 dB at tt. With the sizes of step 4 it keeps 2.8 dB of margin there, and every crossing meets -10 dB over the whole band. The sizes of step 3 missed at the other end instead (-9.7 dB at 850 MHz with resistors and capacitors low), which is why these crossings were added to the sizing runs. The crossings are a study outside CI, and they have not been run with the whole block.
+With resistors and capacitors high, the MIM is 12 % high and every band moves down by about 6 %. The high setting then stops short of 880 MHz: -9.9 dB at tt and 27 C and -8.2 dB at ff and 125 C on this bench, and -10.9 and -9.0 dB with the followers and ladders on LNAOUT (Signal path at maximum gain, "Crossings"). Before the first sizing every crossing met -10 dB with 2.8 dB to spare, because the bands were 160 MHz and more wide. The first sizing's higher gain narrowed them. Covering this crossing again costs S21 at ff and 125 C below 12 dB, as the attempts on that page show, so it stays a listed miss of the crossings study. With resistors and capacitors low the bands move up and the low setting still reaches 470 MHz with 3.5 dB to spare.
 
-The two low-supply rows keep typical resistors and capacitors and were run by
-
-    signoff sim signoff/crossings.toml lna_core_look --corner ff_125_vdd_low,ss_m40_vdd_low -j 2 --out build/look/crossings_vdd
-
-At 1.14 V the bands hardly move, because the match is set by Lg, Cn and RF rather than by the pair's bias. The bias does move. At ff and 125 C the gain to LNAOUT falls from 13.6 to 13.4 dB, LNAOUT from 0.55 to 0.50 V and the supply current from 1.85 to 1.78 mA. At ss and -40 C, a point added here because LNAOUT has the least headroom there, LNAOUT falls from 0.26 to 0.22 V and the gain from 14.8 to 12.8 dB, which is what a pair short of drain voltage does. It is a warning for the sizing of the whole block rather than an S11 miss.
+The two low-supply rows keep typical resistors and capacitors. At 1.14 V the bands hardly move, because the match is set by Lg, Cn and RF rather than by the pair's bias. At ss and -40 C LNAOUT falls from 0.36 to 0.31 V and the gain to LNAOUT from 19.1 to 18.9 dB, much less than the 2 dB that the former sixteen fingers lost there.
 
 ## Gate and source paths
 
@@ -185,7 +179,7 @@ where the study script gives the resistance from a port to a group of terminals 
 | Worst S11, ss and 125 C | -13.2 dB | -11.6 dB |
 | Wiring capacitance on RFIN | 456 fF | 472 fF |
 
-S11 is now above -12 dB at both corners, at the crossover near 620 MHz. The input network has less loss, so the bands are narrower, and the wiring capacitance on RFIN grew by 17 fF. Lg, Rf and the Cn steps have not been set again for this layout, and the look-bench tables earlier on this page come from the layout before this change.
+S11 is now above -12 dB at both corners, at the crossover near 620 MHz. The input network has less loss, so the bands are narrower, and the wiring capacitance on RFIN grew by 17 fF. This table was made with the former sixteen ML1 fingers and before Lg, Rf and the Cn steps were set again. The first sizing did both on this layout, and the tables earlier on this page come from it.
 
 We also tried shorter fingers of the same total width on the layout with both gate ends contacted, before the VSS changes, by setting ML1's w and nf in the sizing file and running the same commands (with `--benches dc` for the supply current).
 
@@ -195,4 +189,4 @@ We also tried shorter fingers of the same total width on the layout with both ga
 | 32 x 1.25 um | 7.4 ohm | 14.1 / 11.7 dB | 4.7 / 6.3 dB | -12.3 / -12.3 dB | 4.6 mA |
 | 40 x 1 um | 5.7 ohm | 14.2 / 11.9 dB | 4.7 / 6.4 dB | -12.3 / -12.0 dB | 4.5 mA |
 
-Shorter fingers buy at most 0.1 dB of NF. The gain they add at ss comes with a shift of bias rather than from the wiring, since the supply falls by 0.2 to 0.3 mA and LNAOUT sits 0.04 to 0.06 V higher at ss. The 1 um fingers also need source and drain straps of another shape, because their contact columns are too short for two rows of via1. The hand equations and the EKV fit use 2.5 um fingers, so ML1 stays at sixteen 2.5 um fingers.
+Shorter fingers buy at most 0.1 dB of NF. The gain they add at ss comes with a shift of bias rather than from the wiring, since the supply falls by 0.2 to 0.3 mA and LNAOUT sits 0.04 to 0.06 V higher at ss. The 1 um fingers also need source and drain straps of another shape, because their contact columns are too short for two rows of via1. The hand equations and the EKV fit use 2.5 um fingers, so ML1 kept its 2.5 um finger. The first sizing then raised the count to eighty.
