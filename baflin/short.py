@@ -152,15 +152,24 @@ def run(bench, folder, text, names=None):
     return kit.figures(printed, names or FIGURES[bench])
 
 
+def design_figures(corner, benches, cells, sizing, folder, label, corners_path=kit.LIMITS):
+    """The design's DUT with these cells' netlists, run through several benches in folder/BENCH."""
+    head = header(corner, cells, corners_path)
+    found = {}
+    for bench in benches:
+        text = render(bench, f"{bench} short bench, {label}, {corner}", head, design_source(sizing), design_dut(sizing),
+                      vdd=kit.corners(corners_path)[corner]["vdd"], probes=design_probes() if bench == "dc" else ())
+        found.update(run(bench, Path(folder) / bench, text))
+    return found
+
+
 def design_run(corner, bench, schematic=False, sizing_path=design.SIZING, build=BUILD, corners_path=kit.LIMITS):
     _, sizing = design.load(sizing_path)
     core = NETLISTS / "lna_core.spice" if schematic else EXTRACTED
-    head = header(corner, [core, NETLISTS / "buffers.spice", NETLISTS / "attenuator.spice"], corners_path)
     view = "schematic" if schematic else "extracted"
-    title = f"{bench} short bench, lna_core {view} with buffers and attenuator at maximum gain, {corner}"
-    text = render(bench, title, head, design_source(sizing), design_dut(sizing),
-                  vdd=kit.corners(corners_path)[corner]["vdd"], probes=design_probes() if bench == "dc" else ())
-    return run(bench, Path(build) / view / corner / bench, text)
+    return design_figures(corner, [bench], [core, NETLISTS / "buffers.spice", NETLISTS / "attenuator.spice"], sizing,
+                          Path(build) / view / corner, f"lna_core {view} with buffers and attenuator at maximum gain",
+                          corners_path)
 
 
 def table(results, corners):

@@ -50,12 +50,8 @@ def evaluate(job):
         path = folder / f"{cell}.spice"
         path.write_text(spice.cell_text(cell, cells[cell]))
         paths.append(path)
-    head = short.header(corner, [short.EXTRACTED, *paths])
-    found = {}
-    for bench in ("sparam", "noise"):
-        text = short.render(bench, f"{bench}, MB1 x{count}, R {ohms:g}, sink gate {gate_pf:g} pF, {corner}", head,
-                            short.design_source(sizing), short.design_dut(sizing))
-        found.update(short.run(bench, folder / bench, text))
+    found = short.design_figures(corner, ("sparam", "noise"), [short.EXTRACTED, *paths], sizing, folder,
+                                 f"MB1 x{count}, R {ohms:g}, sink gate {gate_pf:g} pF")
     return job, found
 
 

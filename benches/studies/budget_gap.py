@@ -66,12 +66,8 @@ def main(corners):
                 path = folder / f"{cell}.spice"
                 path.write_text(variant_text(text, variant, temp, 3e-3))
                 cells.append(path)
-            head = short.header(corner, [short.EXTRACTED, *cells])
-            found = {}
-            for bench in ("sparam", "noise"):
-                text = short.render(bench, f"{bench}, back end {variant}, {corner}", head,
-                                    short.design_source(sizing), short.design_dut(sizing))
-                found.update(short.run(bench, folder / bench, text))
+            found = short.design_figures(corner, ("sparam", "noise"), [short.EXTRACTED, *cells], sizing, folder,
+                                         f"back end {variant}")
             print(f"{corner} {variant:13s} s21_db = {found['s21_db']:.2f}  nf_db = {found['nf_db']:.2f}  "
                   f"s22_db = {found['s22_db']:.2f}", flush=True)
 

@@ -70,13 +70,9 @@ def build(path):
 
 def run(name, corner, path):
     _, sizing = design.load(path)
-    head = short.header(corner, [short.EXTRACTED, short.NETLISTS / "buffers.spice", short.NETLISTS / "attenuator.spice"])
-    found = {}
-    for bench in ("sparam", "noise", "dc"):
-        text = short.render(bench, f"{bench}, lna_core {name}, {corner}", head, short.design_source(sizing),
-                            short.design_dut(sizing), probes=short.design_probes() if bench == "dc" else ())
-        found.update(short.run(bench, STUDY / name / corner / bench, text))
-    return corner, found
+    cells = [short.EXTRACTED, short.NETLISTS / "buffers.spice", short.NETLISTS / "attenuator.spice"]
+    return corner, short.design_figures(corner, ("sparam", "noise", "dc"), cells, sizing, STUDY / name / corner,
+                                        f"lna_core {name}")
 
 
 def bands(name, path):
