@@ -69,4 +69,4 @@ Studies outside CI: `make study-handover` runs the follower handover deck in ben
 
 ## CI time
 
-A fresh clone through `.ci/run`, with an empty HOME and held to two cores by `taskset -c 0,1`, took 2 min 18 s on this machine. The tests took 72 s of it, most of that in the ngspice runs of the acceptance cases (seven cases and two two-tone transients) and one corner of the EKV fit. The benches' hand-calculation tests add about 7 s, and the device-table test about 5 s. signoff run itself takes about 20 s, with the one fault copy. The seven-corner first look (`make budget`) stays out of CI, because its two-tone runs take about 45 s a corner on one core.
+A fresh clone through `.ci/run`, with an empty HOME and held to two cores by `taskset -c 0,1`, took 3 min 32 s on this machine. The tests took 146 s of it. The longest are the test that runs `make size` in a copy of the project and requires the committed sizing back (about 50 s), the ngspice runs of the acceptance cases (seven cases and two two-tone transients) and one corner of the EKV fit. signoff run itself takes about 20 s, with the one fault copy. The seven-corner tables of `make budget` stay out of CI, because their two-tone runs take about 10 min a corner on one core with the eighty-finger pair.

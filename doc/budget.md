@@ -53,7 +53,7 @@ The short benches are jinja2 templates in benches/short/, rendered by `baflin.sh
 
 Both ports are 50 ohm resistors written with noisy=0. S11 and S22 are taken as 2 V/E - 1 at the driven port, and S21 as 2 V(RFOUT)/E. NF is F = 1 + N_out / (|H|^2 4k 290 K 50 ohm) with H from the source EMF to RFOUT, as the specification defines it. A sink margin is the sink's VDS less BSIM4's vdsat, and the follower margin is MB1's VDS less its vdsat.
 
-The two-tone run puts 500 and 510 MHz tones of -47 and then -42 dBm each, as available power, into the source port. With the first sizing each tone then leaves RFOUT at -24.3 dBm at the highest-gain corner (ss, -40 C). The first look below used -45 and -40 dBm, which put the tones at -22.3 dBm there once the sizing raised the gain. RFOUT is read on a 20 ps grid over the last 100 ns, one period of the 10 MHz spacing, after 20 ns of settling, so every tone and third-order product falls on an exact bin. The post script takes the mean of the two fundamentals and the larger of the two products, reports the lower of the two intercepts as iip3_dbm, and exits with an error when the two differ by more than 1 dB. A settling time of 100 ns moved the intercept at tt and 27 C from -14.03 to -13.97 dBm.
+The two-tone run puts 500 and 510 MHz tones of -47 and then -42 dBm each, as available power, into the source port. With the first sizing each tone then leaves RFOUT at -24.3 dBm at the highest-gain corner (ss, -40 C). The first look below used -45 and -40 dBm, which put the tones at -22.3 dBm there once the sizing raised the gain. RFOUT is read on a 20 ps grid over the last 100 ns, one period of the 10 MHz spacing, after 20 ns of settling, so every tone and third-order product falls on an exact bin. The post script takes the mean of the two fundamentals and the larger of the two products, reports the lower of the two intercepts as iip3_dbm, and exits with an error when the two differ by more than 1 dB. On the first look, a settling time of 100 ns moved the intercept at tt and 27 C from -14.03 to -13.97 dBm.
 
 Each kind of figure is held to a hand calculation in tests/test_short.py:
 
@@ -76,6 +76,22 @@ The post script is also given missing and garbled run folders, a run with no thi
 - The Cn steps are set on the extracted cell. Each round lays lna_core out, extracts it, and finds the deepest S11 of each setting at tt and 27 C with the back end on LNAOUT. The setting's capacitance then moves by the node's own capacitance at that frequency, 1 / (w^2 (Lg + 1 nH)), times (f / target)^2 - 1. The targets split 460 to 900 MHz into three equal steps of log frequency (514, 643 and 805 MHz), because the ff corners pull the high setting's top below 880 MHz. The committed sizing took three rounds.
 
 The back end keeps the sizes of the first look. A test runs `make size` in a copy of the project and requires the committed sizing file back, which takes about 50 s.
+
+### Back end
+
+`python benches/studies/back_end_sweep.py` ran MB1 as three, four and six instances, R of 300, 450 and 600 ohm and a sink gate capacitor of 0, 2 and 5 pF, on the first look's lna_core at tt, 27 C and ss, 125 C (sparam and noise). The figures below are at ss and 125 C, the corner with the least gain then.
+
+| Change from four instances, 300 ohm, no capacitor | S21 | NF | S22 |
+|---|---|---|---|
+| none | 10.76 dB | 7.12 dB | -10.26 dB |
+| three instances | -0.03 dB | +0.02 dB | -0.78 dB |
+| six instances | -0.39 dB | +0.01 dB | +0.64 dB |
+| R of 450 ohm | +0.27 dB | -0.01 dB | +0.03 dB |
+| R of 600 ohm | +0.41 dB | -0.01 dB | +0.09 dB |
+| 2 pF on each sink gate | +0.25 dB | -0.13 dB | -0.51 dB |
+| 5 pF on each sink gate | +0.31 dB | -0.14 dB | -0.64 dB |
+
+None of these moves S21 by more than 0.4 dB, and each raises the gain at tt and 27 C by about as much as at ss and 125 C, so it does not narrow the spread, and the intercept at the cold corners cannot afford more gain there. The sweep did not run at -40 C. So the first sizing keeps four instances, 300 ohm and no sink gate capacitor, and the back end is left to the sizing with the ACC, where the paths' gains and the handover set R.
 
 ### Seven corners
 
