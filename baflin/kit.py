@@ -65,17 +65,24 @@ def model_lines(corner):
     swaps = {"parameters_res_nom": f"parameters_res_{res}", "parameters_cap_nom": f"parameters_cap_{cap}",
              "res_typical__cap_typical": f"res_{res}__cap_{cap}"}
     lines = []
+    used = set()
     for line in text[start + 1:end]:
         if line.startswith(".include "):
             name = line.split(maxsplit=1)[1]
             for old, new in swaps.items():
-                name = name.replace(old, new)
+                if old in name:
+                    used.add(old)
+                    name = name.replace(old, new)
             path = models().parent / name
             if not path.exists():
                 raise KitError(f"the kit has no {path}")
             lines.append(f".include {path}")
         elif line.startswith(".param "):
             lines.append(line)
+        elif line.strip() and not line.startswith("*"):
+            raise KitError(f"cannot read the line {line!r} of section {process}")
+    if used != set(swaps):
+        raise KitError(f"section {process} has no {', '.join(sorted(set(swaps) - used))} to swap")
     return lines
 
 

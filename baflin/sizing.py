@@ -176,7 +176,7 @@ def deepest(sizing, folder):
 # The whole sizing
 
 def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS, log=print):
-    cells, sizing = design.load(sizing_path)
+    cells, _ = design.load(sizing_path)
     sized = copy.deepcopy(json.loads(Path(sizing_path).read_text()))
     core = sized["sizes"]["lna_core"]
     bench = sized["bench"]

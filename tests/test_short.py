@@ -334,6 +334,18 @@ def test_garbled_crossing_fails(corner):
         kit.model_lines(dict(corner, vdd=1.2, temp=27))
 
 
+def test_crossing_refuses_a_library_it_cannot_read(tmp_path, monkeypatch):
+    library = tmp_path / "sky130.lib.spice"
+    text = kit.models().read_text()
+    library.write_text(text.replace(".include continuous/parameters_res_nom.spice", ".include continuous/parameters_res_x.spice", 1))
+    monkeypatch.setattr(kit, "models", lambda: library)
+    with pytest.raises(kit.KitError):
+        kit.model_lines({"process": "tt", "vdd": 1.2, "temp": 27, "res": "low", "cap": "low"})
+    library.write_text(text.replace(".lib tt\n", ".lib tt\n.option scale=1\n", 1))
+    with pytest.raises(kit.KitError, match="cannot read the line"):
+        kit.model_lines({"process": "tt", "vdd": 1.2, "temp": 27, "res": "low", "cap": "low"})
+
+
 def test_crossing_moves_a_resistor_and_a_capacitor_the_named_way(tmp_path):
     found = {}
     for name, corner in (("typical", {"process": "tt"}), ("high", {"process": "tt", "res": "high", "cap": "high"}),
