@@ -143,8 +143,8 @@ def build(sizing_path):
             raise SizingError(f"{' '.join(command[:4])} failed: {(result.stdout + result.stderr).strip()[-300:]}")
 
 
-def deepest(sizing, folder):
-    """Frequency of the deepest S11 of each setting at tt_27, from lna_core_look with the back end on LNAOUT."""
+def look(sizing, folder):
+    """What lna_core_look prints at tt_27 with the sizing's bench and the back end on LNAOUT."""
     bench = sizing["bench"]
     head = short.header("tt_27", [short.EXTRACTED, short.NETLISTS / "buffers.spice",
                                   short.NETLISTS / "attenuator.spice"])
@@ -168,8 +168,13 @@ def deepest(sizing, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text("\n".join([lines[0], head, *lines[1:]]) + "\n")
+    return kit.run(deck)
+
+
+def deepest(sizing, folder):
+    """Frequency of the deepest S11 of each setting at tt_27, from lna_core_look with the back end on LNAOUT."""
     names = [f"s11_{setting}_min_mhz" for setting in match.SETTINGS]
-    found = kit.figures(kit.run(deck), names)
+    found = kit.figures(look(sizing, folder), names)
     return {setting: found[f"s11_{setting}_min_mhz"] for setting in match.SETTINGS}
 
 

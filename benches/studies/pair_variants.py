@@ -2,12 +2,10 @@
 
 Run from the project's root: python benches/studies/pair_variants.py NAME [NAME ...] [--corners a,b]
 Each variant changes sizes of lna_core (and the bench's Lg) in a copy of the sizing file, then remakes
-lna_core's netlist and layout under build/, extracts it with signoff and runs sparam and noise.
+the netlists and lna_core's layout under build/, extracts it with signoff and runs sparam, noise and dc.
 """
 import argparse
-import copy
 import json
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,10 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from baflin import design, kit, short  # noqa: E402
+from baflin import design, short, sizing  # noqa: E402
 
 STUDY = ROOT / "build" / "study_pair"
-HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 # (lna_core size changes, bench changes); IREF is scaled where the mirror ratio changes, to keep 1.6 mA
 VARIANTS = {
@@ -43,8 +40,7 @@ VARIANTS = {
 
 
 def sizing_copy(name, changes, bench=None):
-    sizing = json.loads(design.SIZING.read_text())
-    variant = copy.deepcopy(sizing)
+    variant = json.loads(design.SIZING.read_text())
     for device, size in changes.items():
         variant["sizes"]["lna_core"][device].update(size)
     variant["bench"].update(bench or {})
@@ -55,41 +51,17 @@ def sizing_copy(name, changes, bench=None):
     return path
 
 
-def build(path):
-    commands = [
-        [str(HDL21_PYTHON), "-m", "baflin", "netlist", "lna_core", "--writer", "hdl21", "--out", "build/netlist",
-         "--sizing", str(path)],
-        [sys.executable, "-m", "baflin", "layout", "lna_core", "--sizing", str(path)],
-        ["signoff", "extract", "signoff/vglna.toml", "lna_core"],
-    ]
-    for command in commands:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise RuntimeError(f"{' '.join(command)}: {result.stderr.strip()[-400:]}")
-
-
 def run(name, corner, path):
-    _, sizing = design.load(path)
+    _, values = design.load(path)
     cells = [short.EXTRACTED, short.NETLISTS / "buffers.spice", short.NETLISTS / "attenuator.spice"]
-    return corner, short.design_figures(corner, ("sparam", "noise", "dc"), cells, sizing, STUDY / name / corner,
+    return corner, short.design_figures(corner, ("sparam", "noise", "dc"), cells, values, STUDY / name / corner,
                                         f"lna_core {name}")
 
 
 def bands(name, path):
     """Band of each Cn setting at tt_27 from the lna_core_look deck, with the back end in place of its 0.4 pF."""
-    head = short.header("tt_27", [short.EXTRACTED, short.NETLISTS / "buffers.spice", short.NETLISTS / "attenuator.spice"])
-    lines = (ROOT / "benches" / "lna_core_look.sp").read_text().splitlines()
-    back_end = ["IBIAS VDD IBIAS 10u", "IB1 VDD IB1 50u", "IB2 VDD IB2 0", "IB3 VDD IB3 0", "IB4 VDD IB4 0",
-                "X2 VDD VSS LNAOUT IBIAS IB1 IB2 IB3 IB4 RFOUT OUT2 OUT3 OUT4 buffers",
-                "X3 VSS OUT2 OUT3 OUT4 RFOUT attenuator", "RLOAD RFOUT VSS 50"]
-    _, sizing = design.load(path)
-    lines = [part for line in lines for part in (back_end if line.startswith("CLOAD") else [line])]
-    lines = [f"IREF VDD IREF {sizing['bench']['iref_ua']:g}u" if line.startswith("IREF ") else line for line in lines]
-    text = "\n".join([lines[0], head, *lines[1:]]) + "\n"
-    folder = STUDY / name / "look"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    printed = kit.run(folder / "run.sp")
+    _, sizing_values = design.load(path)
+    printed = sizing.look(sizing_values, STUDY / name / "look")
     found = []
     for band in ("low", "mid", "high"):
         edges = [line.split("=")[1].strip() for line in printed.splitlines()
@@ -105,7 +77,7 @@ def main(argv):
     args = parser.parse_args(argv)
     for name in args.names:
         path = sizing_copy(name, *VARIANTS[name])
-        build(path)
+        sizing.build(path)
         # the extraction stays in place until the next variant is built
         print(f"{name} bands at tt_27 (min dB/low/high MHz): {bands(name, path)}", flush=True)
         with ThreadPoolExecutor(max_workers=4) as pool:
