@@ -1,7 +1,10 @@
-"""Study: S21, NF and S22 at maximum gain over MB1's instance count, the ladder R and a sink gate capacitor.
+"""Study: the short benches at maximum gain over MB1's instance count, the ladder R and a sink gate capacitor.
 
-Run from the project's root after `make budget`: python benches/studies/back_end_sweep.py [CORNER ...]
+Run from the project's root after `make budget`:
+python benches/studies/back_end_sweep.py [--counts 3,4,6] [--ohms 300,450,600] [--gate-pf 0,2,5]
+    [--benches sparam,noise] [-j 4] [CORNER ...]
 """
+import argparse
 import copy
 import itertools
 import sys
@@ -40,7 +43,7 @@ def variant_cells(cells, count, ohms, gate_pf):
 
 
 def evaluate(job):
-    corner, count, ohms, gate_pf = job
+    corner, count, ohms, gate_pf, benches = job
     cells, sizing = design.load()
     cells = variant_cells(cells, count, ohms, gate_pf)
     folder = STUDY / corner / f"n{count}_r{ohms:g}_c{gate_pf:g}"
@@ -50,19 +53,34 @@ def evaluate(job):
         path = folder / f"{cell}.spice"
         path.write_text(spice.cell_text(cell, cells[cell]))
         paths.append(path)
-    found = short.design_figures(corner, ("sparam", "noise"), [short.EXTRACTED, *paths], sizing, folder,
+    found = short.design_figures(corner, benches, [short.EXTRACTED, *paths], sizing, folder,
                                  f"MB1 x{count}, R {ohms:g}, sink gate {gate_pf:g} pF")
     return job, found
 
 
-def main(corners):
-    jobs = list(itertools.product(corners, COUNTS, LADDER_OHMS, GATE_PF))
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        for (corner, count, ohms, gate_pf), found in pool.map(evaluate, jobs):
-            print(f"{corner} n={count} R={ohms:g} Cgate={gate_pf:g}p  s21_db = {found['s21_db']:.2f}  "
-                  f"nf_db = {found['nf_db']:.2f}  s22_db = {found['s22_db']:.2f}  s11_db = {found['s11_db']:.2f}",
-                  flush=True)
+def numbers(text):
+    return tuple(float(value) for value in text.split(","))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="back_end_sweep")
+    parser.add_argument("corners", nargs="*", default=["tt_27", "ss_125"])
+    parser.add_argument("--counts", default=",".join(str(count) for count in COUNTS))
+    parser.add_argument("--ohms", default=",".join(f"{ohms:g}" for ohms in LADDER_OHMS))
+    parser.add_argument("--gate-pf", default=",".join(f"{value:g}" for value in GATE_PF))
+    parser.add_argument("--benches", default="sparam,noise")
+    parser.add_argument("-j", type=int, default=4)
+    args = parser.parse_args(argv)
+
+    benches = tuple(args.benches.split(","))
+    counts = tuple(int(value) for value in numbers(args.counts))
+    jobs = [(*job, benches) for job in itertools.product(args.corners, counts, numbers(args.ohms),
+                                                          numbers(args.gate_pf))]
+    with ThreadPoolExecutor(max_workers=args.j) as pool:
+        for (corner, count, ohms, gate_pf, _), found in pool.map(evaluate, jobs):
+            figures = "  ".join(f"{name} = {value:.2f}" for name, value in sorted(found.items()))
+            print(f"{corner} n={count} R={ohms:g} Cgate={gate_pf:g}p  {figures}", flush=True)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["tt_27", "ss_125"])
+    main()
