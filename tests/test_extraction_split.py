@@ -73,6 +73,18 @@ def test_a_group_without_parasitics_fails():
         split.rewrite(CELL.read_text(), "no_c", "nogroup")
 
 
+def test_variants_are_chosen_by_name_in_the_study_order():
+    assert list(split.chosen(["no_r_cn", "full"])) == ["full", "no_r_cn"]
+    assert split.chosen(["schematic"]) == {"schematic": None}
+    assert len(split.chosen(None)) == 3 + 2 * len(split.GROUPS) + 1
+
+
+@pytest.mark.parametrize("names", [["full", "no_r_nogroup"], []])
+def test_an_unknown_or_empty_variant_list_fails(names):
+    with pytest.raises(split.SplitError, match="no variant"):
+        split.chosen(names)
+
+
 def test_a_cell_without_its_ends_fails():
     with pytest.raises(split.SplitError):
         split.rewrite(CELL.read_text().replace(".ends lna_core\n", ""), "full")

@@ -86,3 +86,35 @@ def test_probe_again_with_other_sizes_matches_a_fresh_probe(tmp_path, first, sec
     fresh = devices.probe(resized(second), tmp_path / "fresh")
     assert {key: (geo.width, geo.height) for key, geo in again.items()} == \
         {key: (geo.width, geo.height) for key, geo in fresh.items()}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    cells, _ = design.load()
+    cell = cells["lna_core"]
+    geos = devices.probe(list(cell["devices"].values()), tmp_path_factory.mktemp("probe"))
+    script = magic.Script("lna_core")
+    plan = lna_core.Plan()
+    place = lna_core.draw(script, cell, geos, plan)
+    return cell, geos, plan, place
+
+
+def test_each_switched_capacitor_has_a_full_width_strap_to_its_switch(drawn):
+    cell, geos, plan, place = drawn
+    pairs = lna_core.switches(cell["devices"])
+    assert pairs == {"CN1": "MS1", "CN2": "MS2"}
+    for capacitor, switch in pairs.items():
+        net = cell["devices"][capacitor]["bot"]
+        straps = [r for r in plan.risers if r["net"] == net]
+        assert len(straps) == 1 and "span" in straps[0]
+        assert 2 * straps[0]["half"] == lna_core.SWITCH_STRAP
+        width = geos[devices.key(cell["devices"][switch])].width
+        assert place[switch][0] < straps[0]["x"] < place[switch][0] + width
+
+
+def test_every_ml2_finger_has_a_gate_contact_at_both_ends(drawn):
+    cell, geos, _, _ = drawn
+    geo = geos[devices.key(cell["devices"]["ML2"])]
+    for finger in geo.fingers:
+        for row in (geo.gates_top, geo.gates_bottom):
+            assert any(pad[0] < finger[2] and finger[0] < pad[2] for pad in row)

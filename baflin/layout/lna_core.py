@@ -4,7 +4,8 @@ The transistors and resistors sit in one row over two supply rails, the MIM
 capacitors in a row above, and a channel of metal2 tracks between the rows
 joins them. Every riser between a terminal and its track is metal3, so the
 only crossings are metal3 over metal2. The input pair sits inside one closed
-substrate tap ring of its own.
+substrate tap ring of its own. Each switched Cn capacitor sits over its switch,
+and a wide metal3 strap joins its bottom plate straight to the switch's drains.
 """
 from baflin.layout import devices as devs
 from baflin.layout.magic import MagicError, um
@@ -21,12 +22,14 @@ POLY_AROUND = 16        # poly around a gate contact, as the generator draws it
 
 # The Cn array's current runs on RFIN and VSS, and any resistance in series with it adds
 # to the noise figure, so those two tracks and their risers are wide
-TRACK_HALVES = {"RFIN": um(1.25), "VSS": um(1.0)}
-RISER_HALVES = {"RFIN": um(0.5), "VSS": um(0.5)}
+TRACK_HALVES = {"RFIN": um(1.25), "VSS": um(1.0), "GP": um(0.5)}
+RISER_HALVES = {"RFIN": um(1.5), "VSS": um(1.5), "GP": um(0.75)}
+SWITCH_STRAP = um(4.0)  # metal3 from a switched Cn plate down to its switch's drains
+VSS_DROP = um(1.7)      # metal2 from the VSS track down to the rail, left of the pair
 
 ROW_ORDER = ["MR", "RB1", "RB2", "RF", "ML1", "ML2", "MS1", "MS2"]
-CAP_ORDER = ["CF", "CC", "CN0", "CN1", "CN2"]
-TRACKS = ["VSS", "LNAOUT", "RFIN", "GP", "FB", "X1", "X2"]
+CAP_ORDER = ["CF", "CN0", "CN1", "CN2", "CC"]
+TRACKS = ["VSS", "LNAOUT", "RFIN", "GP", "FB"]
 PAIR = ("ML1", "ML2")
 INPUT = "ML1"
 
@@ -39,6 +42,10 @@ class Plan:
 
     def riser(self, net, x, y_from, name, half=M3_HALF):
         self.risers.append({"net": net, "x": x, "y": y_from, "name": name, "half": half})
+
+    def strap(self, net, x, y_from, y_to, name, half):
+        """Metal3 between two fixed heights that lands on no track."""
+        self.risers.append({"net": net, "x": x, "y": y_from, "name": name, "half": half, "span": (y_from, y_to)})
 
     def free_x(self, candidates, name, half=M3_HALF):
         """First candidate x that keeps clear of every riser planned so far."""
@@ -68,24 +75,82 @@ def channel(bottom):
     return track_y, y
 
 
-def draw(script, cell, geos):
+def switches(devices):
+    """Each switched capacitor and the row device whose drain is its bottom plate."""
+    found = {}
+    for name in CAP_ORDER:
+        bottom = devices[name]["bot"]
+        drains = [row for row in ROW_ORDER if devices[row].get("d") == bottom]
+        if len(drains) > 1:
+            raise MagicError(f"{name}: bottom plate on {bottom} reaches {len(drains)} drains")
+        if drains and int(devices[name].get("count", 1)) != 1:
+            raise MagicError(f"{name}: a switched capacitor must be one unit")
+        if drains:
+            found[name] = drains[0]
+    return found
+
+
+def places(devices, geos):
+    """x of every row device and capacitor unit, with each switch centred under its capacitor's plate."""
+    pairs = switches(devices)
+    least = {}
+    for _ in range(len(pairs) + 2):
+        row = {}
+        x = 0
+        for name in ROW_ORDER:
+            if name == "ML1":
+                x += um(2.5)
+            if name == "MS1":
+                x += um(3.5)
+            x = max(x, least.get(name, x))
+            row[name] = x
+            x += geos[devs.key(devices[name])].width + um(2.5)
+        row_right = x
+
+        caps = {}
+        x = 0
+        moved = False
+        for name in CAP_ORDER:
+            geo = geos[devs.key(devices[name])]
+            plate_middle = (geo.bottom_plate[0] + geo.bottom_plate[2]) // 2
+            if name in pairs:
+                switch = pairs[name]
+                switch_middle = row[switch] + geos[devs.key(devices[switch])].width // 2
+                x = max(x, switch_middle - plate_middle)
+                want = x + plate_middle - geos[devs.key(devices[switch])].width // 2
+                if want > row[switch]:
+                    least[switch] = want
+                    moved = True
+            count = int(devices[name].get("count", 1))
+            for unit in range(count):
+                caps[f"{name}_{unit}" if count > 1 else name] = x
+                x += geo.width + um(3.0)
+        if not moved:
+            return row, row_right, caps
+    raise MagicError("switches and capacitors found no common place")
+
+
+def draw(script, cell, geos, plan=None):
     devices = cell["devices"]
-    plan = Plan()
+    plan = plan if plan is not None else Plan()
 
     # device row
+    row_x, row_right, cap_places = places(devices, geos)
     place = {}
-    x = 0
     for name in ROW_ORDER:
         model, params = devs.key(devices[name])
-        if name == "ML1":
-            x += um(2.5)
-        if name == "MS1":
-            x += um(3.5)
-        place[name] = (x, 0)
-        script.gencell(model, name, x, 0, dict(params))
-        x += geos[(model, params)].width + um(2.5)
-    row_right = x
+        place[name] = (row_x[name], 0)
+        script.gencell(model, name, row_x[name], 0, dict(params))
     row_top = max(geos[devs.key(devices[n])].height for n in ROW_ORDER)
+
+    # channel of tracks over the row, and the capacitor row over the channel
+    channel_y = row_top + um(3.0)
+    track_y, channel_top = channel(channel_y)
+    cap_y = channel_top + TRACK_SPACE + um(3.0)
+    straps = {}
+    for name, switch in switches(devices).items():
+        geo = geos[devs.key(devices[name])]
+        straps[devices[name]["bot"]] = (switch, cap_y + geo.bottom_plate[1])
 
     # supply rails under the row
     vss_rail = (-um(4.5), -um(2.5))
@@ -93,6 +158,7 @@ def draw(script, cell, geos):
     script.paint("metal2", -um(3), vss_rail[0], row_right, vss_rail[1])
     script.paint("metal3", -um(3), vdd_rail[0], row_right, vdd_rail[1])
 
+    source_sheets = {}
     for name in ROW_ORDER:
         device = devices[name]
         geo = geos[devs.key(device)]
@@ -100,13 +166,14 @@ def draw(script, cell, geos):
         if device["kind"] == "res_xhigh_po":
             wire_resistor(script, plan, name, device, geo, x0, y0, vss_rail)
         else:
-            wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail)
+            source_sheets[name] = wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail, straps)
 
-    # closed substrate tap ring around the input pair
+    # closed substrate tap ring around the input pair, tied to ML1's source sheet all along its lower side
     pair_box = ring_box(place, geos, devices)
     tap_ring(script, pair_box)
     ring_x = pair_box[0] + um(1.0)
-    script.via("via1", ring_x - VIA_HALF, pair_box[1] - 26, ring_x + VIA_HALF, pair_box[1] + 26)
+    sheet_right = source_sheets[INPUT][1]
+    script.via("via1", ring_x - VIA_HALF, pair_box[1] - 26, sheet_right - um(0.3), pair_box[1] + 26)
     script.paint("metal2", ring_x - 40, vss_rail[0], ring_x + 40, pair_box[1] + 36)
 
     # diode connection of the mirror, and IREF to RB1
@@ -125,23 +192,24 @@ def draw(script, cell, geos):
     script.paint("metal3", rb1_x - M3_HALF, min(iref_y, rb1_y) - M3_HALF, rb1_x + M3_HALF, max(iref_y, rb1_y) + M3_HALF)
     ports = {"IREF": ("metal3", (mr_gate_x, iref_y - M3_HALF, rb1_x, iref_y + M3_HALF))}
 
-    # channel of tracks over the row
-    channel_y = row_top + um(3.0)
-    track_y, channel_top = channel(channel_y)
-    cap_y = channel_top + TRACK_SPACE + um(3.0)
+    # VSS track down to the rail in the gap between RF and the pair's ring
+    drop_left = place["RF"][0] + geos[devs.key(devices["RF"])].width + um(0.9)
+    drop_right = min(drop_left + VSS_DROP, pair_box[0] - um(1.2))
+    if drop_right - drop_left < um(1.0):
+        raise MagicError("no room for the VSS drop between RF and the pair")
+    script.paint("metal2", drop_left, vss_rail[0], drop_right, track_y["VSS"] + track_half("VSS"))
 
     # capacitor row over the channel
-    cap_x = 0
     for name in CAP_ORDER:
         device = devices[name]
         geo = geos[devs.key(device)]
         count = int(device.get("count", 1))
         for unit in range(count):
             instance = f"{name}_{unit}" if count > 1 else name
+            cap_x = cap_places[instance]
             model, params = devs.key(device)
             script.gencell(model, instance, cap_x, cap_y, dict(params))
             wire_mim(script, plan, instance, device, geo, cap_x, cap_y, track_y)
-            cap_x += geo.width + um(3.0)
 
     # VSS from the rail up to its track, at the left edge
     half = RISER_HALVES["VSS"]
@@ -219,7 +287,7 @@ def mr_drain_y(geo):
     return (low + high) // 2
 
 
-def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
+def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail, straps):
     columns = [(c[0] + x0, c[1] + y0, c[2] + x0, c[3] + y0) for c in geo.columns]
     low = columns[0][1]
     high = columns[0][3]
@@ -275,8 +343,10 @@ def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
         else:
             raise MagicError(f"{name}: source on {supply}, not a supply rail")
 
-    # drain and gate up to the channel
-    if device["d"] not in ("IREF",):
+    # drain and gate up to the channel, or a switch's drains straight up to its capacitor
+    if device["d"] in straps:
+        switch_strap(script, plan, name, device["d"], drain_strap, straps[device["d"]][1])
+    elif device["d"] not in ("IREF",):
         middle_drain = columns[len(columns) // 2 if (len(columns) // 2) % 2 == 1 else len(columns) // 2 - 1]
         dx = (middle_drain[0] + middle_drain[2]) // 2
         dy = (drain_strap[1] + drain_strap[3]) // 2
@@ -288,6 +358,19 @@ def wire_mos(script, plan, name, device, geo, x0, y0, vss_rail, vdd_rail):
         script.via("via1", bar[0] - 4, gy - 30, bar[2] + 4, gy + 30)
         script.via_at("via2", gx, gy)
         plan.riser(device["g"], gx, gy, f"{name}.g")
+    return source_strap[0], source_strap[2]
+
+
+def switch_strap(script, plan, name, net, drain_strap, plate_bottom):
+    """A metal3 strap as wide as SWITCH_STRAP from the drains' metal2 up into the bottom plate,
+    with a via2 array over the whole drain strap."""
+    half = SWITCH_STRAP // 2
+    x = (drain_strap[0] + drain_strap[2]) // 2
+    if drain_strap[2] - drain_strap[0] < SWITCH_STRAP:
+        raise MagicError(f"{name}: drain strap narrower than the {net} strap")
+    script.via("via2", x - half + 10, drain_strap[1] + 10, x + half - 10, drain_strap[3] - 10)
+    script.paint("metal3", x - half, drain_strap[1], x + half, plate_bottom + um(1.0))
+    plan.strap(net, x, drain_strap[1], plate_bottom, f"{name}.d", half)
 
 
 def gate_straps(script, geo, x0, y0):
@@ -372,19 +455,23 @@ def wire_mim(script, plan, instance, device, geo, x0, y0, track_y):
     plate = (geo.bottom_plate[0] + x0, geo.bottom_plate[1] + y0, geo.bottom_plate[2] + x0, geo.bottom_plate[3] + y0)
     top = (geo.top_plate[0] + x0, geo.top_plate[1] + y0, geo.top_plate[2] + x0, geo.top_plate[3] + y0)
 
-    # bottom plate: a metal3 tongue down from its lower edge, near the left
+    # bottom plate: a metal3 tongue down from its lower edge, near the left, unless a switch strap holds it
     step = um(0.4)
-    half = RISER_HALVES.get(device["bot"], M3_HALF)
-    bx = plan.free_x(range(plate[0] + um(1.0), top[2], step), f"{instance}.bot", half)
-    script.paint("metal3", bx - half, plate[1] - um(1.0), bx + half, plate[1] + 20)
-    plan.riser(device["bot"], bx, plate[1] - um(0.2), f"{instance}.bot", half)
+    if device["bot"] in track_y:
+        half = RISER_HALVES.get(device["bot"], M3_HALF)
+        bx = plan.free_x(range(plate[0] + um(1.0), top[2], step), f"{instance}.bot", half)
+        script.paint("metal3", bx - half, plate[1] - um(1.0), bx + half, plate[1] + 20)
+        plan.riser(device["bot"], bx, plate[1] - um(0.2), f"{instance}.bot", half)
+    elif not any(r.get("span") and r["net"] == device["bot"] for r in plan.risers):
+        raise MagicError(f"{instance}: bottom plate on {device['bot']} has neither a track nor a switch strap")
 
     # top plate: metal4 down past the plate's edge, then via3 to a riser
     half = RISER_HALVES.get(device["top"], M3_HALF)
     centre = (top[0] + top[2]) // 2
     offsets = [k * step * sign for k in range(0, (top[2] - top[0]) // (2 * step)) for sign in (1, -1)]
     tx = plan.free_x([centre + offset for offset in offsets], f"{instance}.top", half)
-    via_y = plate[1] - um(2.0)
+    # a wide riser's via3 array sits lower, to keep its metal3 1.34 um from the capacitor
+    via_y = plate[1] - um(2.0) - max(half - M3_HALF, 0)
     if half > M3_HALF:
         script.paint("metal4", tx - half, via_y - half, tx + half, top[1] + 100)
         script.via("via3", tx - half + 12, via_y - half + 12, tx + half - 12, via_y + half - 12)
@@ -397,6 +484,9 @@ def wire_mim(script, plan, instance, device, geo, x0, y0, track_y):
 def riser_spans(risers, track_y):
     spans = []
     for riser in risers:
+        if "span" in riser:
+            spans.append((riser, min(riser["span"]), max(riser["span"])))
+            continue
         if riser["net"] not in track_y:
             raise MagicError(f"{riser['name']}: no track for net {riser['net']}")
         # over a wide track the riser reaches across it for its via array
@@ -427,6 +517,8 @@ def draw_tracks(script, plan, track_y):
         raise MagicError("risers clash: " + ", ".join(f"{a} and {b}" for a, b in found))
 
     for riser, y1, y2 in riser_spans(plan.risers, track_y):
+        if "span" in riser:
+            continue
         x, half, y = riser["x"], riser["half"], track_y[riser["net"]]
         script.paint("metal3", x - half, y1 - RISER_END, x + half, y2 + RISER_END)
         if half > M3_HALF:
@@ -435,7 +527,7 @@ def draw_tracks(script, plan, track_y):
         else:
             script.via_at("via2", x, y)
     for net in track_y:
-        if any(r["net"] == net for r in plan.risers):
+        if any(r["net"] == net and "span" not in r for r in plan.risers):
             script.paint("metal2", *track_span(plan, net, track_y))
 
 
@@ -447,7 +539,7 @@ def trunk_foot(plan, name, track_y):
 
 
 def track_span(plan, net, track_y):
-    risers = [r for r in plan.risers if r["net"] == net]
+    risers = [r for r in plan.risers if r["net"] == net and "span" not in r]
     y, half = track_y[net], track_half(net)
     return (min(r["x"] - r["half"] for r in risers) - 10, y - half,
             max(r["x"] + r["half"] for r in risers) + 10, y + half)

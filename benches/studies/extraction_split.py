@@ -1,7 +1,7 @@
 """Study: which parasitics of the extracted lna_core cost the noise figure, the gain and the match.
 
 Run from the project's root after `make netlist layout` and `signoff extract signoff/vglna.toml lna_core`:
-python benches/studies/extraction_split.py variants|budget|resistance [--corners ...] [--jobs 4]
+python benches/studies/extraction_split.py variants|budget|resistance [--corners ...] [--jobs 4] [--variants full,...]
 """
 import argparse
 import json
@@ -169,13 +169,31 @@ def variant_job(job):
     return corner, name, found
 
 
-def variants(corners, jobs):
-    text = short.EXTRACTED.read_text()
-    cores = {"schematic": SCHEMATIC}
+def variant_names():
     kinds = [("full", None), ("no_r", None), ("no_c", None)]
     kinds += [(kind, group) for group in GROUPS for kind in ("no_r", "no_c")]
-    for kind, group in kinds:
-        name = variant_name(kind, group)
+    return {"schematic": None, **{variant_name(kind, group): (kind, group) for kind, group in kinds}}
+
+
+def chosen(names):
+    """The variants asked for, in the study's own order; all of them by default."""
+    known = variant_names()
+    if names is None:
+        return known
+    unknown = [name for name in names if name not in known]
+    if unknown or not names:
+        raise SplitError(f"no variant {', '.join(unknown) or '(none given)'}; known: {', '.join(known)}")
+    return {name: known[name] for name in known if name in names}
+
+
+def variants(corners, jobs, names=None):
+    text = short.EXTRACTED.read_text()
+    cores = {}
+    for name, kind_group in chosen(names).items():
+        if kind_group is None:
+            cores[name] = SCHEMATIC
+            continue
+        kind, group = kind_group
         folder = STUDY / "netlists" / name
         folder.mkdir(parents=True, exist_ok=True)
         rewritten, _ = rewrite(text, kind, group)
@@ -491,10 +509,12 @@ def main(argv=None):
     parser.add_argument("step", choices=("variants", "budget", "resistance"))
     parser.add_argument("--corners", default=None, help="by default tt_27,ss_125,ff_125 (budget: ss_125,tt_27)")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--variants", default=None, help="variants step: names such as full,no_r_cn (default: all)")
     args = parser.parse_args(argv)
     try:
         if args.step == "variants":
-            variants((args.corners or "tt_27,ss_125,ff_125").split(","), args.jobs)
+            names = args.variants.split(",") if args.variants is not None else None
+            variants((args.corners or "tt_27,ss_125,ff_125").split(","), args.jobs, names)
         elif args.step == "budget":
             budget((args.corners or "ss_125,tt_27").split(","))
         else:
