@@ -17,7 +17,8 @@ TRACK_HALF = 60
 TRACK_PITCH = 220
 TRACK_SPACE = TRACK_PITCH - 2 * TRACK_HALF
 VIA_HALF = 30           # half of a via2 or via1 area
-GATE_BUS = um(1.6)      # ML1's gate bus, and the RFIN trunk that rises from it
+GATE_BUS = um(1.6)      # ML1's gate bus
+TRUNK = um(3.0)         # the RFIN trunk that rises from the bus
 POLY_AROUND = 16        # poly around a gate contact, as the generator draws it
 
 # The Cn array's current runs on RFIN and VSS, and any resistance in series with it adds
@@ -420,7 +421,10 @@ def input_gate(script, plan, net, geo, x0, y0):
     inner = (bus[0] + 10, bus[1] + 10, bus[2] - 10, bus[3] - 10)
     script.via("via1", *inner)
     script.via("via2", *inner)
-    plan.riser(net, (bus[0] + bus[2]) // 2, bus[3] - GATE_BUS // 2, f"{INPUT}.g", half=GATE_BUS // 2)
+    # The trunk is wider than the bus and grows to the left over the gate straps. It starts above the
+    # device so that it doesn't sit over the drain strap, whose capacitance to RFIN the gain multiplies.
+    trunk_y = y0 + geo.height + RISER_END
+    plan.riser(net, bus[2] - TRUNK // 2, trunk_y, f"{INPUT}.g", half=TRUNK // 2)
 
 
 def wire_resistor(script, plan, name, device, geo, x0, y0, vss_rail):

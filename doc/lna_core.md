@@ -147,11 +147,11 @@ The two low-supply rows keep typical resistors and capacitors. At 1.14 V the ban
 
 After extraction, most of what separates the extracted cell's noise figure from the schematic's is resistance in series with ML1's gate and with the Cn array. Both hang on RFIN, and the Cn array returns through VSS, so these two nets are drawn wide and with many vias.
 
-ML1's gate is fed at both ends of every finger. Magic's generator contacts each finger at one end only, top and bottom in turn, whenever L is under 0.26 um, because a contact pad on every finger would break the poly spacing rule. The layout script therefore adds a contact at each bare end and joins each row of contacts with a bar of poly, so the pads merge. Wide metal1 straps over the two rows meet a 1.6 um bus on ML1's right, which stacks metal1, metal2 and metal3 with via arrays over its whole area. The bus rises as a metal3 trunk of the same width to the RFIN track.
+ML1's gate is fed at both ends of every finger. Magic's generator contacts each finger at one end only, top and bottom in turn, whenever L is under 0.26 um, because a contact pad on every finger would break the poly spacing rule. The layout script therefore adds a contact at each bare end and joins each row of contacts with a bar of poly, so the pads merge. Wide metal1 straps over the two rows meet a 1.6 um bus on ML1's right, which stacks metal1, metal2 and metal3 with via arrays over its whole area. The bus rises as a 3 um metal3 trunk to the RFIN track. The trunk starts just above ML1, so that it does not sit over the drain strap.
 
-The RFIN port is the metal3 where the trunk meets the RFIN track, so the signal reaches ML1 without running along the track. The route from the pad must land there. The RFIN track is 2.5 um wide and every RFIN riser from the capacitor row is 1 um wide with via arrays, because a few ohms in series with Cn add noise just as gate resistance does. With the port on the trunk but the track still 0.6 um wide, the gates sat 40 ohm from RFIN and CN0 to CN2 sat 25 to 36 ohm from it, and NF was 0.3 dB worse than before at both corners.
+The RFIN port is the metal3 where the trunk meets the RFIN track, so the signal reaches ML1 without running along the track. The route from the pad must land there. The RFIN track is 2.5 um wide and every RFIN riser from the capacitor row is 3 um wide with via arrays, because a few ohms in series with Cn add noise just as gate resistance does. With the port on the trunk but the track still 0.6 um wide, the gates sat 40 ohm from RFIN and CN0 to CN2 sat 25 to 36 ohm from it, and NF was 0.3 dB worse than before at both corners.
 
-ML1's sources reach the VSS rail through one sheet of metal2 as wide as the device. The VSS rail is 2 um wide. CN0 returns through the VSS track, which is 2 um wide, and the track's riser from the rail at the left edge is 1 um wide with via arrays.
+ML1's sources reach the VSS rail through one sheet of metal2 as wide as the device. The VSS rail is 2 um wide. CN0 returns through a 3 um riser to the VSS track, which is 2 um wide. The track reaches the rail at the left edge through a 3 um riser with via arrays, and through a 1.7 um drop of metal2 in the gap between RF and the pair's ring. The pair's ring is tied to ML1's source sheet by a row of via1 along its whole lower side.
 
 Note that Magic lumps each finger's poly at the middle of the finger and charges 152 ohm for each poly contact. A finger then extracts as about 250 ohm with both ends contacted and about 650 ohm with one, which is more than a distributed gate would give. Sixteen such fingers in parallel account for about 15.6 ohm of the 19.7 ohm that remains from RFIN to the gates. The resistance to ML1's sources hardly moved, because almost all of it lies in the diffusion contacts inside the device.
 
@@ -190,3 +190,43 @@ We also tried shorter fingers of the same total width on the layout with both ga
 | 40 x 1 um | 5.7 ohm | 14.2 / 11.9 dB | 4.7 / 6.4 dB | -12.3 / -12.0 dB | 4.5 mA |
 
 Shorter fingers buy at most 0.1 dB of NF. The gain they add at ss comes with a shift of bias rather than from the wiring, since the supply falls by 0.2 to 0.3 mA and LNAOUT sits 0.04 to 0.06 V higher at ss. The 1 um fingers also need source and drain straps of another shape, because their contact columns are too short for two rows of via1. The hand equations and the EKV fit use 2.5 um fingers, so ML1 kept its 2.5 um finger. The first sizing then raised the count to eighty.
+
+### Cn straps
+
+The capacitor row is ordered CF, CN0, CN1, CN2, CC, so the Cn array sits next to the RFIN trunk and over the right half of the device row. CN1 and CN2 are each placed over their own switch (MS1 and MS2), and a 4 um metal3 strap runs from the switch's drain strap, with a via2 array over all of it, straight up into the bottom plate. The X1 and X2 tracks are gone. The tap from CC's top plates to the GP track is 1.5 um wide and the GP track 1 um. Note that ML2's 0.35 um fingers already carry a gate contact at both ends, and its 470 ohm per finger is the poly of a 10 um finger, which the layout cannot shorten.
+
+The resistances come from
+
+    make netlist layout
+    signoff extract signoff/vglna.toml lna_core
+    .venv/bin/python benches/studies/extraction_split.py resistance
+
+with every terminal of a path tied together. Before is the layout of commit b2fc1ce.
+
+| Path | Before | After |
+|---|---|---|
+| CN1 plate to MS1 drains | 26.7 ohm | 4.7 ohm |
+| CN2 plate to MS2 drains | 29.9 ohm | 4.7 ohm |
+| RFIN to CN0 plate | 4.3 ohm | 1.2 ohm |
+| RFIN to CN1 and CN2 plates | 4.8 ohm | 1.1 ohm |
+| RFIN to CC plates | 0.9 ohm | 3.2 ohm |
+| RFIN to CF plate | 3.9 ohm | 3.3 ohm |
+| RFIN to ML1 gates | 5.3 ohm | 5.1 ohm |
+| VSS to CN0 plate | 11.6 ohm | 3.8 ohm |
+| VSS to ML1 bulk | 11.4 ohm | 5.9 ohm |
+| VSS to MS sources | 4.2 ohm | 4.3 ohm |
+| CC plates to ML2 gates | 64.7 ohm | 67.9 ohm |
+
+The figures at maximum gain come from
+
+    .venv/bin/python benches/studies/extraction_split.py variants --corners tt_27,ss_125,ff_125 --variants full --jobs 3
+
+on the extracted cell with the schematic buffers and attenuator. The Cn steps were set on the former extraction, so S11 is worse until the sizing sets them again.
+
+| Corner | NF before | NF after | S21 before | S21 after | Worst S11 before | Worst S11 after |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 3.38 dB | 2.93 dB | 16.32 dB | 16.78 dB | -13.6 dB | -11.7 dB |
+| ss, 125 C | 4.70 dB | 4.23 dB | 14.95 dB | 15.40 dB | -13.0 dB | -11.4 dB |
+| ff, 125 C | 4.60 dB | 4.09 dB | 13.41 dB | 13.88 dB | -11.1 dB | -9.3 dB |
+
+Two of each switch's eight source terminals still sit about 90 ohm from VSS against 21 ohm for the others, and LNAOUT's capacitance to VSS and RFIN is unchanged.
