@@ -4,6 +4,9 @@ The pair's current comes from the current budget and its mirror is one of ML1's 
 mirror tracks ML1 over process. Lg and Rf come from the hand match. The Cn steps are then set on the
 extracted cell: each round lays lna_core out, extracts it, finds the deepest S11 of each Cn setting in
 ngspice with the back end in place, and moves the setting's capacitance to put it on its target.
+The ladders' R comes from the hand equations. On the extracted cell, RL puts MB1's source midway
+between the two saturation edges, and MB1 is the most instances that keep S21 at its aim at every
+corner. A change of MB1 moves the load on LNAOUT, so the Cn steps are set again until it settles.
 """
 import argparse
 import copy
@@ -11,12 +14,14 @@ import json
 import math
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from baflin import design, ekv, kit, match, short
+from baflin import design, ekv, equations, hand, kit, match, short
+from baflin.netlist import spice
 
 BUILD = design.ROOT / "build" / "sizing"
 HDL21_PYTHON = design.ROOT / ".venv-hdl21" / "bin" / "python"
@@ -39,6 +44,19 @@ BOND_HENRY = 1e-9
 RF_WIDTH = 1.41
 MIM_DENSITY = 2e-15
 MIM_SIDE_MAX = 30.0
+
+# back end at maximum gain
+S21_AIM_DB = 13.0
+LADDER_COST_DB = 0.5
+LADDER_WIDTH = 5.73
+LADDER_OHMS = (100.0, 3000.0, 10.0)
+# Two-tone runs at ss_m40 found IIP3 flat beyond six instances of MB1, while S21 keeps falling
+FOLLOWER_MAX = 6
+LOAD_OHMS = 50.0
+SETTLE_PASSES = 3
+JOBS = 4
+LEVEL_ROUNDS = 4
+LEVEL_TOLERANCE_V = 0.01
 
 
 class SizingError(ValueError):
@@ -112,6 +130,144 @@ def on_target(measured_mhz):
     return all(abs(measured_mhz[setting] - TARGET_MHZ[setting]) <= TOLERANCE_MHZ for setting in match.SETTINGS)
 
 
+# Back end
+
+def ladder_sections(attenuator):
+    """Sections of the ladders behind MB2 to MB4, counted from their series resistors."""
+    found = []
+    for number in range(2, 5):
+        count = sum(1 for name in attenuator if name.startswith(f"RSE{number}_"))
+        if count == 0 or count != sum(1 for name in attenuator if name.startswith(f"RSH{number}_")):
+            raise SizingError(f"ladder {number} has no sections or unequal series and shunt legs")
+        found.append(count)
+    return found
+
+
+def back_end_case(sized):
+    """Followers and bench of the hand equations for the sizing's back end, MB1 carrying the whole sink."""
+    try:
+        buffers = sized["sizes"]["buffers"]
+        bench = sized["bench"]
+        rg = buffers["RG1"]
+        followers = []
+        for number, sections in zip(range(1, 5), [0, *ladder_sections(sized["sizes"]["attenuator"])]):
+            device = buffers[f"MB{number}"]
+            followers.append({"instances": int(device.get("count", 1)), "w": device["w"], "nf": device["nf"],
+                              "l": device["l"], "sink": SINK_CURRENT if number == 1 else hand.IDLE,
+                              "c_block": mim_value(buffers[f"CD{number}"]), "sections": sections})
+        # An idle follower's source floats up to VDD, so only its capacitances enter. They come from the
+        # fit at its own gate level, which need not be the level that RL sets.
+        idle_gate = ekv.params("nfet_03v3_nvt", buffers["MB2"]["l"], "tt_27")["idle"]["gate"]
+        case = {"vdd": 1.2, "c_gate": mim_value(buffers["CG1"]), "r_gate": design.xhigh_po_ohms(rg["w"], rg["l"]),
+                "v_gate": idle_gate, "r_load": LOAD_OHMS}
+    except KeyError as error:
+        raise SizingError(f"the sizing has no {error.args[0]} for the back end") from error
+    return followers, case
+
+
+def ladder_cost_db(followers, bench, corner, ohms):
+    """S21 that the three idle ladders take from MB1's path at RFOUT."""
+    on = hand.state_sinks(0, SINK_CURRENT)
+    loaded = hand.back_end_at(followers, bench, corner, on, r_ladder=ohms)
+    alone = equations.back_end(np.array([hand.FREQ]), hand.paths(hand.with_sinks(followers[:1], on[:1]), bench,
+                                                                 corner, r_ladder=ohms), bench["r_load"])
+    return float(equations.db(alone["gain"][0]) - equations.db(loaded["gain"][0]))
+
+
+def ladder_ohms(followers, bench, corners):
+    """The least R on the grid at which the idle ladders cost at most LADDER_COST_DB at every corner."""
+    low, high, step = LADDER_OHMS
+    for ohms in np.arange(low, high + step / 2, step):
+        if max(ladder_cost_db(followers, bench, corner, ohms) for corner in corners) <= LADDER_COST_DB:
+            return float(round(ohms, 6))
+    raise SizingError(f"no R up to {high:g} ohm keeps the ladders' cost within {LADDER_COST_DB} dB")
+
+
+def ladder_sizes(attenuator, ohms):
+    lengths = {"RSE": round(design.high_po_length(LADDER_WIDTH, ohms), 2),
+               "RSH": round(design.high_po_length(LADDER_WIDTH, 2 * ohms), 2)}
+    return {name: dict(device, w=LADDER_WIDTH, l=lengths[name[:3]]) for name, device in attenuator.items()}
+
+
+def back_end_figures(sized, folder, corners, bench, label, jobs=JOBS):
+    """One short bench at each corner on the extracted lna_core, with the sizing's own buffers and attenuator."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(sized, indent=2) + "\n")
+    cells, _ = design.load(path)
+    netlists = []
+    for cell in ("buffers", "attenuator"):
+        netlist = folder / f"{cell}.spice"
+        netlist.write_text(spice.cell_text(cell, cells[cell]))
+        netlists.append(netlist)
+
+    def figures(corner):
+        return short.design_figures(corner, (bench,), [short.EXTRACTED, *netlists], sized, folder / corner, label)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(zip(corners, pool.map(figures, corners)))
+
+
+def lowest_s21(sized, count, folder, corners):
+    """(S21, corner) at the corner with the least S21, with MB1 as count instances."""
+    trial = copy.deepcopy(sized)
+    trial["sizes"]["buffers"]["MB1"]["count"] = count
+    found = back_end_figures(trial, folder, corners, "sparam", f"MB1 as {count} instances")
+    corner = min(found, key=lambda name: found[name]["s21_db"])
+    return found[corner]["s21_db"], corner
+
+
+def follower_count(sized, folder, corners, log=print):
+    """The most MB1 instances that keep S21 at S21_AIM_DB at every corner.
+
+    A wider follower is more linear, but its gate capacitance loads LNAOUT through CG, so S21 falls with it.
+    """
+    for count in range(FOLLOWER_MAX, 0, -1):
+        s21, corner = lowest_s21(sized, count, Path(folder) / f"mb1_{count}", corners)
+        log(f"MB1 as {count}: S21 {s21:.2f} dB at {corner}")
+        if s21 >= S21_AIM_DB:
+            return count
+    raise SizingError(f"no MB1 of 1 to {FOLLOWER_MAX} instances reaches S21 of {S21_AIM_DB} dB")
+
+
+def margins(sized, folder, corners):
+    """The least saturation margin of MB1's sink and of MB1 itself over the corners, from the dc bench."""
+    found = back_end_figures(sized, folder, corners, "dc", "follower level")
+    sink = min(found, key=lambda name: found[name]["sink1_margin_v"])
+    follower = min(found, key=lambda name: found[name]["follower1_margin_v"])
+    return (found[sink]["sink1_margin_v"], sink), (found[follower]["follower1_margin_v"], follower)
+
+
+def level_length(sized, volts):
+    """Length of RL that gives this level with the bench's reference current into IBIAS."""
+    rl = sized["sizes"]["buffers"]["RL"]
+    ohms = volts / (sized["bench"]["level_ua"] * 1e-6)
+    try:
+        return round(brentq(lambda length: design.xhigh_po_ohms(rl["w"], length) - ohms, 0.5, 200.0), 2)
+    except ValueError as error:
+        raise SizingError(f"no RL between 0.5 and 200 um gives a level of {volts:.3f} V") from error
+
+
+def follower_level(sized, folder, corners, log=print):
+    """RL set so that MB1's source sits midway between its sink's saturation edge and its own.
+
+    The sink's margin falls and MB1's rises with the level by about the same amount, so each round moves
+    the level by half their difference.
+    """
+    rl = sized["sizes"]["buffers"]["RL"]
+    for round_number in range(1, LEVEL_ROUNDS + 1):
+        (sink, sink_corner), (follower, follower_corner) = margins(sized, Path(folder) / f"level{round_number}",
+                                                                   corners)
+        level = sized["bench"]["level_ua"] * 1e-6 * design.xhigh_po_ohms(rl["w"], rl["l"])
+        log(f"level {level:.3f} V: sink margin {sink:.3f} V at {sink_corner}, "
+            f"MB1 margin {follower:.3f} V at {follower_corner}")
+        if abs(sink - follower) <= 2 * LEVEL_TOLERANCE_V:
+            return rl["l"]
+        rl["l"] = level_length(sized, level - (sink - follower) / 2)
+    raise SizingError(f"the follower level does not settle in {LEVEL_ROUNDS} rounds")
+
+
 # Hand match
 
 def hand_match(cell, bench):
@@ -180,6 +336,28 @@ def deepest(sizing, folder):
 
 # The whole sizing
 
+def set_cn(sized, totals, folder, rounds, log=print):
+    """Rounds of layout, extraction and the deepest S11 until each Cn setting sits on its target."""
+    core = sized["sizes"]["lna_core"]
+    lg = sized["bench"]["lg_nh"] * 1e-9
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "sizing.json"
+    for round_number in range(1, rounds + 1):
+        for name, value in zip(("CN0", "CN1", "CN2"), match.steps_from_settings(totals)):
+            core[name] = mim(value)
+        totals = [mim_value(core["CN0"]) + mim_value(core["CN1"]) + mim_value(core["CN2"]),
+                  mim_value(core["CN0"]) + mim_value(core["CN1"]), mim_value(core["CN0"])]
+        path.write_text(json.dumps(sized, indent=2) + "\n")
+        build(path)
+        measured = deepest(sized, folder / f"round{round_number}")
+        log(f"round {round_number}: deepest S11 at " + ", ".join(f"{setting} {measured[setting]:.0f}"
+                                                                  for setting in match.SETTINGS) + " MHz")
+        if on_target(measured):
+            return totals
+        totals = corrected_totals(totals, measured, lg)
+    raise SizingError(f"Cn is not on target after {rounds} rounds")
+
+
 def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS, log=print):
     cells, _ = design.load(sizing_path)
     sized = copy.deepcopy(json.loads(Path(sizing_path).read_text()))
@@ -195,32 +373,38 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
     best = hand_match(trial, bench)
     bench["lg_nh"] = round(best["lg"] * 1e9, 1)
     core["RF"] = dict(core["RF"], w=RF_WIDTH, l=feedback_length(best["rf"]))
-    totals = list(best["setting_totals"])
     log(f"hand match: Lg {bench['lg_nh']:g} nH, Rf {best['rf']:.0f} ohm, "
-        f"settings {'/'.join(f'{value * 1e12:.3f}' for value in totals)} pF")
+        f"settings {'/'.join(f'{value * 1e12:.3f}' for value in best['setting_totals'])} pF")
 
-    # Cn on the extracted cell
-    build_folder = Path(build_folder)
-    build_folder.mkdir(parents=True, exist_ok=True)
-    path = build_folder / "sizing.json"
-    for round_number in range(1, rounds + 1):
-        for name, value in zip(("CN0", "CN1", "CN2"), match.steps_from_settings(totals)):
-            core[name] = mim(value)
+    # The extracted rounds start from the Cn that the sizing already has, so that a sizing already on
+    # target comes back unchanged. Rounds that start elsewhere can settle on other steps inside the tolerance.
+    if all(name in core for name in ("CN0", "CN1", "CN2")):
         totals = [mim_value(core["CN0"]) + mim_value(core["CN1"]) + mim_value(core["CN2"]),
                   mim_value(core["CN0"]) + mim_value(core["CN1"]), mim_value(core["CN0"])]
-        path.write_text(json.dumps(sized, indent=2) + "\n")
-        build(path)
-        measured = deepest(sized, build_folder / f"round{round_number}")
-        log(f"round {round_number}: deepest S11 at " + ", ".join(f"{setting} {measured[setting]:.0f}"
-                                                                  for setting in match.SETTINGS) + " MHz")
-        if on_target(measured):
-            break
-        totals = corrected_totals(totals, measured, bench["lg_nh"] * 1e-9)
     else:
-        raise SizingError(f"Cn is not on target after {rounds} rounds")
+        totals = list(best["setting_totals"])
+
+    # back end and Cn until MB1 settles
+    build_folder = Path(build_folder)
+    build_folder.mkdir(parents=True, exist_ok=True)
+    corners = list(kit.corners())
+    for settle in range(1, SETTLE_PASSES + 1):
+        followers, back = back_end_case(sized)
+        ohms = ladder_ohms(followers, back, corners)
+        sized["sizes"]["attenuator"] = ladder_sizes(sized["sizes"]["attenuator"], ohms)
+        log(f"ladders: R {ohms:g} ohm with MB1 as {followers[0]['instances']}")
+        totals = set_cn(sized, totals, build_folder / f"pass{settle}", rounds, log)
+        follower_level(sized, build_folder / f"pass{settle}", corners, log)
+        count = follower_count(sized, build_folder / f"pass{settle}", corners, log)
+        if count == followers[0]["instances"]:
+            break
+        sized["sizes"]["buffers"]["MB1"]["count"] = count
+    else:
+        raise SizingError(f"MB1 does not settle in {SETTLE_PASSES} passes")
 
     sized["source"] = f"written by {GENERATOR}: pair and mirror from the current budget, Lg and Rf from the " \
-                      f"hand match, Cn set on the extracted lna_core at tt_27"
+                      f"hand match, the ladders' R from the hand equations, Cn set on the extracted lna_core at " \
+                      f"tt_27, RL on the follower's headroom and MB1 on its S21 at the seven corners"
     text = json.dumps(sized, indent=2) + "\n"
     if out is not None:
         Path(out).write_text(text)

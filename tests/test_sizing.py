@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from baflin import design, match, sizing
@@ -99,6 +100,100 @@ def test_feedback_resistor_length_gives_its_ohms():
     assert design.xhigh_po_ohms(sizing.RF_WIDTH, length) == pytest.approx(3800.0, rel=0.002)
 
 
+# Back end
+
+def committed():
+    return json.loads(design.SIZING.read_text())
+
+
+def test_back_end_case_reads_the_followers_and_ladders_of_the_sizing():
+    followers, bench = sizing.back_end_case(committed())
+    assert [follower["sections"] for follower in followers] == [0, 2, 4, 6]
+    assert followers[0]["sink"] == sizing.SINK_CURRENT and followers[1]["sink"] < 1e-6
+    assert bench["c_gate"] == pytest.approx(2e-12, rel=0.01)
+    assert bench["v_gate"] == pytest.approx(0.8, abs=0.01)
+    assert followers[0]["c_block"] == pytest.approx(12e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("missing", ["CD2", "RG1", "MB3"])
+def test_back_end_case_refuses_a_sizing_without_a_part(missing):
+    sized = committed()
+    del sized["sizes"]["buffers"][missing]
+    with pytest.raises(sizing.SizingError, match=missing):
+        sizing.back_end_case(sized)
+
+
+def test_back_end_case_refuses_a_ladder_with_a_missing_leg():
+    sized = committed()
+    del sized["sizes"]["attenuator"]["RSH3_1"]
+    with pytest.raises(sizing.SizingError, match="ladder 3"):
+        sizing.back_end_case(sized)
+
+
+def test_ladder_cost_falls_with_r_and_matches_the_paths_by_hand():
+    followers, bench = sizing.back_end_case(committed())
+    costs = [sizing.ladder_cost_db(followers, bench, "tt_27", ohms) for ohms in (150.0, 300.0, 600.0)]
+    assert costs[0] > costs[1] > costs[2] > 0
+
+    # Three idle ladders in parallel at RFOUT: at 600 ohm each one's input end is nearly open, so its
+    # resistance towards RFOUT is about R + 2R || (R + 2R || ...) = 2R, and the three give 400 ohm.
+    # MB1's path sees 50 ohm against 50 || 400 ohm through its source impedance.
+    _, impedance = sizing.hand.equations.follower(np.array([sizing.hand.FREQ]),
+                                                  sizing.hand.follower_device(followers[0], "tt_27", bench["v_gate"]),
+                                                  bench["c_gate"], bench["r_gate"])
+    source = abs(impedance[0] + 1 / (2j * math.pi * sizing.hand.FREQ * followers[0]["c_block"]))
+    loaded = 1 / (1 / 50 + 1 / 400)
+    by_hand = 20 * math.log10((50 / (50 + source)) / (loaded / (loaded + source)))
+    assert costs[2] == pytest.approx(by_hand, abs=0.1)
+
+
+def test_ladder_ohms_is_the_least_r_within_the_cost():
+    followers, bench = sizing.back_end_case(committed())
+    corners = ["tt_27", "ff_125"]
+    ohms = sizing.ladder_ohms(followers, bench, corners)
+    step = sizing.LADDER_OHMS[2]
+    assert max(sizing.ladder_cost_db(followers, bench, corner, ohms) for corner in corners) <= sizing.LADDER_COST_DB
+    assert max(sizing.ladder_cost_db(followers, bench, corner, ohms - step)
+               for corner in corners) > sizing.LADDER_COST_DB
+
+
+def test_ladder_ohms_refuses_a_cost_it_cannot_reach(monkeypatch):
+    followers, bench = sizing.back_end_case(committed())
+    monkeypatch.setattr(sizing, "LADDER_OHMS", (100.0, 200.0, 10.0))
+    with pytest.raises(sizing.SizingError, match="no R"):
+        sizing.ladder_ohms(followers, bench, ["tt_27"])
+
+
+def test_ladder_sizes_give_r_and_2r():
+    found = sizing.ladder_sizes(committed()["sizes"]["attenuator"], 600.0)
+    assert design.high_po_ohms(5.73, found["RSE4_5"]["l"]) == pytest.approx(600.0, abs=1.0)
+    assert design.high_po_ohms(5.73, found["RSH2_0"]["l"]) == pytest.approx(1200.0, abs=1.0)
+
+
+@pytest.mark.parametrize("order", [("tt_27", "ff_125"), ("ff_125", "tt_27")])
+def test_lowest_s21_takes_the_least_corner_in_either_order(monkeypatch, tmp_path, order):
+    figures = {"tt_27": 16.3, "ff_125": 13.4}
+    monkeypatch.setattr(sizing.short, "design_figures",
+                        lambda corner, benches, cells, sized, folder, label: {"s21_db": figures[corner]})
+    tmp_path = tmp_path / "trial"
+    assert sizing.lowest_s21(committed(), 2, tmp_path, list(order)) == (13.4, "ff_125")
+    assert "MB1_1" in (tmp_path / "buffers.spice").read_text()
+    assert "MB1_2" not in (tmp_path / "buffers.spice").read_text()
+
+
+@pytest.mark.parametrize("fifth, expected", [(sizing.S21_AIM_DB - 0.01, 4), (sizing.S21_AIM_DB, 5)])
+def test_follower_count_is_the_most_at_the_aim(monkeypatch, tmp_path, fifth, expected):
+    by_count = {1: 11.5, 2: 13.5, 3: 13.9, 4: 13.8, 5: fifth, 6: 12.7}
+    monkeypatch.setattr(sizing, "lowest_s21", lambda sized, count, folder, corners: (by_count[count], "ff_125"))
+    assert sizing.follower_count(committed(), tmp_path, ["ff_125"], log=lambda text: None) == expected
+
+
+def test_follower_count_refuses_when_no_count_reaches_the_aim(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "lowest_s21", lambda sized, count, folder, corners: (11.0, "ff_125"))
+    with pytest.raises(sizing.SizingError, match="no MB1"):
+        sizing.follower_count(committed(), tmp_path, ["ff_125"], log=lambda text: None)
+
+
 # The committed sizing is the tool's own output
 
 def test_make_size_writes_the_committed_sizing(tmp_path):
@@ -112,3 +207,58 @@ def test_make_size_writes_the_committed_sizing(tmp_path):
                             capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
     assert result.returncode == 0, result.stdout + result.stderr
     assert json.loads(out.read_text()) == json.loads(design.SIZING.read_text())
+
+
+def at_level(volts):
+    sized = committed()
+    sized["sizes"]["buffers"]["RL"]["l"] = sizing.level_length(sized, volts)
+    return sized
+
+
+def fake_margins(level_of):
+    """dc figures whose margins move with the level as the bench's do, sink down and MB1 up."""
+    def figures(corner, benches, cells, sized, folder, label):
+        rl = sized["sizes"]["buffers"]["RL"]
+        level = sized["bench"]["level_ua"] * 1e-6 * design.xhigh_po_ohms(rl["w"], rl["l"])
+        sink, follower = level_of[corner]
+        return {"sink1_margin_v": sink + (level - 0.8), "follower1_margin_v": follower - (level - 0.8)}
+    return figures
+
+
+@pytest.mark.parametrize("order", [("ss_m40", "ff_125"), ("ff_125", "ss_m40")])
+def test_margins_take_the_least_of_each_in_either_order(monkeypatch, tmp_path, order):
+    monkeypatch.setattr(sizing.short, "design_figures", fake_margins({"ss_m40": (0.56, 0.43), "ff_125": (0.69, 0.16)}))
+    (sink, sink_corner), (follower, follower_corner) = sizing.margins(at_level(0.8), tmp_path, list(order))
+    assert (sink_corner, follower_corner) == ("ss_m40", "ff_125")
+    assert sink == pytest.approx(0.56, abs=0.005) and follower == pytest.approx(0.16, abs=0.005)
+
+
+def test_follower_level_centres_the_source_between_the_edges(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing.short, "design_figures", fake_margins({"ss_m40": (0.56, 0.43), "ff_125": (0.69, 0.16)}))
+    sized = at_level(0.8)
+    sizing.follower_level(sized, tmp_path, ["ss_m40", "ff_125"], log=lambda text: None)
+    rl = sized["sizes"]["buffers"]["RL"]
+    level = sized["bench"]["level_ua"] * 1e-6 * design.xhigh_po_ohms(rl["w"], rl["l"])
+    # both least margins meet at (0.56 + 0.16) / 2 = 0.36 V, with the level 0.2 V below 0.8 V
+    assert level == pytest.approx(0.6, abs=0.01)
+
+
+def test_follower_level_keeps_a_balanced_rl(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing.short, "design_figures", fake_margins({"tt_27": (0.40, 0.385)}))
+    sized = at_level(0.8)
+    before = sized["sizes"]["buffers"]["RL"]["l"]
+    sizing.follower_level(sized, tmp_path, ["tt_27"], log=lambda text: None)
+    assert sized["sizes"]["buffers"]["RL"]["l"] == before
+
+
+def test_follower_level_refuses_a_level_that_does_not_settle(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing.short, "design_figures",
+                        lambda corner, benches, cells, sized, folder, label: {"sink1_margin_v": 0.5,
+                                                                               "follower1_margin_v": 0.3})
+    with pytest.raises(sizing.SizingError, match="does not settle"):
+        sizing.follower_level(committed(), tmp_path, ["tt_27"], log=lambda text: None)
+
+
+def test_level_length_refuses_a_level_no_rl_can_give():
+    with pytest.raises(sizing.SizingError, match="no RL"):
+        sizing.level_length(committed(), -0.1)
