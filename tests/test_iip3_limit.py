@@ -83,6 +83,8 @@ def test_cubic_after_a_known_gain(tmp_path):
         assert found[level]["cascade_error_db"] == pytest.approx(0, abs=0.01)
         assert stages[0]["gain_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-4)
     assert found["low"]["stages"][2]["own_iip3_dbm"] == pytest.approx(cubic_dbm(0.9, -20.0, 2.4), abs=0.02)
+    assert study.folder_split(folder, ("low",)) == {"low": found["low"]}
+    assert study.low_figures(folder)["iip3_low_dbm"] == pytest.approx(found["low"]["total_dbm"], abs=1e-9)
 
 
 def test_cubic_first_is_carried_through_delays(tmp_path):
@@ -188,3 +190,14 @@ def test_variants():
     for text in ("iref", "cg1=1+cg1=2", "nokit=3", "iref=-1"):
         with pytest.raises(study.StudyError):
             study.parse_variant(text)
+
+
+def test_low_power_deck():
+    _, sizing = design.load()
+    text = study.probe_nodes(short.render("iip3", "t", ".temp 27", short.design_source(sizing),
+                                          short.design_dut(sizing)))
+    low = study.low_only(text)
+    assert "wrdata iip3_low_nodes.txt" in low and "iip3_high" not in low and low.count("tran ") == 1
+    assert low.rstrip().endswith(".end")
+    with pytest.raises(study.StudyError):
+        study.low_only(text.replace("alterparam tone", "* no second run"))

@@ -43,6 +43,9 @@ NEGLIGIBLE = 1e-9
 CASCADE_DB = 1.0
 KNOBS = ("iref", "cg1", "sink", "level")
 
+# a two-tone run takes 10 to 25 minutes with other work on the machine, longer than the kit's default guard
+GUARD_SECONDS = 3600
+
 
 class StudyError(ValueError):
     pass
@@ -152,8 +155,8 @@ def split(emf, chain, f1, f2):
             "cascade_error_db": cascade - total}
 
 
-def folder_split(folder):
-    """The split at both tone powers from a run folder of the study's iip3 deck."""
+def folder_split(folder, levels=tuple(iip3_fft.WAVES)):
+    """The split at the tone powers of a run folder of the study's iip3 deck."""
     folder = Path(folder)
     try:
         log = iip3_fft.read_log(folder / "run.log")
@@ -161,9 +164,9 @@ def folder_split(folder):
         raise StudyError(str(error)) from error
     f1, f2, step = log["iip3_f1_hz"], log["iip3_f2_hz"], log["iip3_step_s"]
     found = {}
-    for level, name in iip3_fft.WAVES.items():
+    for level in levels:
         try:
-            times, output = iip3_fft.read_wave(folder / name)
+            times, output = iip3_fft.read_wave(folder / iip3_fft.WAVES[level])
         except iip3_fft.PostError as error:
             raise StudyError(str(error)) from error
         node_times, nodes = read_columns(folder / NODE_WAVES[level], NODES)
@@ -217,6 +220,26 @@ def probe_nodes(text):
     return text
 
 
+def low_only(text):
+    """The deck without its second two-tone run, which halves the time."""
+    start, end = text.find("alterparam tone"), text.find(".endc")
+    if start < 0 or end < start:
+        raise StudyError("the iip3 template no longer has the second run this study drops")
+    return text[:start] + text[end:]
+
+
+def low_figures(folder):
+    """The bench's figures at the lower tone power alone."""
+    try:
+        log = iip3_fft.read_log(folder / "run.log")
+        times, values = iip3_fft.read_wave(folder / iip3_fft.WAVES["low"])
+        amplitudes = iip3_fft.tones(times, values, log["iip3_f1_hz"], log["iip3_f2_hz"], log["iip3_step_s"])
+        iip3, tone_out = iip3_fft.intercept(log["iip3_emf_low_v"], amplitudes, log["iip3_f1_hz"], log["iip3_f2_hz"])
+    except iip3_fft.PostError as error:
+        raise StudyError(str(error)) from error
+    return {"iip3_low_dbm": iip3, "tone_out_low_dbm": tone_out}
+
+
 def evaluate(job):
     corner, variant, bench = job
     knobs = parse_variant(variant)
@@ -229,15 +252,21 @@ def evaluate(job):
         paths[0].write_text(spice.cell_text("buffers", cells["buffers"]))
     head = short.header(corner, [short.EXTRACTED, *paths])
     vdd = kit.corners()[corner]["vdd"]
-    text = short.render(bench, f"{bench} short bench, iip3 limit study, {variant}, {corner}", head,
+    template = "iip3" if bench == "iip3low" else bench
+    text = short.render(template, f"{template} short bench, iip3 limit study, {variant}, {corner}", head,
                         short.design_source(sizing), short.design_dut(sizing), vdd=vdd)
-    if bench != "iip3":
+    if bench not in ("iip3", "iip3low"):
         return job, short.run(bench, folder / bench, text)
 
     run_folder = folder / bench
     run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "run.sp").write_text(probe_nodes(text))
-    kit.run(run_folder / "run.sp")
+    text = probe_nodes(text)
+    (run_folder / "run.sp").write_text(low_only(text) if bench == "iip3low" else text)
+    kit.run(run_folder / "run.sp", guard_seconds=GUARD_SECONDS)
+    if bench == "iip3low":
+        found = low_figures(run_folder)
+        found["split"] = folder_split(run_folder, ("low",))
+        return job, found
     try:
         found = iip3_fft.figures(run_folder)
     except iip3_fft.PostError as error:
@@ -264,18 +293,20 @@ def report(results):
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for key, found in results.items():
         corner, variant = key.split(" ", 1)
-        if "iip3" not in found:
+        two_tone = found.get("iip3") or found.get("iip3low")
+        if two_tone is None:
             continue
-        apart = abs(found["iip3"]["iip3_low_dbm"] - found["iip3"]["iip3_high_dbm"])
-        lines.append(f"| {corner} | {variant} | " + " | ".join(stage_cells(found["iip3"])) + f" | {apart:.2f} |")
+        apart = f"{abs(two_tone['iip3_low_dbm'] - two_tone['iip3_high_dbm']):.2f}" if "iip3_high_dbm" in two_tone else ""
+        lines.append(f"| {corner} | {variant} | " + " | ".join(stage_cells(two_tone)) + f" | {apart} |")
     lines += ["", "| Corner | Variant | IIP3 (dBm) | Gain to LNAOUT (dB) | Gain to the gate (dB) | S21 (dB) "
                   "| NF (dB) | S11 worst (dB) |", "|---|---|---|---|---|---|---|---|"]
     for key, found in results.items():
         corner, variant = key.split(" ", 1)
         cells = []
-        if "iip3" in found:
-            stages = found["iip3"]["split"]["low"]["stages"]
-            cells += [f"{found['iip3']['iip3_dbm']:.2f}", f"{stages[0]['gain_db']:.2f}",
+        two_tone = found.get("iip3") or found.get("iip3low")
+        if two_tone:
+            stages = two_tone["split"]["low"]["stages"]
+            cells += [f"{two_tone.get('iip3_dbm', two_tone['iip3_low_dbm']):.2f}", f"{stages[0]['gain_db']:.2f}",
                       f"{stages[0]['gain_db'] + stages[1]['gain_db']:.2f}"]
         else:
             cells += ["", "", ""]
