@@ -155,13 +155,18 @@ def split(emf, chain, f1, f2):
             "cascade_error_db": cascade - total}
 
 
+def read_log(folder, levels):
+    names = ("iip3_f1_hz", "iip3_f2_hz", "iip3_step_s", *(f"iip3_emf_{level}_v" for level in levels))
+    try:
+        return kit.figures((Path(folder) / "run.log").read_text(), names)
+    except (OSError, kit.KitError) as error:
+        raise StudyError(f"{folder}: {error}") from error
+
+
 def folder_split(folder, levels=tuple(iip3_fft.WAVES)):
     """The split at the tone powers of a run folder of the study's iip3 deck."""
     folder = Path(folder)
-    try:
-        log = iip3_fft.read_log(folder / "run.log")
-    except iip3_fft.PostError as error:
-        raise StudyError(str(error)) from error
+    log = read_log(folder, levels)
     f1, f2, step = log["iip3_f1_hz"], log["iip3_f2_hz"], log["iip3_step_s"]
     found = {}
     for level in levels:
@@ -230,8 +235,8 @@ def low_only(text):
 
 def low_figures(folder):
     """The bench's figures at the lower tone power alone."""
+    log = read_log(folder, ("low",))
     try:
-        log = iip3_fft.read_log(folder / "run.log")
         times, values = iip3_fft.read_wave(folder / iip3_fft.WAVES["low"])
         amplitudes = iip3_fft.tones(times, values, log["iip3_f1_hz"], log["iip3_f2_hz"], log["iip3_step_s"])
         iip3, tone_out = iip3_fft.intercept(log["iip3_emf_low_v"], amplitudes, log["iip3_f1_hz"], log["iip3_f2_hz"])
@@ -240,7 +245,7 @@ def low_figures(folder):
     return {"iip3_low_dbm": iip3, "tone_out_low_dbm": tone_out}
 
 
-def evaluate(job):
+def evaluate(job, reread=False):
     corner, variant, bench = job
     knobs = parse_variant(variant)
     cells, sizing = variant_design(knobs)
@@ -254,15 +259,17 @@ def evaluate(job):
     vdd = kit.corners()[corner]["vdd"]
     template = "iip3" if bench == "iip3low" else bench
     text = short.render(template, f"{template} short bench, iip3 limit study, {variant}, {corner}", head,
-                        short.design_source(sizing), short.design_dut(sizing), vdd=vdd)
+                        short.design_source(sizing), short.design_dut(sizing), vdd=vdd,
+                        probes=short.design_probes() if template == "dc" else ())
     if bench not in ("iip3", "iip3low"):
         return job, short.run(bench, folder / bench, text)
 
     run_folder = folder / bench
     run_folder.mkdir(parents=True, exist_ok=True)
     text = probe_nodes(text)
-    (run_folder / "run.sp").write_text(low_only(text) if bench == "iip3low" else text)
-    kit.run(run_folder / "run.sp", guard_seconds=GUARD_SECONDS)
+    if not reread:
+        (run_folder / "run.sp").write_text(low_only(text) if bench == "iip3low" else text)
+        kit.run(run_folder / "run.sp", guard_seconds=GUARD_SECONDS)
     if bench == "iip3low":
         found = low_figures(run_folder)
         found["split"] = folder_split(run_folder, ("low",))
@@ -284,13 +291,16 @@ def stage_cells(result):
     cells.append(f"{stages[1]['node_iip3_dbm']:.1f}")
     cells += [f"{chosen['total_dbm']:.1f}", f"{chosen['cascade_dbm']:.1f}", f"{chosen['cascade_error_db']:+.2f}"]
     cells += [f"{stage.get('angle_deg', 0):.0f}" for stage in stages[1:]]
+    # the follower's own intercept as a peak voltage at its gate
+    gate_volts = short.emf_volts(stages[2]["own_iip3_dbm"]) * 10 ** ((stages[0]["gain_db"] + stages[1]["gain_db"]) / 20)
+    cells.append(f"{gate_volts:.2f}")
     return cells
 
 
 def report(results):
     lines = ["| Corner | Variant | Pair (dBm) | Gate (dBm) | Follower (dBm) | At the gate (dBm) | Total (dBm) "
-             "| Cascade (dBm) | Error (dB) | Angle gate (deg) | Angle follower (deg) | Apart (dB) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| Cascade (dBm) | Error (dB) | Angle gate (deg) | Angle follower (deg) | Follower at its gate (V) "
+             "| Apart (dB) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for key, found in results.items():
         corner, variant = key.split(" ", 1)
         two_tone = found.get("iip3") or found.get("iip3low")
@@ -325,6 +335,7 @@ def main(argv=None):
     parser.add_argument("-j", type=int, default=3)
     parser.add_argument("--out", help="JSON file of the results, merged with what it already holds")
     parser.add_argument("--report", nargs="+", metavar="FILE", help="print the tables of earlier results")
+    parser.add_argument("--reread", action="store_true", help="post-process the two-tone folders already run")
     args = parser.parse_args(argv)
 
     if args.report:
@@ -343,7 +354,7 @@ def main(argv=None):
     out = Path(args.out) if args.out else STUDY / "results.json"
     results = json.loads(out.read_text()) if out.exists() else {}
     with ThreadPoolExecutor(max_workers=args.j) as pool:
-        for (corner, variant, bench), found in pool.map(evaluate, jobs):
+        for (corner, variant, bench), found in pool.map(lambda job: evaluate(job, args.reread), jobs):
             results.setdefault(f"{corner} {variant}", {})[bench] = found
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(json.dumps(results, indent=1) + "\n")
