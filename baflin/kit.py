@@ -9,7 +9,8 @@ from pathlib import Path
 from baflin.design import ROOT
 
 LIMITS = ROOT / "signoff" / "vglna.limits.toml"
-GUARD_SECONDS = 900
+# A two-tone run on the extracted cell takes 10 to 20 minutes on a loaded machine
+GUARD_SECONDS = 3600
 ONE_THREAD = "set num_threads=1"
 
 

@@ -4,9 +4,9 @@ The pair's current comes from the current budget and its mirror is one of ML1's 
 mirror tracks ML1 over process. Lg and Rf come from the hand match. The Cn steps are then set on the
 extracted cell: each round lays lna_core out, extracts it, finds the deepest S11 of each Cn setting in
 ngspice with the back end in place, and moves the setting's capacitance to put it on its target.
-The ladders' R comes from the hand equations. On the extracted cell, RL puts MB1's source midway
-between the two saturation edges, and MB1 is the most instances that keep S21 at its aim at every
-corner. A change of MB1 moves the load on LNAOUT, so the Cn steps are set again until it settles.
+The ladders' R comes from the hand equations. On the extracted cell, the level diode MV puts MB1's
+source midway between the two saturation edges at tt_27, and MB1 is the most instances that keep S21
+at its aim at every corner. A change of MB1 moves the load on LNAOUT, so the Cn steps are set again until it settles.
 """
 import argparse
 import copy
@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from baflin import design, ekv, equations, hand, kit, match, short
+from baflin import design, ekv, equations, gmid, hand, kit, match, short
 from baflin.netlist import spice
 
 BUILD = design.ROOT / "build" / "sizing"
@@ -33,9 +33,10 @@ PAIR_CURRENT = 1.6e-3
 SINK_CURRENT = 3.0e-3
 SINK_RATIO = 60
 
-# The three settings share 460 to 900 MHz in equal steps of log frequency, each centred on its target.
-# The span reaches past the band because the ff corners pull the high setting's upper edge below 880 MHz.
-EDGES_MHZ = [460.0 * (900.0 / 460.0) ** (step / 3) for step in range(4)]
+# The three settings share 450 to 900 MHz in equal steps of log frequency, each centred on its target.
+# The span reaches past the band at both ends, because at the ff corners the low setting's lower edge
+# stays above 470 MHz and the high setting's upper edge below 880 MHz.
+EDGES_MHZ = [450.0 * (900.0 / 450.0) ** (step / 3) for step in range(4)]
 TARGET_MHZ = {setting: math.sqrt(low * high) for setting, low, high in zip(match.SETTINGS, EDGES_MHZ, EDGES_MHZ[1:])}
 HAND_TARGET_DB = -13.0
 ROUNDS = 5
@@ -57,6 +58,9 @@ SETTLE_PASSES = 3
 JOBS = 4
 LEVEL_ROUNDS = 4
 LEVEL_TOLERANCE_V = 0.01
+LEVEL_KIND = "pfet_01v8_lvt"
+LEVEL_CORNER = "tt_27"
+LEVEL_FINGER_MAX = 10.0
 
 
 class SizingError(ValueError):
@@ -236,35 +240,45 @@ def margins(sized, folder, corners):
     found = back_end_figures(sized, folder, corners, "dc", "follower level")
     sink = min(found, key=lambda name: found[name]["sink1_margin_v"])
     follower = min(found, key=lambda name: found[name]["follower1_margin_v"])
-    return (found[sink]["sink1_margin_v"], sink), (found[follower]["follower1_margin_v"], follower)
+    return (found[sink]["sink1_margin_v"], sink), (found[follower]["follower1_margin_v"], follower), found
 
 
-def level_length(sized, volts):
-    """Length of RL that gives this level with the bench's reference current into IBIAS."""
-    rl = sized["sizes"]["buffers"]["RL"]
-    ohms = volts / (sized["bench"]["level_ua"] * 1e-6)
-    try:
-        return round(brentq(lambda length: design.xhigh_po_ohms(rl["w"], length) - ohms, 0.5, 200.0), 2)
-    except ValueError as error:
-        raise SizingError(f"no RL between 0.5 and 200 um gives a level of {volts:.3f} V") from error
+def level_width(sized, volts):
+    """Total width of the level diode MV whose VSG at the bench's IBIAS is this level at LEVEL_CORNER."""
+    device = sized["sizes"]["buffers"]["MV"]
+    entry = gmid.table_of(LEVEL_KIND, device["l"], LEVEL_CORNER)
+    vgs, ic = np.array(entry["vgs"]), np.array(entry["ic"])
+    if not vgs[0] <= volts <= vgs[-1]:
+        raise SizingError(f"no width of {LEVEL_KIND} gives a level of {volts:.3f} V at {LEVEL_CORNER}")
+    level_ic = math.exp(np.interp(volts, vgs, np.log(ic)))
+    return sized["bench"]["level_ua"] * 1e-6 / (level_ic * entry["i_spec_sq"]) * device["l"]
+
+
+def level_diode(width):
+    """MV's fingers for a total width, none wider than LEVEL_FINGER_MAX."""
+    fingers = max(1, math.ceil(width / LEVEL_FINGER_MAX - 1e-9))
+    return {"w": round(width / fingers, 2), "nf": fingers}
 
 
 def follower_level(sized, folder, corners, log=print):
-    """RL set so that MB1's source sits midway between its sink's saturation edge and its own.
+    """MV sized so that MB1's source sits midway between its sink's saturation edge and its own at LEVEL_CORNER.
 
-    The sink's margin falls and MB1's rises with the level by about the same amount, so each round moves
-    the level by half their difference.
+    The level is MV's VSG, which falls with temperature, so the sink keeps its headroom at -40 C and MB1
+    its own at 125 C. Each round moves the level by half the difference of the two margins and reads
+    MV's width for it from the device tables.
     """
-    rl = sized["sizes"]["buffers"]["RL"]
+    device = sized["sizes"]["buffers"]["MV"]
     for round_number in range(1, LEVEL_ROUNDS + 1):
-        (sink, sink_corner), (follower, follower_corner) = margins(sized, Path(folder) / f"level{round_number}",
-                                                                   corners)
-        level = sized["bench"]["level_ua"] * 1e-6 * design.xhigh_po_ohms(rl["w"], rl["l"])
-        log(f"level {level:.3f} V: sink margin {sink:.3f} V at {sink_corner}, "
-            f"MB1 margin {follower:.3f} V at {follower_corner}")
-        if abs(sink - follower) <= 2 * LEVEL_TOLERANCE_V:
-            return rl["l"]
-        rl["l"] = level_length(sized, level - (sink - follower) / 2)
+        (sink, sink_corner), (follower, follower_corner), found = margins(sized, Path(folder) / f"level{round_number}",
+                                                                          corners)
+        at = found[LEVEL_CORNER]
+        log(f"level {at['level_v']:.3f} V at {LEVEL_CORNER}: sink margin {at['sink1_margin_v']:.3f} V, MB1 margin "
+            f"{at['follower1_margin_v']:.3f} V; least {sink:.3f} V at {sink_corner} and {follower:.3f} V at "
+            f"{follower_corner}")
+        offset = (at["sink1_margin_v"] - at["follower1_margin_v"]) / 2
+        if abs(offset) <= LEVEL_TOLERANCE_V:
+            return device
+        device.update(level_diode(level_width(sized, at["level_v"] - offset)))
     raise SizingError(f"the follower level does not settle in {LEVEL_ROUNDS} rounds")
 
 
@@ -404,7 +418,7 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
 
     sized["source"] = f"written by {GENERATOR}: pair and mirror from the current budget, Lg and Rf from the " \
                       f"hand match, the ladders' R from the hand equations, Cn set on the extracted lna_core at " \
-                      f"tt_27, RL on the follower's headroom and MB1 on its S21 at the seven corners"
+                      f"tt_27, MV on the follower's headroom and MB1 on its S21 at the seven corners"
     text = json.dumps(sized, indent=2) + "\n"
     if out is not None:
         Path(out).write_text(text)
@@ -418,7 +432,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         size(args.sizing, args.out)
-    except (SizingError, design.DesignError, kit.KitError, short.BenchError, ekv.ModelError) as error:
+    except (SizingError, design.DesignError, kit.KitError, short.BenchError, ekv.ModelError, gmid.GmidError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
     print(args.out)

@@ -137,7 +137,9 @@ def test_fallback_holds_the_description(cell, tmp_path):
 def test_buffers_hold_four_followers_with_mb1_repeated():
     _, expected = described_devices("buffers")
     followers = sorted(name for name, device in expected.items() if device["model"].endswith("nfet_03v3_nvt"))
-    assert followers == ["xmb1_0", "xmb1_1", "xmb1_2", "xmb1_3", "xmb2", "xmb3", "xmb4"]
+    count = design.load()[1]["sizes"]["buffers"]["MB1"]["count"]
+    assert count > 1
+    assert followers == [f"xmb1_{unit}" for unit in range(count)] + ["xmb2", "xmb3", "xmb4"]
     assert all(expected[name]["params"]["w"] <= design.NVT_MAX_WIDTH for name in followers)
 
 

@@ -285,8 +285,11 @@ def test_dc_bench_on_the_design_against_hand_values(tmp_path):
     def width(device):
         return device["w"] * device["nf"] * device.get("count", 1)
 
-    # the level is the reference through RL, and MS1 copies its reference by the width ratio
-    level = bench["level_ua"] * 1e-6 * design.xhigh_po_ohms(buffers["RL"]["w"], buffers["RL"]["l"], 27.0)
+    # the level is MV's VSG at the IBIAS reference, and MS1 copies its reference by the width ratio
+    diode = gmid.table_of("pfet_01v8_lvt", buffers["MV"]["l"], "tt_27")
+    diode_density = bench["level_ua"] * 1e-6 / width(buffers["MV"])
+    diode_ic = np.interp(np.log(diode_density), np.log(diode["id_w"]), np.log(diode["ic"]))
+    level = float(np.interp(diode_ic, np.log(diode["ic"]), diode["vgs"]))
     sink = bench["sink_reference_ua"] * 1e-6 * width(buffers["MS1"]) / width(buffers["MR1"])
     assert found["level_v"] == pytest.approx(level, rel=0.02)
     assert found["sink1_ma"] == pytest.approx(sink * 1e3, rel=0.05)

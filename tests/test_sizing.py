@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from baflin import design, match, sizing
+from baflin import design, gmid, match, sizing
 
 
 # Pair and mirrors
@@ -91,8 +91,8 @@ def test_on_target_holds_to_the_tolerance(offset, inside):
 
 
 def test_targets_share_the_band_in_equal_steps_of_log_frequency():
-    # 460 MHz times (900 / 460)^(k / 3) gives edges at 460, 575.3, 719.6 and 900 MHz
-    assert [sizing.TARGET_MHZ[setting] for setting in match.SETTINGS] == pytest.approx([514.4, 643.4, 804.8], abs=0.1)
+    # 450 MHz times 2^(k / 3) gives edges at 450, 567.0, 714.3 and 900 MHz
+    assert [sizing.TARGET_MHZ[setting] for setting in match.SETTINGS] == pytest.approx([505.1, 636.4, 801.8], abs=0.1)
 
 
 def test_feedback_resistor_length_gives_its_ohms():
@@ -209,56 +209,84 @@ def test_make_size_writes_the_committed_sizing(tmp_path):
     assert json.loads(out.read_text()) == json.loads(design.SIZING.read_text())
 
 
-def at_level(volts):
-    sized = committed()
-    sized["sizes"]["buffers"]["RL"]["l"] = sizing.level_length(sized, volts)
-    return sized
+def diode_level(sized):
+    """MV's VSG at the bench's IBIAS from the device tables, as the fake dc bench below gives it."""
+    device = sized["sizes"]["buffers"]["MV"]
+    entry = gmid.table_of(sizing.LEVEL_KIND, device["l"], sizing.LEVEL_CORNER)
+    ic = sized["bench"]["level_ua"] * 1e-6 / (entry["i_spec_sq"] * device["w"] * device["nf"] / device["l"])
+    return gmid.lookup(sizing.LEVEL_KIND, device["l"], sizing.LEVEL_CORNER, "vgs", ic)
 
 
-def fake_margins(level_of):
-    """dc figures whose margins move with the level as the bench's do, sink down and MB1 up."""
+def fake_margins(level_of, reference=0.66):
+    """dc figures whose margins move with the level as the bench's do, the sink's up and MB1's down."""
     def figures(corner, benches, cells, sized, folder, label):
-        rl = sized["sizes"]["buffers"]["RL"]
-        level = sized["bench"]["level_ua"] * 1e-6 * design.xhigh_po_ohms(rl["w"], rl["l"])
+        level = diode_level(sized)
         sink, follower = level_of[corner]
-        return {"sink1_margin_v": sink + (level - 0.8), "follower1_margin_v": follower - (level - 0.8)}
+        return {"level_v": level, "sink1_margin_v": sink + (level - reference),
+                "follower1_margin_v": follower - (level - reference)}
     return figures
+
+
+def with_diode(width):
+    sized = committed()
+    sized["sizes"]["buffers"]["MV"] = {"w": width, "l": 1.0, "nf": 1}
+    return sized
 
 
 @pytest.mark.parametrize("order", [("ss_m40", "ff_125"), ("ff_125", "ss_m40")])
 def test_margins_take_the_least_of_each_in_either_order(monkeypatch, tmp_path, order):
-    monkeypatch.setattr(sizing.short, "design_figures", fake_margins({"ss_m40": (0.56, 0.43), "ff_125": (0.69, 0.16)}))
-    (sink, sink_corner), (follower, follower_corner) = sizing.margins(at_level(0.8), tmp_path, list(order))
+    sized = with_diode(7.0)
+    reference = diode_level(sized)
+    monkeypatch.setattr(sizing.short, "design_figures",
+                        fake_margins({"ss_m40": (0.56, 0.43), "ff_125": (0.69, 0.16)}, reference))
+    (sink, sink_corner), (follower, follower_corner), _ = sizing.margins(sized, tmp_path, list(order))
     assert (sink_corner, follower_corner) == ("ss_m40", "ff_125")
-    assert sink == pytest.approx(0.56, abs=0.005) and follower == pytest.approx(0.16, abs=0.005)
+    assert sink == pytest.approx(0.56) and follower == pytest.approx(0.16)
 
 
-def test_follower_level_centres_the_source_between_the_edges(monkeypatch, tmp_path):
-    monkeypatch.setattr(sizing.short, "design_figures", fake_margins({"ss_m40": (0.56, 0.43), "ff_125": (0.69, 0.16)}))
-    sized = at_level(0.8)
-    sizing.follower_level(sized, tmp_path, ["ss_m40", "ff_125"], log=lambda text: None)
-    rl = sized["sizes"]["buffers"]["RL"]
-    level = sized["bench"]["level_ua"] * 1e-6 * design.xhigh_po_ohms(rl["w"], rl["l"])
-    # both least margins meet at (0.56 + 0.16) / 2 = 0.36 V, with the level 0.2 V below 0.8 V
-    assert level == pytest.approx(0.6, abs=0.01)
+def test_level_width_gives_the_tables_vsg():
+    sized = committed()
+    width = sizing.level_width(sized, 0.62)
+    sized["sizes"]["buffers"]["MV"] = dict(sized["sizes"]["buffers"]["MV"], w=width, nf=1)
+    assert diode_level(sized) == pytest.approx(0.62, abs=0.002)
+    # a lower level needs a wider diode at the same current
+    assert sizing.level_width(sized, 0.58) > width
 
 
-def test_follower_level_keeps_a_balanced_rl(monkeypatch, tmp_path):
-    monkeypatch.setattr(sizing.short, "design_figures", fake_margins({"tt_27": (0.40, 0.385)}))
-    sized = at_level(0.8)
-    before = sized["sizes"]["buffers"]["RL"]["l"]
+def test_level_width_refuses_a_level_outside_the_table():
+    with pytest.raises(sizing.SizingError, match="no width"):
+        sizing.level_width(committed(), 1.5)
+
+
+@pytest.mark.parametrize("width, fingers", [(7.0, 1), (10.0, 1), (10.01, 2), (30.2, 4)])
+def test_level_diode_splits_wide_diodes_into_fingers(width, fingers):
+    found = sizing.level_diode(width)
+    assert found["nf"] == fingers and found["w"] <= sizing.LEVEL_FINGER_MAX
+    assert found["w"] * found["nf"] == pytest.approx(width, abs=0.01 * fingers)
+
+
+@pytest.mark.parametrize("sink, follower", [(0.52, 0.43), (0.40, 0.55)])
+def test_follower_level_centres_the_source_at_the_typical_corner(monkeypatch, tmp_path, sink, follower):
+    sized = with_diode(7.0)
+    monkeypatch.setattr(sizing.short, "design_figures",
+                        fake_margins({"tt_27": (sink, follower), "ss_m40": (0.60, 0.37)}, diode_level(sized)))
+    sizing.follower_level(sized, tmp_path, ["tt_27", "ss_m40"], log=lambda text: None)
+    figures = fake_margins({"tt_27": (sink, follower)}, diode_level(with_diode(7.0)))("tt_27", (), (), sized, None, "")
+    assert abs(figures["sink1_margin_v"] - figures["follower1_margin_v"]) <= 2 * sizing.LEVEL_TOLERANCE_V
+    # a sink short of margin needs a higher level, which a narrower diode gives
+    assert (sized["sizes"]["buffers"]["MV"]["w"] * sized["sizes"]["buffers"]["MV"]["nf"] < 7.0) == (sink < follower)
+
+
+def test_follower_level_keeps_a_balanced_diode(monkeypatch, tmp_path):
+    sized = with_diode(7.0)
+    monkeypatch.setattr(sizing.short, "design_figures", fake_margins({"tt_27": (0.40, 0.385)}, diode_level(sized)))
     sizing.follower_level(sized, tmp_path, ["tt_27"], log=lambda text: None)
-    assert sized["sizes"]["buffers"]["RL"]["l"] == before
+    assert sized["sizes"]["buffers"]["MV"] == {"w": 7.0, "l": 1.0, "nf": 1}
 
 
 def test_follower_level_refuses_a_level_that_does_not_settle(monkeypatch, tmp_path):
     monkeypatch.setattr(sizing.short, "design_figures",
-                        lambda corner, benches, cells, sized, folder, label: {"sink1_margin_v": 0.5,
+                        lambda corner, benches, cells, sized, folder, label: {"level_v": 0.66, "sink1_margin_v": 0.5,
                                                                                "follower1_margin_v": 0.3})
     with pytest.raises(sizing.SizingError, match="does not settle"):
-        sizing.follower_level(committed(), tmp_path, ["tt_27"], log=lambda text: None)
-
-
-def test_level_length_refuses_a_level_no_rl_can_give():
-    with pytest.raises(sizing.SizingError, match="no RL"):
-        sizing.level_length(committed(), -0.1)
+        sizing.follower_level(with_diode(7.0), tmp_path, ["tt_27"], log=lambda text: None)

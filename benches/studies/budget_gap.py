@@ -41,7 +41,7 @@ def variant_text(text, variant, temp, sink_amps):
             line = f"IS{number} S{number} VSS {sink_amps if number == 1 else 0}"
         elif wants("ideal_caps") and re.match(r"X(CG|CD)\d", kind):
             line = mim(line)
-        elif wants("ideal_level") and kind == "XRL":
+        elif wants("ideal_level") and kind == "XMV":
             line = "VLEVEL IBIAS VSS 0.8"
         elif wants("ideal_ladder") and re.match(r"XRS[EH]\d", kind):
             line = ladder(line, temp)

@@ -33,7 +33,7 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 | Device tables | `make gmid` (`python -m baflin.gmid`) | baflin/data/gmid.json, committed |
 | Equations against ngspice | `make acceptance` (`python -m baflin.acceptance`) | a table of each case's hand and ngspice figures |
 | Hand figures | `make hand` (`python -m baflin.hand`), `python -m baflin.match CASE` | ladders, fault shifts, the seven-corner budget and the match search |
-| First sizing | `make size` (`python -m baflin.sizing`) | design/vglna.sizing.json, committed: the pair and its mirror, Lg, Rf and the Cn steps, set on the extracted lna_core |
+| First sizing | `make size` (`python -m baflin.sizing`) | design/vglna.sizing.json, committed: the pair and its mirror, Lg, Rf, the ladders' R, and the Cn steps, RL and MB1, set on the extracted lna_core |
 | Short benches | `make budget` (`signoff extract`, then `python -m baflin.short`) | S11, S21, NF, IIP3, S22, supply current and headroom at maximum gain at the seven corners, build/short/extracted/figures.json |
 
 The device tables that the plan calls baflin/devices.py are baflin/gmid.py here, because baflin/layout/devices.py already names the layout's device module.
@@ -62,10 +62,11 @@ DRC and LVS can't see a missing guard ring, because the layout without it is leg
 | doc/gmid.md | The device tables and the passives at the seven corners |
 | doc/budget.md | The followers and ladders as cells, the short benches, and the first look at the signal path at maximum gain |
 | doc/pair_bias.md | A beta multiplier from IREF for the input pair, with a PTAT share for MB1's sink, at the seven corners |
+| doc/extraction_cost.md | What lna_core's extraction costs in NF and S21, split by net, with a noise budget by element |
 | doc/acc.md | Rules for the analog control circuit found before it exists |
 | doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
 
-Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/back_end_sweep.py` and `python benches/studies/pair_variants.py` run sizes of the back end and of the pair through the short benches, `python benches/studies/pair_bias.py` runs bias variants for the input pair through the short benches, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). None of them is part of sign-off. After `signoff extract`, `python benches/studies/gate_path.py` gives the extracted resistance from the RFIN and VSS ports to ML1's gates and sources and to the Cn array.
+Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/back_end_sweep.py` and `python benches/studies/pair_variants.py` run sizes of the back end and of the pair through the short benches, `python benches/studies/pair_bias.py` runs bias variants for the input pair through the short benches, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). None of them is part of sign-off. After `signoff extract`, `python benches/studies/gate_path.py` gives the extracted resistance from the RFIN and VSS ports to ML1's gates and sources and to the Cn array, and `python benches/studies/extraction_split.py` splits the extraction's cost by net and gives the noise budget by element.
 
 ## CI time
 

@@ -68,30 +68,42 @@ The post script is also given missing and garbled run folders, a run with no thi
 
 ## First sizing
 
-`make size` (baflin/sizing.py) writes the sizing file from the current budget, the hand match and the extracted cell. It follows these rules:
+`make size` (baflin/sizing.py) writes the sizing file from the current budget, the hand match, the hand equations of the back end and the extracted cell. It follows these rules:
 
 - The pair's current is 1.6 mA of the budget, so ML1 gets 1.6 mA / 20 uA = 80 fingers of its 2.5/0.15 um finger, and MR is one finger of the same size. The mirror then runs at ML1's own density and tracks it over process.
 - Each sink reference is one finger of its sink, 1:60.
 - Lg and Rf are the hand match's best gain at 500 MHz among those that cover 470 to 880 MHz at -13 dB (baflin/match.py). That gives Lg of 22 nH and Rf of 3.8 kOhm.
-- The Cn steps are set on the extracted cell. Each round lays lna_core out, extracts it, and finds the deepest S11 of each setting at tt and 27 C with the back end on LNAOUT. The setting's capacitance then moves by the node's own capacitance at that frequency, 1 / (w^2 (Lg + 1 nH)), times (f / target)^2 - 1. The targets split 460 to 900 MHz into three equal steps of log frequency (514, 643 and 805 MHz), because the ff corners pull the high setting's top below 880 MHz. The committed sizing took three rounds.
+- The ladders' R is the least, in 10 ohm steps, at which the three idle ladders take at most 0.5 dB from MB1's path at every corner, by the hand equations of the back end (baflin/equations.py). Half a dB is half of the room between the aim of 13 dB and the 12 dB limit. With six instances of MB1 that gives 540 ohm. The test holds the hand figure at 600 ohm to a plain divider, three ladders of 2R each in parallel at RFOUT, within 0.1 dB.
+- The Cn steps are set on the extracted cell. Each round lays lna_core out, extracts it, and finds the deepest S11 of each setting at tt and 27 C with the back end on LNAOUT. The setting's capacitance then moves by the node's own capacitance at that frequency, 1 / (w^2 (Lg + 1 nH)), times (f / target)^2 - 1. The targets split 460 to 900 MHz into three equal steps of log frequency (514, 643 and 805 MHz), because the ff corners pull the high setting's top below 880 MHz. The rounds start from the steps that the sizing file already holds, because rounds that start elsewhere can settle on other steps inside the 10 MHz tolerance.
+- RL sets the gate level of the followers. The dc bench runs at the seven corners, and the level moves by half the difference between the sink's least margin and MB1's least margin, until the two agree within 20 mV. MB1's source then sits midway between the two saturation edges. The level is 0.555 V (RL of 7.55 um), against 0.80 V in the first look, where MB1 had only 0.16 V at ff and 125 C while its sink had 0.56 V at ss and -40 C.
+- MB1 is the most instances, up to six, that keep S21 at 13 dB at every corner on the sparam bench. A wider follower is more linear, but its gate capacitance loads LNAOUT through CG1, so S21 falls with its width. Beyond six instances the intercept stops rising (table below).
+- A change of MB1 moves the load on LNAOUT, so the ladders, the Cn steps, RL and MB1 are set again until MB1 stays put. The committed sizing took two passes from the first sizing's file.
 
-The back end keeps the sizes of the first look. A test runs `make size` in a copy of the project and requires the committed sizing file back, which takes about 50 s.
+A test runs `make size` in a copy of the project and requires the committed sizing file back, which takes about 80 s.
 
 ### Back end
 
-`python benches/studies/back_end_sweep.py` ran MB1 as three, four and six instances, R of 300, 450 and 600 ohm and a sink gate capacitor of 0, 2 and 5 pF, on the first look's lna_core at tt, 27 C and ss, 125 C (sparam and noise). The figures below are at ss and 125 C, the corner with the least gain then.
+`python benches/studies/back_end_sweep.py` runs the short benches over MB1's instance count, R and a sink gate capacitor on the extracted lna_core of the day. The first table was made before the layout change of the lna_core page ("Cn straps") and before RL moved, with the level at 0.80 V, by
 
-| Change from four instances, 300 ohm, no capacitor | S21 | NF | S22 |
-|---|---|---|---|
-| none | 10.76 dB | 7.12 dB | -10.26 dB |
-| three instances | -0.03 dB | +0.02 dB | -0.78 dB |
-| six instances | -0.39 dB | +0.01 dB | +0.64 dB |
-| R of 450 ohm | +0.27 dB | -0.01 dB | +0.03 dB |
-| R of 600 ohm | +0.41 dB | -0.01 dB | +0.09 dB |
-| 2 pF on each sink gate | +0.25 dB | -0.13 dB | -0.51 dB |
-| 5 pF on each sink gate | +0.31 dB | -0.14 dB | -0.64 dB |
+    python benches/studies/back_end_sweep.py --counts 2,3,4 --ohms 300,600 --gate-pf 0 --benches sparam,noise,dc ss_m40 ff_125 tt_27 ff_m40
+    python benches/studies/back_end_sweep.py --counts 5,6,8 --ohms 600 --gate-pf 0 --benches sparam ss_m40 ff_125 tt_27 ff_m40 ss_125 tt_125 tt_m40 -j 1
+    python benches/studies/back_end_sweep.py --counts 2,3,4 --ohms 600 --gate-pf 0 --benches iip3 ss_m40 ff_125
+    python benches/studies/back_end_sweep.py --counts 5,6,8 --ohms 600 --gate-pf 0 --benches iip3 ss_m40 -j 3
 
-None of these moves S21 by more than 0.4 dB, and each raises the gain at tt and 27 C by about as much as at ss and 125 C, so it does not narrow the spread, and the intercept at the cold corners cannot afford more gain there. The sweep did not run at -40 C. So the first sizing keeps four instances, 300 ohm and no sink gate capacitor, and the back end is left to the sizing with the ACC, where the paths' gains and the handover set R.
+| MB1 | R (ohm) | S21 at ff_125 (dB) | S21 at ss_m40 (dB) | IIP3 at ss_m40 (dBm) | IIP3 at ff_125 (dBm) | S22 at ff_m40 (dB) |
+|---|---|---|---|---|---|---|
+| 2 | 300 | 13.06 | 17.59 | -16.72 | -15.13 | -8.25 |
+| 2 | 600 | 13.49 | 18.02 | -16.43 | -14.95 | -8.03 |
+| 3 | 600 | 13.86 | 18.29 | -15.43 | -15.09 | -7.08 |
+| 4 | 300 | 13.41 | 17.84 | -14.9 | -14.9 | -6.89 |
+| 4 | 600 | 13.81 | 18.22 | -14.58 | -14.82 | -6.65 |
+| 5 | 600 | 13.61 | 18.06 | -14.17 | | -6.40 |
+| 6 | 600 | 13.34 | 17.85 | -14.07 | | -6.23 |
+| 8 | 600 | 12.75 | 17.37 | -14.10 | | -6.04 |
+
+The four-instance, 300 ohm row is the first sizing ("Seven corners" of that sizing). R of 600 ohm adds 0.4 dB of S21 at every corner and 0.1 to 0.3 dB of IIP3. Fewer instances cost IIP3 quickly, 2.3 dB from four to two, although the hand equations of the follower predicted the opposite sign (Open rows and attempts). From four to six instances IIP3 rises by 0.5 dB and S21 falls by 0.4 to 0.5 dB, and eight gain nothing more. NF moves by less than 0.1 dB over the whole table, and S22 gets worse with every instance, because MB1's 1/gm falls further below 50 ohm.
+
+The earlier sweep on the first look's cell at ss and 125 C found that a 2 pF capacitor on each sink gate gives 0.25 dB of S21 and 0.13 dB of NF, and 5 pF gives 0.31 and 0.14 dB. The sizing leaves the sink gate undecoupled for now, because four such capacitors cost 4,600 um2 of MIM.
 
 ### Seven corners
 
