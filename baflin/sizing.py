@@ -1,9 +1,10 @@
 """First sizing of the signal path at maximum gain.
 
 The pair's current comes from the current budget and its mirror is one of ML1's own fingers, so the
-mirror tracks ML1 over process. Lg and Rf come from the hand match. The Cn steps are then set on the
+mirror tracks ML1 over process. Lg comes from the hand match. The Cn steps are then set on the
 extracted cell: each round lays lna_core out, extracts it, finds the deepest S11 of each Cn setting in
-ngspice with the back end in place, and moves the setting's capacitance to put it on its target.
+ngspice with the back end in place, and moves the setting's capacitance to put it on its target. Rf
+steps down from the hand match's value until the extracted bands meet S11 at every corner.
 The ladders' R comes from the hand equations. On the extracted cell, the level diode MV puts MB1's
 source midway between the two saturation edges at tt_27, and MB1 is the most instances that keep S21
 at its aim at every corner. A change of MB1 moves the load on LNAOUT, so the Cn steps are set again until it settles.
@@ -33,16 +34,20 @@ PAIR_CURRENT = 1.6e-3
 SINK_CURRENT = 3.0e-3
 SINK_RATIO = 60
 
-# The three settings share 450 to 900 MHz in equal steps of log frequency, each centred on its target.
-# The span reaches past the band at both ends, because at the ff corners the low setting's lower edge
-# stays above 470 MHz and the high setting's upper edge below 880 MHz.
-EDGES_MHZ = [450.0 * (900.0 / 450.0) ** (step / 3) for step in range(4)]
+# The three settings share 460 to 900 MHz in equal steps of log frequency, each centred on its target.
+# The span reaches past the band because the ff corners pull the high setting's upper edge below 880 MHz.
+# A lower low setting costs NF at 500 MHz, because it puts more Cn on the gate.
+EDGES_MHZ = [460.0 * (900.0 / 460.0) ** (step / 3) for step in range(4)]
 TARGET_MHZ = {setting: math.sqrt(low * high) for setting, low, high in zip(match.SETTINGS, EDGES_MHZ, EDGES_MHZ[1:])}
 HAND_TARGET_DB = -13.0
 ROUNDS = 5
 TOLERANCE_MHZ = 10.0
 BOND_HENRY = 1e-9
 RF_WIDTH = 1.41
+# Rf steps down from the hand match's value until the extracted bands meet S11 with this margin
+RF_STEP_OHMS = 200.0
+RF_MIN_OHMS = 1000.0
+S11_AIM_DB = -10.5
 MIM_DENSITY = 2e-15
 MIM_SIDE_MAX = 30.0
 
@@ -348,6 +353,54 @@ def deepest(sizing, folder):
     return {setting: found[f"s11_{setting}_min_mhz"] for setting in match.SETTINGS}
 
 
+# Feedback resistor on the extracted bands
+
+def worst_s11(sized, folder, corners):
+    """(S11, corner) at the corner where the best-of-three S11 is worst."""
+    found = back_end_figures(sized, folder, corners, "sparam", "match")
+    corner = max(found, key=lambda name: found[name]["s11_db"])
+    return found[corner]["s11_db"], corner
+
+
+def feedback_trial(sized, totals, ohms, folder, corners, rounds, log=print):
+    """A copy of the sizing with Rf at ohms and its Cn set again, its totals, and whether it meets S11_AIM_DB."""
+    trial = copy.deepcopy(sized)
+    trial["sizes"]["lna_core"]["RF"] = dict(trial["sizes"]["lna_core"]["RF"], w=RF_WIDTH, l=feedback_length(ohms))
+    folder = Path(folder) / f"rf{ohms:.0f}"
+    trial_totals = set_cn(trial, list(totals), folder, rounds, log)
+    s11, corner = worst_s11(trial, folder / "s11", corners)
+    log(f"Rf {ohms:.0f} ohm: S11 {s11:.2f} dB at {corner}")
+    return trial, trial_totals, s11 <= S11_AIM_DB
+
+
+def feedback(sized, totals, ceiling, incoming, folder, corners, rounds, log=print):
+    """The highest Rf on the RF_STEP_OHMS grid, up to the hand match's, whose bands meet S11_AIM_DB everywhere.
+
+    Rf's own noise hardly shows, so a lower Rf costs a little gain for wider bands. The search starts from
+    the sizing's own Rf, so that a sizing already at the rule costs one step above it.
+    """
+    top = math.floor(ceiling / RF_STEP_OHMS + 1e-9) * RF_STEP_OHMS
+    ohms = top if incoming is None else min(top, round(incoming / RF_STEP_OHMS) * RF_STEP_OHMS)
+    found = feedback_trial(sized, totals, ohms, folder, corners, rounds, log)
+    if found[2]:
+        while ohms + RF_STEP_OHMS <= top:
+            above = feedback_trial(sized, totals, ohms + RF_STEP_OHMS, folder, corners, rounds, log)
+            if not above[2]:
+                # the build tree holds the rejected step, so the kept one is laid out again
+                path = Path(folder) / "kept.json"
+                path.write_text(json.dumps(found[0], indent=2) + "\n")
+                build(path)
+                break
+            found, ohms = above, ohms + RF_STEP_OHMS
+        return found[0], found[1]
+    while ohms - RF_STEP_OHMS >= RF_MIN_OHMS:
+        ohms -= RF_STEP_OHMS
+        found = feedback_trial(sized, totals, ohms, folder, corners, rounds, log)
+        if found[2]:
+            return found[0], found[1]
+    raise SizingError(f"no Rf down to {RF_MIN_OHMS:g} ohm meets S11 of {S11_AIM_DB} dB at every corner")
+
+
 # The whole sizing
 
 def set_cn(sized, totals, folder, rounds, log=print):
@@ -386,7 +439,7 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
                                                for name in cells["lna_core"]["devices"]}}
     best = hand_match(trial, bench)
     bench["lg_nh"] = round(best["lg"] * 1e9, 1)
-    core["RF"] = dict(core["RF"], w=RF_WIDTH, l=feedback_length(best["rf"]))
+    incoming_rf = design.xhigh_po_ohms(core["RF"]["w"], core["RF"]["l"]) if core["RF"].get("w") == RF_WIDTH else None
     log(f"hand match: Lg {bench['lg_nh']:g} nH, Rf {best['rf']:.0f} ohm, "
         f"settings {'/'.join(f'{value * 1e12:.3f}' for value in best['setting_totals'])} pF")
 
@@ -407,7 +460,9 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
         ohms = ladder_ohms(followers, back, corners)
         sized["sizes"]["attenuator"] = ladder_sizes(sized["sizes"]["attenuator"], ohms)
         log(f"ladders: R {ohms:g} ohm with MB1 as {followers[0]['instances']}")
-        totals = set_cn(sized, totals, build_folder / f"pass{settle}", rounds, log)
+        sized, totals = feedback(sized, totals, best["rf"], incoming_rf, build_folder / f"pass{settle}", corners,
+                                 rounds, log)
+        incoming_rf = design.xhigh_po_ohms(RF_WIDTH, sized["sizes"]["lna_core"]["RF"]["l"])
         follower_level(sized, build_folder / f"pass{settle}", corners, log)
         count = follower_count(sized, build_folder / f"pass{settle}", corners, log)
         if count == followers[0]["instances"]:
@@ -416,9 +471,9 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
     else:
         raise SizingError(f"MB1 does not settle in {SETTLE_PASSES} passes")
 
-    sized["source"] = f"written by {GENERATOR}: pair and mirror from the current budget, Lg and Rf from the " \
-                      f"hand match, the ladders' R from the hand equations, Cn set on the extracted lna_core at " \
-                      f"tt_27, MV on the follower's headroom and MB1 on its S21 at the seven corners"
+    sized["source"] = f"written by {GENERATOR}: pair and mirror from the current budget, Lg from the hand match, " \
+                      f"the ladders' R from the hand equations, Cn set on the extracted lna_core at tt_27, Rf on " \
+                      f"S11 and MB1 on S21 at the seven corners, MV on the follower's headroom"
     text = json.dumps(sized, indent=2) + "\n"
     if out is not None:
         Path(out).write_text(text)

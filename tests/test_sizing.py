@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 import pytest
+from pathlib import Path
 
 from baflin import design, gmid, match, sizing
 
@@ -91,8 +92,8 @@ def test_on_target_holds_to_the_tolerance(offset, inside):
 
 
 def test_targets_share_the_band_in_equal_steps_of_log_frequency():
-    # 450 MHz times 2^(k / 3) gives edges at 450, 567.0, 714.3 and 900 MHz
-    assert [sizing.TARGET_MHZ[setting] for setting in match.SETTINGS] == pytest.approx([505.1, 636.4, 801.8], abs=0.1)
+    # 460 MHz times (900 / 460)^(k / 3) gives edges at 460, 575.3, 719.6 and 900 MHz
+    assert [sizing.TARGET_MHZ[setting] for setting in match.SETTINGS] == pytest.approx([514.4, 643.4, 804.8], abs=0.1)
 
 
 def test_feedback_resistor_length_gives_its_ohms():
@@ -290,3 +291,64 @@ def test_follower_level_refuses_a_level_that_does_not_settle(monkeypatch, tmp_pa
                                                                                "follower1_margin_v": 0.3})
     with pytest.raises(sizing.SizingError, match="does not settle"):
         sizing.follower_level(with_diode(7.0), tmp_path, ["tt_27"], log=lambda text: None)
+
+
+# Feedback resistor on the extracted bands
+
+def fake_trials(monkeypatch, passing_up_to):
+    tried = []
+    monkeypatch.setattr(sizing, "build", lambda path: tried.append(("build", json.loads(Path(path).read_text())["rf"])))
+
+    def trial(sized, totals, ohms, folder, corners, rounds, log=print):
+        tried.append(ohms)
+        return {"rf": ohms}, [ohms], ohms <= passing_up_to
+    monkeypatch.setattr(sizing, "feedback_trial", trial)
+    return tried
+
+
+def test_feedback_keeps_a_passing_rf_when_the_step_above_fails(monkeypatch, tmp_path):
+    tried = fake_trials(monkeypatch, 2800.0)
+    sized, totals = sizing.feedback({}, [], 3800.0, 2800.0, tmp_path, ["tt_27"], 1, log=lambda text: None)
+    # the rejected step above was the last one laid out, so the kept one is built again
+    assert sized == {"rf": 2800.0} and tried == [2800.0, 3000.0, ("build", 2800.0)]
+
+
+def test_feedback_steps_down_from_a_failing_rf(monkeypatch, tmp_path):
+    tried = fake_trials(monkeypatch, 3000.0)
+    sized, _ = sizing.feedback({}, [], 3800.0, 3800.0, tmp_path, ["tt_27"], 1, log=lambda text: None)
+    assert sized == {"rf": 3000.0} and tried == [3800.0, 3600.0, 3400.0, 3200.0, 3000.0]
+
+
+def test_feedback_climbs_to_the_hand_value_and_no_further(monkeypatch, tmp_path):
+    tried = fake_trials(monkeypatch, 10000.0)
+    sized, _ = sizing.feedback({}, [], 3850.0, 3400.0, tmp_path, ["tt_27"], 1, log=lambda text: None)
+    assert sized == {"rf": 3800.0} and tried == [3400.0, 3600.0, 3800.0]
+
+
+def test_feedback_starts_from_the_hand_value_without_an_incoming_rf(monkeypatch, tmp_path):
+    tried = fake_trials(monkeypatch, 3600.0)
+    sizing.feedback({}, [], 3800.0, None, tmp_path, ["tt_27"], 1, log=lambda text: None)
+    assert tried[:2] == [3800.0, 3600.0]
+
+
+def test_feedback_refuses_when_no_rf_meets_s11(monkeypatch, tmp_path):
+    fake_trials(monkeypatch, 0.0)
+    with pytest.raises(sizing.SizingError, match="no Rf"):
+        sizing.feedback({}, [], 3800.0, 3800.0, tmp_path, ["tt_27"], 1, log=lambda text: None)
+
+
+@pytest.mark.parametrize("s11, passes", [(sizing.S11_AIM_DB + 0.01, False), (sizing.S11_AIM_DB, True)])
+def test_feedback_trial_holds_to_the_s11_aim(monkeypatch, tmp_path, s11, passes):
+    monkeypatch.setattr(sizing, "set_cn", lambda sized, totals, folder, rounds, log=print: totals)
+    monkeypatch.setattr(sizing, "worst_s11", lambda sized, folder, corners: (s11, "ff_125"))
+    trial, _, ok = sizing.feedback_trial(committed(), [1.0], 3000.0, tmp_path, ["ff_125"], 1, log=lambda text: None)
+    assert ok is passes
+    assert design.xhigh_po_ohms(sizing.RF_WIDTH, trial["sizes"]["lna_core"]["RF"]["l"]) == pytest.approx(3000.0, rel=0.002)
+
+
+@pytest.mark.parametrize("order", [("tt_27", "ff_125"), ("ff_125", "tt_27")])
+def test_worst_s11_takes_the_highest_in_either_order(monkeypatch, tmp_path, order):
+    figures = {"tt_27": -13.0, "ff_125": -10.3}
+    monkeypatch.setattr(sizing.short, "design_figures",
+                        lambda corner, benches, cells, sized, folder, label: {"s11_db": figures[corner]})
+    assert sizing.worst_s11(committed(), tmp_path, list(order)) == (-10.3, "ff_125")

@@ -10,7 +10,7 @@ The cell holds the four native followers MB1 to MB4. Each follower has its own g
 |---|---|---|
 | VDD, VSS | 1.2 V, 0 V | Supply and ground |
 | LNAOUT | 0.26 to 0.55 V DC | Input, the pair's output |
-| IBIAS | about 0.8 V | Reference current into the level resistor RL, whose voltage biases every follower gate |
+| IBIAS | 0.62 V at tt and 27 C, falling with temperature | Reference current into the level diode MV, whose voltage biases every follower gate |
 | IB1 to IB4 | one VGS of the mirror | Reference currents into the four sink mirrors, 1:60 |
 | OUT1 to OUT4 | 0 V DC | Outputs behind the DC blocks, OUT1 to RFOUT and the others to the ladders |
 
@@ -18,15 +18,15 @@ The cell holds the four native followers MB1 to MB4. Each follower has its own g
 |---|---|---|---|
 | CG1 to CG4 | cap_mim_m3_1 | 2 units of 22.2 x 22.2 um, 2.0 pF | Gate coupling from LNAOUT (top plate) |
 | RG1 to RG4 | res_xhigh_po | 0.35 x 13.6 um, 100 kOhm | Gate bias from IBIAS |
-| MB1 | nfet_03v3_nvt | 4 instances of 100/0.5 um (10 fingers) | Follower of the 0 dB path |
+| MB1 | nfet_03v3_nvt | 6 instances of 100/0.5 um (10 fingers) | Follower of the 0 dB path |
 | MB2 to MB4 | nfet_03v3_nvt | 1 instance of 100/0.5 um | Followers of the ladder paths |
 | MS1 to MS4 | nfet_01v8_lvt | 300/0.5 um (60 fingers of 5 um) | Sinks |
 | MR1 to MR4 | nfet_01v8_lvt | 5/0.5 um | Mirror references, diode-connected on IB1 to IB4 |
 | CD1 | cap_mim_m3_1 | 7 units of 29.1 x 29.1 um, 12.0 pF | MB1's DC block |
 | CD2 to CD4 | cap_mim_m3_1 | 3 units of 25.7 x 25.7 um, 4.0 pF | DC blocks of the ladder paths |
-| RL | res_xhigh_po | 0.35 x 10.9 um, 79.8 kOhm | Level, 0.80 V at 10 uA |
+| MV | pfet_01v8_lvt | 13.5/1 um (2 fingers), its well on its source | Level diode from IBIAS to VSS, 0.62 V at 10 uA at tt and 27 C |
 
-The gate level is made by a reference current through RL, so it does not follow LNAOUT, whose DC moves from 0.26 V at ss and -40 C to 0.55 V at ff and 125 C. A follower whose sink carries no current has no DC path, so its source floats up towards VDD and it passes only feedthrough. In the first look the idle sinks have 1.14 to 1.17 V between their VDS and vdsat.
+The gate level is the VSG of the diode MV at the IBIAS reference, so it does not follow LNAOUT, whose DC moves from 0.36 V at ss and -40 C to 0.58 V at ff and 125 C. The level falls with temperature and is highest at ss, which is what the follower needs: at -40 C and at ss its sink needs the headroom, and at 125 C and at ff, where the native threshold is lowest and MB1's source sits highest, MB1 needs it. The first look used a resistor RL of 80 kOhm for a constant 0.80 V. A follower whose sink carries no current has no DC path, so its source floats up towards VDD and it passes only feedthrough. In the first look the idle sinks have 1.14 to 1.17 V between their VDS and vdsat.
 
 ## attenuator
 
@@ -62,7 +62,7 @@ Each kind of figure is held to a hand calculation in tests/test_short.py:
 | IIP3 and tone power | y = 4x - 5333x^3 behind a matched input, against the exact two-tone amplitudes | 0.02 dB |
 | NF | matched 6 dB and 10 dB T-pads at 27 and 125 C, F = 1 + (L - 1) T / 290 | 0.01 dB |
 | S11 best and worst, S21, S22 | a parallel RLC whose C the two switches step, a gain of 3 behind 75 ohm | 0.01 dB, same frequency |
-| Supply, level, sink current and source voltage | the design at tt and 27 C: the references times the mirror ratios, the pair's ratio corrected for ML1's drain voltage against MR's by the fitted Early voltage, IBIAS times RL, the level less MB1's VGS from the device tables | 5 %, 2 %, 5 % and 40 mV |
+| Supply, level, sink current and source voltage | the design at tt and 27 C: the references times the mirror ratios, the pair's ratio corrected for ML1's drain voltage against MR's by the fitted Early voltage, MV's VSG at IBIAS from the device tables, the level less MB1's VGS from the device tables | 5 %, 2 %, 5 % and 40 mV |
 
 The post script is also given missing and garbled run folders, a run with no third-order product, and two powers 0.99 and 1.01 dB apart, and fails where it must.
 
@@ -72,18 +72,19 @@ The post script is also given missing and garbled run folders, a run with no thi
 
 - The pair's current is 1.6 mA of the budget, so ML1 gets 1.6 mA / 20 uA = 80 fingers of its 2.5/0.15 um finger, and MR is one finger of the same size. The mirror then runs at ML1's own density and tracks it over process.
 - Each sink reference is one finger of its sink, 1:60.
-- Lg and Rf are the hand match's best gain at 500 MHz among those that cover 470 to 880 MHz at -13 dB (baflin/match.py). That gives Lg of 22 nH and Rf of 3.8 kOhm.
+- Lg is the hand match's best gain at 500 MHz among those that cover 470 to 880 MHz at -13 dB (baflin/match.py). That gives Lg of 22 nH, with Rf of 3.8 kOhm.
+- Rf then steps down from the hand match's value in 200 ohm steps until the extracted bands meet S11 of -10.5 dB at every corner, with the Cn steps set again at each step. The 0.5 dB is kept for what the seven corners leave out. Rf's own noise is 0.2 % of the output noise (What the extraction of lna_core costs), so a lower Rf widens the bands for a little gain and no NF. The hand match does not see how narrow the extracted bands are once the wiring loss is gone (lna_core page, "Cn straps"). RF_VALUE
 - The ladders' R is the least, in 10 ohm steps, at which the three idle ladders take at most 0.5 dB from MB1's path at every corner, by the hand equations of the back end (baflin/equations.py). Half a dB is half of the room between the aim of 13 dB and the 12 dB limit. With six instances of MB1 that gives 540 ohm. The test holds the hand figure at 600 ohm to a plain divider, three ladders of 2R each in parallel at RFOUT, within 0.1 dB.
-- The Cn steps are set on the extracted cell. Each round lays lna_core out, extracts it, and finds the deepest S11 of each setting at tt and 27 C with the back end on LNAOUT. The setting's capacitance then moves by the node's own capacitance at that frequency, 1 / (w^2 (Lg + 1 nH)), times (f / target)^2 - 1. The targets split 460 to 900 MHz into three equal steps of log frequency (514, 643 and 805 MHz), because the ff corners pull the high setting's top below 880 MHz. The rounds start from the steps that the sizing file already holds, because rounds that start elsewhere can settle on other steps inside the 10 MHz tolerance.
-- RL sets the gate level of the followers. The dc bench runs at the seven corners, and the level moves by half the difference between the sink's least margin and MB1's least margin, until the two agree within 20 mV. MB1's source then sits midway between the two saturation edges. The level is 0.555 V (RL of 7.55 um), against 0.80 V in the first look, where MB1 had only 0.16 V at ff and 125 C while its sink had 0.56 V at ss and -40 C.
+- The Cn steps are set on the extracted cell. Each round lays lna_core out, extracts it, and finds the deepest S11 of each setting at tt and 27 C with the back end on LNAOUT. The setting's capacitance then moves by the node's own capacitance at that frequency, 1 / (w^2 (Lg + 1 nH)), times (f / target)^2 - 1. The targets split 460 to 900 MHz into three equal steps of log frequency (514, 643 and 805 MHz), because the ff corners pull the high setting's top below 880 MHz. Targets over 450 to 900 MHz put more Cn on the gate in the low setting and cost 0.3 dB of NF at 500 MHz and 0.3 dB of S21, without closing the gaps between the bands at the ff corners. The rounds start from the steps that the sizing file already holds, because rounds that start elsewhere can settle on other steps inside the 10 MHz tolerance.
+- MV sets the gate level of the followers. The dc bench runs at the seven corners, the level at tt and 27 C moves by half the difference between the sink's and MB1's margins there, and MV's width for the new level comes from the device tables, until the two margins agree within 20 mV. MB1's source then sits midway between the two saturation edges at the typical corner, and the diode's fall with temperature shares the headroom at the extremes. The level is 0.62 V at tt and 27 C with 13.5 um of pfet_01v8_lvt. The first look's constant 0.80 V left MB1 only 0.16 V at ff and 125 C while its sink had 0.56 V at ss and -40 C. With the diode the least margins are 0.38 V for the sink (ff, 125 C) and 0.42 V for MB1 (ss, -40 C).
 - MB1 is the most instances, up to six, that keep S21 at 13 dB at every corner on the sparam bench. A wider follower is more linear, but its gate capacitance loads LNAOUT through CG1, so S21 falls with its width. Beyond six instances the intercept stops rising (table below).
-- A change of MB1 moves the load on LNAOUT, so the ladders, the Cn steps, RL and MB1 are set again until MB1 stays put. The committed sizing took two passes from the first sizing's file.
+- A change of MB1 moves the load on LNAOUT, so the ladders, the Cn steps, MV and MB1 are set again until MB1 stays put.
 
 A test runs `make size` in a copy of the project and requires the committed sizing file back, which takes about 80 s.
 
 ### Back end
 
-`python benches/studies/back_end_sweep.py` runs the short benches over MB1's instance count, R and a sink gate capacitor on the extracted lna_core of the day. The first table was made before the layout change of the lna_core page ("Cn straps") and before RL moved, with the level at 0.80 V, by
+`python benches/studies/back_end_sweep.py` runs the short benches over MB1's instance count, R and a sink gate capacitor on the extracted lna_core of the day. The first table was made before the layout change of the lna_core page ("Cn straps") and before the level diode, with RL giving 0.80 V, by
 
     python benches/studies/back_end_sweep.py --counts 2,3,4 --ohms 300,600 --gate-pf 0 --benches sparam,noise,dc ss_m40 ff_125 tt_27 ff_m40
     python benches/studies/back_end_sweep.py --counts 5,6,8 --ohms 600 --gate-pf 0 --benches sparam ss_m40 ff_125 tt_27 ff_m40 ss_125 tt_125 tt_m40 -j 1
@@ -207,7 +208,7 @@ Only the last covers the crossing, and it misses S21 at ff and 125 C. The crossi
 
 ## Things to know
 
-- In ngspice the kit's res_xhigh_po does not change with temperature. Its body is a voltage-dependent resistor, and ngspice-45 drops the temperature coefficients of its model card (Device tables). RL, RG, RB1, RB2 and RF therefore hold one value at every corner in these benches, while the kit's coefficients would move them by +17 % at -40 C and -22 % at 125 C. For RL that would move the gate level from 0.94 to 0.62 V, and since the native threshold falls with temperature too, the follower's source would move less than the level. res_high_po keeps its coefficient in ngspice.
+- In ngspice the kit's res_xhigh_po does not change with temperature. Its body is a voltage-dependent resistor, and ngspice-45 drops the temperature coefficients of its model card (Device tables). RG, RB1, RB2 and RF therefore hold one value at every corner in these benches, while the kit's coefficients would move them by +17 % at -40 C and -22 % at 125 C. The followers' level no longer rests on a resistor, so this moves only the gate resistors' corner and Rf's value. Rf then falls at 125 C in silicon, which widens the bands and lowers the gain there. res_high_po keeps its coefficient in ngspice.
 - The sink's gate is not decoupled. A 10 pF capacitor on IB1 recovered 0.36 dB of S21 in the study above, and 2 pF recovered 0.26 dB, for 1,150 um2 of MIM per follower.
 
 ## First look before the sizing
