@@ -1,13 +1,13 @@
 """First sizing of the signal path at maximum gain.
 
 The pair's current comes from the current budget and its mirror is one of ML1's own fingers, so the
-mirror tracks ML1 over process. Lg comes from the hand match. The Cn steps are then set on the
-extracted cell: each round lays lna_core out, extracts it, finds the deepest S11 of each Cn setting in
-ngspice with the back end in place, and moves the setting's capacitance to put it on its target. Rf
-steps down from the hand match's value until the extracted bands meet S11 at every corner.
-The ladders' R comes from the hand equations. On the extracted cell, the level diode MV puts MB1's
-source midway between the two saturation edges at tt_27, and MB1 is the most instances that keep S21
-at its aim at every corner. A change of MB1 moves the load on LNAOUT, so the Cn steps are set again until it settles.
+mirror tracks ML1 over process. Lg comes from the hand match and the ladders' R from the hand equations.
+The rest is set on the extracted cell with the back end in place. Each Cn round lays lna_core out,
+extracts it, finds the deepest S11 of each setting and moves the setting's capacitance onto its
+target. Rf steps down from the hand match's value until the bands meet S11 at every corner. The level
+diode MV puts MB1's source midway between the two saturation edges at tt_27, and MB1 is the most
+instances that keep S21 at its aim at every corner. A change of MB1 moves the load on LNAOUT, so all
+of it is set again until MB1 settles.
 """
 import argparse
 import copy
@@ -165,7 +165,7 @@ def back_end_case(sized):
                               "l": device["l"], "sink": SINK_CURRENT if number == 1 else hand.IDLE,
                               "c_block": mim_value(buffers[f"CD{number}"]), "sections": sections})
         # An idle follower's source floats up to VDD, so only its capacitances enter. They come from the
-        # fit at its own gate level, which need not be the level that RL sets.
+        # fit at its own gate level, which need not be the level that MV sets.
         idle_gate = ekv.params("nfet_03v3_nvt", buffers["MB2"]["l"], "tt_27")["idle"]["gate"]
         case = {"vdd": 1.2, "c_gate": mim_value(buffers["CG1"]), "r_gate": design.xhigh_po_ohms(rg["w"], rg["l"]),
                 "v_gate": idle_gate, "r_load": LOAD_OHMS}

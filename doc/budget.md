@@ -73,7 +73,7 @@ The post script is also given missing and garbled run folders, a run with no thi
 - The pair's current is 1.6 mA of the budget, so ML1 gets 1.6 mA / 20 uA = 80 fingers of its 2.5/0.15 um finger, and MR is one finger of the same size. The mirror then runs at ML1's own density and tracks it over process.
 - Each sink reference is one finger of its sink, 1:60.
 - Lg is the hand match's best gain at 500 MHz among those that cover 470 to 880 MHz at -13 dB (baflin/match.py). That gives Lg of 22 nH, with Rf of 3.8 kOhm.
-- Rf then steps down from the hand match's value in 200 ohm steps until the extracted bands meet S11 of -10.5 dB at every corner, with the Cn steps set again at each step. The 0.5 dB is kept for what the seven corners leave out. Rf's own noise is 0.2 % of the output noise (What the extraction of lna_core costs), so a lower Rf widens the bands for a little gain and no NF. The hand match does not see how narrow the extracted bands are once the wiring loss is gone (lna_core page, "Cn straps"). RF_VALUE
+- Rf then steps down from the hand match's value in 200 ohm steps until the extracted bands meet S11 of -10.5 dB at every corner, with the Cn steps set again at each step. The 0.5 dB is kept for what the seven corners leave out. Rf's own noise is 0.2 % of the output noise (What the extraction of lna_core costs), so a lower Rf widens the bands for a little gain and no NF. The hand match does not see how narrow the extracted bands are once the wiring loss is gone (lna_core page, "Cn straps"). From the committed sizing's former 3.8 kOhm the worst S11 went -9.47, -9.66, -9.95, -10.31 and -10.69 dB (ff, 125 C every time) in steps to 3.0 kOhm, which is the value now.
 - The ladders' R is the least, in 10 ohm steps, at which the three idle ladders take at most 0.5 dB from MB1's path at every corner, by the hand equations of the back end (baflin/equations.py). Half a dB is half of the room between the aim of 13 dB and the 12 dB limit. With six instances of MB1 that gives 540 ohm. The test holds the hand figure at 600 ohm to a plain divider, three ladders of 2R each in parallel at RFOUT, within 0.1 dB.
 - The Cn steps are set on the extracted cell. Each round lays lna_core out, extracts it, and finds the deepest S11 of each setting at tt and 27 C with the back end on LNAOUT. The setting's capacitance then moves by the node's own capacitance at that frequency, 1 / (w^2 (Lg + 1 nH)), times (f / target)^2 - 1. The targets split 460 to 900 MHz into three equal steps of log frequency (514, 643 and 805 MHz), because the ff corners pull the high setting's top below 880 MHz. Targets over 450 to 900 MHz put more Cn on the gate in the low setting and cost 0.3 dB of NF at 500 MHz and 0.3 dB of S21, without closing the gaps between the bands at the ff corners. The rounds start from the steps that the sizing file already holds, because rounds that start elsewhere can settle on other steps inside the 10 MHz tolerance.
 - MV sets the gate level of the followers. The dc bench runs at the seven corners, the level at tt and 27 C moves by half the difference between the sink's and MB1's margins there, and MV's width for the new level comes from the device tables, until the two margins agree within 20 mV. MB1's source then sits midway between the two saturation edges at the typical corner, and the diode's fall with temperature shares the headroom at the extremes. The level is 0.62 V at tt and 27 C with 13.5 um of pfet_01v8_lvt. The first look's constant 0.80 V left MB1 only 0.16 V at ff and 125 C while its sink had 0.56 V at ss and -40 C. With the diode the least margins are 0.38 V for the sink (ff, 125 C) and 0.42 V for MB1 (ss, -40 C).

@@ -40,12 +40,12 @@ The sizes come from the design's sizing file, which `make size` writes. W is per
 | MR | nfet_01v8_lvt | 1 x 2.5 / 0.15 um | | IREF (diode) |
 | RB1 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | IREF, RFIN |
 | RB2 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | LNAOUT, GP |
-| RF | res_xhigh_po_1p41 | L = 2.54 um | 3.8 kOhm | LNAOUT, FB |
+| RF | res_xhigh_po_1p41 | L = 2.0 um | 3.0 kOhm | LNAOUT, FB |
 | CC | cap_mim_m3_1 | 2 x 30 x 30 um | 3.6 pF | GP, RFIN |
 | CF | cap_mim_m3_1 | 30 x 30 um | 1.8 pF | FB, RFIN |
-| CN0 | cap_mim_m3_1 | 18.45 x 18.45 um | 0.69 pF | RFIN, VSS |
-| CN1 | cap_mim_m3_1 | 19.69 x 19.69 um | 0.79 pF | RFIN, X1 |
-| CN2 | cap_mim_m3_1 | 23.35 x 23.35 um | 1.10 pF | RFIN, X2 |
+| CN0 | cap_mim_m3_1 | 19.08 x 19.08 um | 0.74 pF | RFIN, VSS |
+| CN1 | cap_mim_m3_1 | 19.53 x 19.53 um | 0.77 pF | RFIN, X1 |
+| CN2 | cap_mim_m3_1 | 23.76 x 23.76 um | 1.14 pF | RFIN, X2 |
 | MS1 | nfet_01v8_lvt | 8 x 5 / 0.15 um | | X1, SW1, VSS |
 | MS2 | nfet_01v8_lvt | 8 x 5 / 0.15 um | | X2, SW2, VSS |
 
@@ -77,15 +77,15 @@ which runs all seven corners on the layout built from the committed sizing file.
 
 | Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | RFIN | Supply current |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 470 to 610 | 510 to 740 | 650 to 880 | -12.3 dB at 880 MHz | 18.3 dB | 0.48 V | 0.66 V | 1.26 mA |
-| tt, -40 C | 470 to 600 | 510 to 740 | 640 to 880 | -12.1 dB at 880 MHz | 18.7 dB | 0.44 V | 0.70 V | 1.08 mA |
-| tt, 125 C | 470 to 610 | 520 to 740 | 660 to 880 | -12.4 dB at 880 MHz | 17.6 dB | 0.53 V | 0.62 V | 1.47 mA |
-| ss, -40 C | 470 to 620 | 510 to 750 | 660 to 880 | -13.4 dB at 880 MHz | 19.1 dB | 0.36 V | 0.75 V | 1.04 mA |
-| ss, 125 C | 470 to 620 | 530 to 760 | 680 to 880 | -13.8 dB at 720 MHz | 18.0 dB | 0.47 V | 0.67 V | 1.38 mA |
-| ff, -40 C | 470 to 580 | 530 to 720 | 640 to 880 | -10.4 dB at 880 MHz | 17.5 dB | 0.51 V | 0.64 V | 1.17 mA |
-| ff, 125 C | 470 to 590 | 540 to 720 | 660 to 880 | -10.3 dB at 880 MHz | 16.4 dB | 0.58 V | 0.55 V | 1.65 mA |
+| tt, 27 C | 470 to 590 | 510 to 740 | 640 to 880 | -12.1 dB at 880 MHz | 18.2 dB | 0.48 V | 0.66 V | 1.26 mA |
+| tt, -40 C | 470 to 590 | 500 to 740 | 640 to 880 | -11.9 dB at 880 MHz | 18.6 dB | 0.44 V | 0.70 V | 1.08 mA |
+| tt, 125 C | 470 to 590 | 520 to 740 | 650 to 880 | -12.3 dB at 880 MHz | 17.5 dB | 0.53 V | 0.62 V | 1.47 mA |
+| ss, -40 C | 470 to 600 | 510 to 750 | 660 to 880 | -13.2 dB at 880 MHz | 19.0 dB | 0.36 V | 0.75 V | 1.04 mA |
+| ss, 125 C | 470 to 610 | 520 to 750 | 670 to 880 | -13.6 dB at 720 MHz | 17.9 dB | 0.47 V | 0.67 V | 1.38 mA |
+| ff, -40 C | 470 to 560 | 520 to 710 | 630 to 880 | -10.2 dB at 880 MHz | 17.4 dB | 0.51 V | 0.64 V | 1.17 mA |
+| ff, 125 C | 470 to 560 | 530 to 710 | 640 to 880 | -10.1 dB at 880 MHz | 16.3 dB | 0.58 V | 0.55 V | 1.65 mA |
 
-S11 is at or below -10.3 dB from 470 to 880 MHz at every corner, with the best of the three settings at each frequency. The worst points sit at 880 MHz, the top of the high setting, and are lowest at the ff corners. This bench loads LNAOUT with 0.4 pF, while `make size` sets the Cn steps with the followers and ladders on LNAOUT, where the worst point over the seven corners is -11.1 dB (Signal path at maximum gain, "Seven corners").
+S11 is at or below -10.1 dB from 470 to 880 MHz at every corner, with the best of the three settings at each frequency. The worst points sit at 880 MHz, the top of the high setting, and are lowest at the ff corners. This bench loads LNAOUT with 0.4 pF, while `make size` sets the Cn steps and Rf with the followers and ladders on LNAOUT, where the worst point over the seven corners is -10.7 dB (Signal path at maximum gain, "Seven corners"). The bands are narrower than before the Cn straps, because the wiring no longer adds loss at the gate, and Rf was lowered from 3.8 to 3.0 kOhm to keep them overlapping.
 
 The gain includes the 6 dB that the source loses into a matched input. The gate still gets almost no passive gain from the source EMF, and the gain comes from the wider ML1, which runs at about a sixth of its former current density and so at a higher gm/ID. The supply current now follows the process the way ML1 does, lowest at ss and -40 C (1.04 mA) and highest at ff and 125 C (1.65 mA), and it sits below the 1.6 mA that 1:80 of IREF would give, by 21 % at tt and 27 C. The schematic gives 1.30 mA, so the wiring is not the cause. ML1's drain sits at LNAOUT (0.48 V) while MR's sits at its own VGS (0.66 V at RFIN), and at this length the drain voltage moves the current, so the mirror reads low. The hand check of the supply current in the tests corrects the ratio with the fitted Early voltage for that reason. LNAOUT is lowest at ss and -40 C (0.36 V), 0.10 V higher than with the former sixteen fingers.
 
@@ -110,10 +110,10 @@ Made by `signoff sim signoff/vglna.toml lna_core_look --corner tt_27 --schematic
 
 | Netlist | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | RFIN | Supply current |
 |---|---|---|---|---|---|---|---|---|
-| Schematic | 470 to 600 | 560 to 780 | 730 to 880 | -10.6 dB at 470 MHz | 20.1 dB | 0.48 V | 0.66 V | 1.30 mA |
-| Extracted, resistance and capacitance | 470 to 610 | 510 to 740 | 650 to 880 | -12.3 dB at 880 MHz | 18.3 dB | 0.48 V | 0.66 V | 1.26 mA |
+| Schematic | 470 to 610 | 540 to 790 | 720 to 880 | -12.2 dB at 770 MHz | 19.5 dB | 0.48 V | 0.66 V | 1.30 mA |
+| Extracted, resistance and capacitance | 470 to 590 | 510 to 740 | 640 to 880 | -12.1 dB at 880 MHz | 18.2 dB | 0.48 V | 0.66 V | 1.26 mA |
 
-The sizes are set for the extracted layout, so the schematic sits higher in frequency and is worst at 470 MHz. The wiring costs 1.8 dB of gain at 500 MHz, against 2.6 dB before the gate and source paths were widened.
+The sizes are set for the extracted layout, so the schematic sits higher in frequency. The wiring costs 1.3 dB of gain at 500 MHz, against 2.6 dB before the gate and source paths were widened and 1.8 dB before the Cn straps.
 
 ## Crossings
 
@@ -125,23 +125,23 @@ In these sections the MIM moves by about 12 % either way, through both its area 
 
 | Section | ca | dw | CN0 | CN1 | CN2 |
 |---|---|---|---|---|---|
-| typical | 2.00 fF/um2 | 0.150 um | 692 fF | 787 fF | 1104 fF |
-| low | 1.78 fF/um2 | 0.055 um | 610 fF (-11.9 %) | 694 fF (-11.9 %) | 975 fF (-11.7 %) |
-| high | 2.23 fF/um2 | 0.245 um | 779 fF (+12.6 %) | 886 fF (+12.6 %) | 1241 fF (+12.4 %) |
+| typical | 2.00 fF/um2 | 0.150 um | 740 fF | 775 fF | 1143 fF |
+| low | 1.78 fF/um2 | 0.055 um | 652 fF (-11.9 %) | 683 fF (-11.9 %) | 1010 fF (-11.7 %) |
+| high | 2.23 fF/um2 | 0.245 um | 833 fF (+12.6 %) | 872 fF (+12.6 %) | 1285 fF (+12.4 %) |
 
 | Corner | Low band (MHz) | Mid band (MHz) | High band (MHz) | Worst best-of-three S11 | Gain to LNAOUT at 500 MHz | LNAOUT | RFIN | Supply current |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C, typical (for reference) | 470 to 610 | 510 to 740 | 650 to 880 | -12.3 dB at 880 MHz | 18.3 dB | 0.48 V | 0.66 V | 1.26 mA |
-| tt, 27 C, res and cap low | 470 to 640 | 530 to 780 | 670 to 880 | -13.5 dB at 470 MHz | 18.2 dB | 0.48 V | 0.66 V | 1.26 mA |
-| tt, 27 C, res and cap high | 470 to 570 | 500 to 700 | 630 to 870 | -9.9 dB at 880 MHz | 18.2 dB | 0.48 V | 0.66 V | 1.26 mA |
-| ss, -40 C, res and cap low | 470 to 650 | 530 to 790 | 700 to 880 | -13.1 dB at 760 MHz | 19.0 dB | 0.36 V | 0.75 V | 1.04 mA |
-| ff, 125 C, res and cap high | 470 to 550 | 530 to 680 | 650 to 850 | -8.2 dB at 880 MHz | 16.2 dB | 0.58 V | 0.55 V | 1.65 mA |
-| ff, 125 C, VDD at 1.14 V | 470 to 590 | 540 to 720 | 660 to 880 | -10.5 dB at 880 MHz | 16.2 dB | 0.54 V | 0.55 V | 1.55 mA |
-| ss, -40 C, VDD at 1.14 V | 470 to 620 | 520 to 750 | 670 to 880 | -13.4 dB at 720 MHz | 18.9 dB | 0.31 V | 0.75 V | 0.97 mA |
+| tt, 27 C, typical (for reference) | 470 to 590 | 510 to 740 | 640 to 880 | -12.1 dB at 880 MHz | 18.2 dB | 0.48 V | 0.66 V | 1.26 mA |
+| tt, 27 C, res and cap low | 470 to 630 | 520 to 780 | 670 to 880 | -13.8 dB at 740 MHz | 18.0 dB | 0.48 V | 0.66 V | 1.26 mA |
+| tt, 27 C, res and cap high | 470 to 550 | 500 to 700 | 620 to 870 | -9.7 dB at 880 MHz | 18.2 dB | 0.48 V | 0.66 V | 1.26 mA |
+| ss, -40 C, res and cap low | 470 to 650 | 530 to 790 | 710 to 880 | -12.7 dB at 770 MHz | 18.7 dB | 0.36 V | 0.75 V | 1.04 mA |
+| ff, 125 C, res and cap high | 470 to 510 | 530 to 670 | 630 to 840 | -7.9 dB at 880 MHz | 16.3 dB | 0.58 V | 0.55 V | 1.65 mA |
+| ff, 125 C, VDD at 1.14 V | 470 to 560 | 530 to 710 | 650 to 880 | -10.3 dB at 880 MHz | 16.1 dB | 0.54 V | 0.55 V | 1.55 mA |
+| ss, -40 C, VDD at 1.14 V | 470 to 600 | 510 to 750 | 670 to 880 | -13.6 dB at 720 MHz | 18.8 dB | 0.31 V | 0.75 V | 0.98 mA |
 
-With resistors and capacitors high, the MIM is 12 % high and every band moves down by about 6 %. The high setting then stops short of 880 MHz: -9.9 dB at tt and 27 C and -8.2 dB at ff and 125 C on this bench, and -10.9 and -9.0 dB with the followers and ladders on LNAOUT (Signal path at maximum gain, "Crossings"). Before the first sizing every crossing met -10 dB with 2.8 dB to spare, because the bands were 160 MHz and more wide. The first sizing's higher gain narrowed them. Covering this crossing again costs S21 at ff and 125 C below 12 dB, as the attempts on that page show, so it stays a listed miss of the crossings study. With resistors and capacitors low the bands move up and the low setting still reaches 470 MHz with 3.5 dB to spare.
+With resistors and capacitors high, the MIM is 12 % high and every band moves down by about 6 %. The high setting then stops short of 880 MHz: -9.7 dB at tt and 27 C and -7.9 dB at ff and 125 C on this bench (the block's figures are in Signal path at maximum gain, "Crossings"). Before the first sizing every crossing met -10 dB with 2.8 dB to spare, because the bands were 160 MHz and more wide. The higher gain of the first sizing and the lower wiring loss since the Cn straps narrowed them. Covering this crossing again costs S21 at ff and 125 C, as the attempts on that page show, so it stays a listed miss of the crossings study. With resistors and capacitors low the bands move up and the low setting still reaches 470 MHz with 3.8 dB to spare.
 
-The two low-supply rows keep typical resistors and capacitors. At 1.14 V the bands hardly move, because the match is set by Lg, Cn and RF rather than by the pair's bias. At ss and -40 C LNAOUT falls from 0.36 to 0.31 V and the gain to LNAOUT from 19.1 to 18.9 dB, much less than the 2 dB that the former sixteen fingers lost there.
+The two low-supply rows keep typical resistors and capacitors. At 1.14 V the bands hardly move, because the match is set by Lg, Cn and RF rather than by the pair's bias. At ss and -40 C LNAOUT falls from 0.36 to 0.31 V and the gain to LNAOUT from 19.0 to 18.8 dB, much less than the 2 dB that the former sixteen fingers lost there.
 
 ## Gate and source paths
 
