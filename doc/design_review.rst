@@ -272,13 +272,15 @@ Findings
      - The budget carries the extracted estimate. The next sizing raises the
        match's loaded Q, shortens and double-contacts ML1's fingers with wide
        metal from RFIN, and straps ML1's sources.
-     - Partly covered. The gate path now has both ends of every finger
-       contacted and wide RFIN and VSS metal, and the first sizing widened
-       ML1 to eighty fingers at the same current. The short noise bench on
-       the extracted pair gives 2.6 to 4.7 dB at maximum gain, against 4.4
-       to 7.1 dB in the first look ("Signal path at maximum gain", "Seven
-       corners"). The row is still missed at 125 C, with six attempts
-       recorded under "Open rows and attempts".
+     - Partly covered. The gate path has both ends of every finger
+       contacted and wide RFIN and VSS metal, the switched Cn plates are
+       strapped straight down to their switches, and ML1 has eighty fingers
+       at the same current. The short noise bench on the extracted pair gives
+       2.2 to 4.3 dB at maximum gain, against 4.4 to 7.1 dB in the first
+       look, and the schematic cell alone gives 3.5 dB at 125 C ("Signal path
+       at maximum gain", "Seven corners" and "Schematic at 125 C"). The row
+       is still missed at 125 C, with eleven attempts recorded under "Open
+       rows and attempts".
    * - 21
      - IIP3 was keyed to ss at -40 C while tt at -40 C has the most gain
      - medium
@@ -288,12 +290,13 @@ Findings
      - IIP3 is budgeted at the highest-gain corner, whichever it is, with
        the full spread over seven corners.
      - Partly covered. The short iip3 bench runs at all seven corners. After
-       the first sizing ss at -40 C has the most gain (17.8 dB) and the lowest
-       intercept (-14.9 dBm), and the spread is 4.4 dB. The pair bias study
-       found that no pair current narrows the spread, because the pair's gain
-       is close to gm/gds, and that the cold intercept follows LNAOUT's
-       headroom. The row stays open with its attempts recorded under "Open
-       rows and attempts".
+       the sizing ss at -40 C has the most gain (17.7 dB) and the lowest
+       intercept (-14.02 dBm, 0.02 dB short), and the spread is 4.1 dB. The
+       followers' level now falls with temperature, which keeps the sink's
+       headroom at -40 C and MB1's at 125 C. A PTAT pair current from IREF,
+       run with ideal sources, narrows the spread to 3.4 dB but is not built
+       in the block yet. The row stays open with its attempts recorded under
+       "Open rows and attempts".
 
 Cases from the second reading of the plan
 -----------------------------------------

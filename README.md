@@ -63,10 +63,11 @@ DRC and LVS can't see a missing guard ring, because the layout without it is leg
 | doc/budget.md | The followers and ladders as cells, the short benches, and the first look at the signal path at maximum gain |
 | doc/pair_bias.md | A beta multiplier from IREF for the input pair, with a PTAT share for MB1's sink, at the seven corners |
 | doc/extraction_cost.md | What lna_core's extraction costs in NF and S21, split by net, with a noise budget by element |
+| doc/iip3_limit.md | Which stage limits the intercept at which corner, and what moves it |
 | doc/acc.md | Rules for the analog control circuit found before it exists |
 | doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
 
-Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/back_end_sweep.py` and `python benches/studies/pair_variants.py` run sizes of the back end and of the pair through the short benches, `python benches/studies/pair_bias.py` runs bias variants for the input pair through the short benches, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). None of them is part of sign-off. After `signoff extract`, `python benches/studies/gate_path.py` gives the extracted resistance from the RFIN and VSS ports to ML1's gates and sources and to the Cn array, and `python benches/studies/extraction_split.py` splits the extraction's cost by net and gives the noise budget by element.
+Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/back_end_sweep.py` and `python benches/studies/pair_variants.py` run sizes of the back end and of the pair through the short benches, `python benches/studies/sizing_patch.py` runs the short benches with the bench's references or the back end patched, `python benches/studies/iip3_limit.py` splits the intercept between the pair and the follower, `python benches/studies/pair_bias.py` runs bias variants for the input pair through the short benches, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). None of them is part of sign-off. After `signoff extract`, `python benches/studies/gate_path.py` gives the extracted resistance from the RFIN and VSS ports to ML1's gates and sources and to the Cn array, and `python benches/studies/extraction_split.py` splits the extraction's cost by net and gives the noise budget by element.
 
 ## CI time
 
