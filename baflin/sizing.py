@@ -198,8 +198,8 @@ def ladder_sizes(attenuator, ohms):
     return {name: dict(device, w=LADDER_WIDTH, l=lengths[name[:3]]) for name, device in attenuator.items()}
 
 
-def back_end_figures(sized, folder, corners, bench, label, jobs=JOBS):
-    """One short bench at each corner on the extracted lna_core, with the sizing's own buffers and attenuator."""
+def back_end_figures(sized, folder, corners, benches, label, jobs=JOBS):
+    """Short benches at each corner on the extracted lna_core, with the sizing's own buffers and attenuator."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "sizing.json"
@@ -211,8 +211,10 @@ def back_end_figures(sized, folder, corners, bench, label, jobs=JOBS):
         netlist.write_text(spice.cell_text(cell, cells[cell]))
         netlists.append(netlist)
 
+    benches = (benches,) if isinstance(benches, str) else tuple(benches)
+
     def figures(corner):
-        return short.design_figures(corner, (bench,), [short.EXTRACTED, *netlists], sized, folder / corner, label)
+        return short.design_figures(corner, benches, [short.EXTRACTED, *netlists], sized, folder / corner, label)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(zip(corners, pool.map(figures, corners)))

@@ -65,6 +65,11 @@ def read_wave(path):
 
 def tones(times, values, f1, f2, step):
     """Amplitudes at f1 - df, f1, f2 and f2 + df over the last whole period of df = f2 - f1."""
+    return {frequency: abs(value) for frequency, value in phasors(times, values, f1, f2, step).items()}
+
+
+def phasors(times, values, f1, f2, step):
+    """Complex amplitudes, as cos minus j sin, at the frequencies and over the window of tones()."""
     if not 0 < f1 < f2 or step <= 0:
         raise PostError("tone frequencies or step out of order")
     spacing = f2 - f1
@@ -83,7 +88,7 @@ def tones(times, values, f1, f2, step):
     for frequency in (f1 - spacing, f1, f2, f2 + spacing):
         real = sum(value * math.cos(2 * math.pi * frequency * time) for time, value in zip(times, values))
         imaginary = sum(value * math.sin(2 * math.pi * frequency * time) for time, value in zip(times, values))
-        found[frequency] = 2 * math.hypot(real, imaginary) / count
+        found[frequency] = complex(2 * real / count, -2 * imaginary / count)
     return found
 
 

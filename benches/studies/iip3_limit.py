@@ -82,20 +82,10 @@ def read_columns(path, names):
 
 def phasors(times, values, f1, f2, step):
     """Complex amplitudes at f1 - df, f1, f2 and f2 + df over the window that iip3_fft.tones takes."""
-    if not 0 < f1 < f2 or step <= 0:
-        raise StudyError("tone frequencies or step out of order")
-    spacing = f2 - f1
-    count = round(1 / spacing / step)
-    if abs(count * step * spacing - 1) > 1e-9:
-        raise StudyError("the window is not a whole number of steps")
-    if len(times) < count + 1:
-        raise StudyError(f"{len(times)} points, fewer than one window of {count + 1}")
-    times = np.asarray(times[-count - 1:-1])
-    values = np.asarray(values[-count - 1:-1])
-    if np.any(np.abs(np.diff(times) - step) > 1e-3 * step):
-        raise StudyError("the points are not on a uniform grid of the stated step")
-    return {frequency: complex(2 * np.sum(values * np.exp(-2j * math.pi * frequency * times)) / count)
-            for frequency in (f1 - spacing, f1, f2, f2 + spacing)}
+    try:
+        return iip3_fft.phasors(list(times), list(values), f1, f2, step)
+    except iip3_fft.PostError as error:
+        raise StudyError(str(error)) from error
 
 
 # Splitting the intercept

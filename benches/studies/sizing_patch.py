@@ -13,8 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from baflin import design, short  # noqa: E402
-from baflin.netlist import spice  # noqa: E402
+from baflin import design, sizing  # noqa: E402
 
 STUDY = ROOT / "build" / "study_sizing_patch"
 FIGURES = ("s11_db", "s11_mhz", "s21_db", "s22_db", "nf_db", "level_v", "lnaout_v", "sink1_margin_v",
@@ -45,17 +44,8 @@ def patched(sizing, patch):
 
 def run(job):
     corner, name, patch, benches = job
-    folder = STUDY / name / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "sizing.json"
-    path.write_text(json.dumps(patched(json.loads(design.SIZING.read_text()), patch), indent=2) + "\n")
-    cells, sizing = design.load(path)
-    netlists = []
-    for cell in ("buffers", "attenuator"):
-        netlist = folder / f"{cell}.spice"
-        netlist.write_text(spice.cell_text(cell, cells[cell]))
-        netlists.append(netlist)
-    return job, short.design_figures(corner, benches, [short.EXTRACTED, *netlists], sizing, folder, name)
+    sizing_file = patched(json.loads(design.SIZING.read_text()), patch)
+    return job, sizing.back_end_figures(sizing_file, STUDY / name / corner, [corner], benches, name, jobs=1)[corner]
 
 
 def main(argv):
