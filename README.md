@@ -71,4 +71,4 @@ Studies outside CI: `make study-handover` runs the follower handover deck in ben
 
 ## CI time
 
-A fresh clone through `.ci/run`, with an empty HOME and held to two cores by `taskset -c 0,1`, took 3 min 32 s on this machine. The tests took 146 s of it. The longest are the test that runs `make size` in a copy of the project and requires the committed sizing back (about 50 s), the ngspice runs of the acceptance cases (seven cases and two two-tone transients) and one corner of the EKV fit. signoff run itself takes about 20 s, with the one fault copy. The seven-corner tables of `make budget` stay out of CI, because their two-tone runs take about 10 min a corner on one core with the eighty-finger pair.
+A fresh clone through `.ci/run`, with an empty HOME and held to two cores by `taskset -c 0,1`, took 6 min 30 s on this machine at commit edac0fd. The tests took 311 s of it. The longest are the test that runs `make size` in a copy of the project and requires the committed sizing back (it lays the cell out and extracts it three times, for the committed Rf, for the step above it and again for the committed one, and runs the short benches at the seven corners), the ngspice runs of the acceptance cases (eight cases, two of them with two-tone transients) and one corner of the EKV fit. signoff run itself takes about 20 s, with the one fault copy. The seven-corner tables of `make budget` stay out of CI, because their two-tone runs take 10 to 30 min a corner on one core with the eighty-finger pair.

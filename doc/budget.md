@@ -112,13 +112,15 @@ Made by `make budget` with the committed sizing (`python -m baflin.short -j 7` a
 
 | Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | IIP3 (dBm) | IIP3 apart (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) | Sink margin (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | -13.6 | 880 | 16.3 | 3.4 | -14.6 | 0.29 | -8.3 | 4.4 | 0.48 | 0.61 |
-| tt_m40 | -12.9 | 880 | 17.4 | 2.6 | -13.8 | 0.09 | -7.2 | 4.1 | 0.44 | 0.60 |
-| tt_125 | -12.6 | 470 | 14.5 | 4.6 | -14.8 | 0.34 | -9.9 | 4.6 | 0.53 | 0.64 |
-| ss_m40 | -13.7 | 730 | 17.8 | 2.6 | -14.9 | 0.13 | -7.4 | 4.1 | 0.36 | 0.56 |
-| ss_125 | -13.0 | 740 | 14.9 | 4.7 | -14.5 | 0.11 | -10.4 | 4.5 | 0.47 | 0.59 |
-| ff_m40 | -11.1 | 880 | 16.2 | 2.6 | -12.1 | 0.45 | -6.9 | 4.2 | 0.51 | 0.64 |
-| ff_125 | -11.1 | 470 | 13.4 | 4.6 | -14.9 | 0.61 | -9.4 | 4.8 | 0.58 | 0.69 |
+| tt_27 | -13.0 | 470 | 16.3 | 3.0 | -12.6 | 0.08 | -7.8 | 4.3 | 0.48 | 0.48 |
+| tt_m40 | -12.9 | 560 | 17.3 | 2.2 | -12.8 | 0.16 | -6.4 | 4.1 | 0.44 | 0.55 |
+| tt_125 | -12.2 | 470 | 14.7 | 4.2 | -12.4 | 0.02 | -9.8 | 4.5 | 0.53 | 0.40 |
+| ss_m40 | -13.3 | 730 | 17.7 | 2.3 | -14.02 | 0.23 | -6.6 | 4.1 | 0.36 | 0.58 |
+| ss_125 | -12.5 | 470 | 15.1 | 4.3 | -13.0 | 0.06 | -10.0 | 4.4 | 0.47 | 0.41 |
+| ff_m40 | -11.3 | 470 | 16.3 | 2.2 | -12.0 | 0.19 | -6.2 | 4.2 | 0.51 | 0.52 |
+| ff_125 | -10.7 | 470 | 13.6 | 4.2 | -11.6 | 0.12 | -9.4 | 4.7 | 0.58 | 0.38 |
+
+The intercept at ss and -40 C is given to two decimals because it sits 0.02 dB below the limit. MB1's own margin is 0.42 to 0.52 V at every corner (least at ss and -40 C), against 0.16 V at ff and 125 C in the first sizing.
 
 ### Crossings
 
@@ -126,85 +128,96 @@ Made by `python -m baflin.short --crossings -j 6`, the same benches at the corne
 
 | Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | IIP3 (dBm) | IIP3 apart (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) | Sink margin (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_rc_low | -13.2 | 470 | 15.9 | 3.2 | -13.7 | 0.00 | -8.4 | 4.3 | 0.48 | 0.51 |
-| tt_rc_high | -10.9 | 880 | 16.3 | 3.7 | -15.3 | 0.05 | -8.3 | 4.4 | 0.48 | 0.71 |
-| ss_m40_rc_low | -13.1 | 760 | 17.3 | 2.4 | -14.1 | 0.31 | -7.4 | 4.1 | 0.36 | 0.46 |
-| ff_125_rc_high | -9.0 | 880 | 12.8 | 5.0 | -15.4 | 0.30 | -9.2 | 4.8 | 0.58 | 0.78 |
-| ff_125_vdd_low | -10.9 | 470 | 12.9 | 4.7 | -15.0 | 0.31 | -9.2 | 4.7 | 0.54 | 0.68 |
-| ss_m40_vdd_low | -13.3 | 730 | 17.5 | 2.7 | -16.1 | 0.24 | -7.4 | 4.0 | 0.31 | 0.55 |
+| tt_rc_low | -12.8 | 470 | 15.7 | 2.9 | -12.2 | 0.11 | -7.6 | 4.3 | 0.48 | 0.48 |
+| tt_rc_high | -10.6 | 880 | 16.6 | 3.2 | -12.8 | 0.14 | -8.1 | 4.3 | 0.48 | 0.48 |
+| ss_m40_rc_low | -12.8 | 780 | 17.0 | 2.2 | -13.5 | 0.11 | -6.5 | 4.1 | 0.36 | 0.58 |
+| ff_125_rc_high | -8.5 | 880 | 13.8 | 4.5 | -11.7 | 0.10 | -9.8 | 4.7 | 0.58 | 0.38 |
+| ff_125_vdd_low | -10.6 | 470 | 13.3 | 4.3 | -11.6 | 0.08 | -9.5 | 4.6 | 0.54 | 0.38 |
+| ss_m40_vdd_low | -13.1 | 740 | 17.3 | 2.4 | -14.9 | 0.31 | -6.6 | 4.1 | 0.31 | 0.58 |
 
-With resistors and capacitors high at ff and 125 C, the high setting no longer reaches 880 MHz and S11 there is -9.0 dB. The MIM is 12 % high in that section, which moves every band down by about 6 %. The attempts below show that covering it costs S21 at the specification's own corners, so this crossing stays a listed miss of the crossings study.
+With resistors and capacitors high at ff and 125 C, the high setting no longer reaches 880 MHz and S11 there is -8.5 dB. The MIM is 12 % high in that section, which moves every band down by about 6 %. At 1.14 V and ss, -40 C, LNAOUT falls to 0.31 V and the intercept to -14.9 dBm.
 
 ### Schematic at 125 C
 
-Made by `python -m baflin.short --schematic --corners tt_125,ss_125,ff_125 --benches sparam,noise,dc`. The match is set for the extraction, so the schematic misses S11 at 470 MHz.
+Made by `python -m baflin.short --schematic --corners tt_125,ss_125,ff_125 --benches sparam,noise,dc`. The match is set for the extraction, so the schematic misses S11 at 470 MHz at ff.
 
 | Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) |
 |---|---|---|---|---|---|---|---|
-| tt_125 | -9.4 | 470 | 16.5 | 3.4 | -9.9 | 4.6 | 0.54 |
-| ss_125 | -10.3 | 470 | 17.2 | 3.4 | -10.3 | 4.6 | 0.46 |
-| ff_125 | -7.9 | 470 | 15.2 | 3.4 | -9.3 | 4.8 | 0.60 |
+| tt_125 | -10.9 | 470 | 16.1 | 3.5 | -9.7 | 4.5 | 0.54 |
+| ss_125 | -11.5 | 800 | 16.7 | 3.5 | -9.9 | 4.6 | 0.46 |
+| ff_125 | -9.4 | 470 | 14.8 | 3.5 | -9.4 | 4.6 | 0.60 |
 
-Extraction still costs 1.2 to 1.3 dB of NF and 1.8 to 2.3 dB of S21 at 125 C, against 2.8 dB of both in the first look.
+Extraction now costs 0.7 to 0.8 dB of NF and 1.2 to 1.6 dB of S21 at 125 C, against 1.2 to 1.3 dB and 1.8 to 2.3 dB before the Cn straps, and 2.8 dB of both in the first look.
 
 ### Against the architecture's budget
 
 | Item | Architecture's budget | First sizing |
 |---|---|---|
 | Input pair current | 1.8 mA | 1.04 to 1.65 mA (lna_core_look), 1.26 mA at tt and 27 C |
-| Follower sinks | 3.0 mA, all in MB1 | 3.00 to 3.07 mA |
+| Follower sinks | 3.0 mA, all in MB1 | about 3 mA |
 | ACC and mirrors | 0.4 mA | set aside, not built |
 | References | 0.02 mA (IREF) | 0.08 mA (IREF, and the bench's 10 uA into IBIAS and 50 uA into IB1, which the ACC will take over) |
-| Supply current | 5.2 mA, limit 6 mA | 4.1 to 4.8 mA measured, 4.5 to 5.2 mA with the ACC's 0.4 mA |
-| S21 at its lowest corner | 13 dB, limit 12 dB | 13.4 dB (ff, 125 C) |
-| S21 spread | at most 2 dB | 4.4 dB |
-| NF | 2.2 dB in the trial | 2.6 to 4.7 dB, limit 3.5 dB |
-| IIP3 at the highest-gain corner | -13 dBm, limit -14 dBm | -14.9 dBm (ss, -40 C, S21 of 17.8 dB) |
+| Supply current | 5.2 mA, limit 6 mA | 4.1 to 4.7 mA measured, 4.5 to 5.1 mA with the ACC's 0.4 mA |
+| S21 at its lowest corner | 13 dB, limit 12 dB | 13.6 dB (ff, 125 C) |
+| S21 spread | at most 2 dB | 4.1 dB |
+| NF | 2.2 dB in the trial | 2.2 to 4.3 dB, limit 3.5 dB |
+| IIP3 at the highest-gain corner | -13 dBm, limit -14 dBm | -14.02 dBm (ss, -40 C, S21 of 17.7 dB) |
 | MIM | 36 pF | 40 pF (lna_core 8.0 pF, buffers 32 pF) |
-| Area | 0.049 mm2 | lna_core laid out at 11,981 um2 (signoff's lvs figure), the rest not laid out |
+| Area | 0.049 mm2 | lna_core laid out at 12,469 um2 (signoff's lvs figure), the rest not laid out |
 
-Against the specification at the seven corners, S11 (worst -11.1 dB), S21 (least 13.4 dB) and the supply current (at most 5.2 mA with the ACC's share) are met. NF is met at 27 and -40 C (3.4 dB at most) and missed by 1.1 to 1.2 dB at 125 C. IIP3 is met only at tt and ff at -40 C, and misses by up to 0.9 dB elsewhere. S22, a stretch row, reaches -10 dB only at ss and 125 C. Against the aims of the issue (S21 of 13 dB, NF of 2.5 dB, IIP3 of -12 dBm, 5.5 mA), S21 and the current are met, and NF and IIP3 are not.
+Against the specification at the seven corners, S11 (worst -10.7 dB), S21 (least 13.6 dB) and the supply current (at most 5.1 mA with the ACC's share) are met. NF is met at 27 and -40 C (3.0 dB at most) and missed by 0.7 to 0.8 dB at 125 C. IIP3 is met at six corners and missed by 0.02 dB at ss and -40 C. S22, a stretch row, reaches -10 dB only at ss and 125 C. Against the aims of the issue (S21 of 13 dB, NF of 2.5 dB, IIP3 of -12 dBm, 5.5 mA), S21 and the current are met, and NF and IIP3 are not.
 
 ## Open rows and attempts
 
-### NF at 125 C: 4.6 to 4.7 dB against 3.5 dB
+### NF at 125 C: 4.2 to 4.3 dB against 3.5 dB
 
-The pair's channel noise at 125 C sets it. The gate gets no passive gain from the source EMF (between -0.3 and +0.5 dB over the corners, from `python benches/studies/gain_split.py`), so the pair's noise is referred to the source almost one to one, and at 398 K it is a third larger than at 300 K.
+The pair's channel noise at 125 C sets it, 56 % of the output noise at ss and 125 C (What the extraction of lna_core costs, "Noise budget"). The gate gets no passive gain from the source EMF (between -0.3 and +0.5 dB over the corners, from `python benches/studies/gain_split.py`), so the pair's noise is referred to the source almost one to one, and at 398 K it is a third larger than at 300 K. The schematic cell alone gives 3.5 dB at 125 C, so the layout can no longer close the row by itself.
 
 | Attempt | NF at 125 C | What it cost | Made by |
 |---|---|---|---|
 | First look, sixteen ML1 fingers, narrow gate path | 7.0 to 7.1 dB | | `make budget` at commit 7428b83 |
 | Gate path: both ends of every finger contacted, wide RFIN and VSS metal | 6.2 dB (ss) | S11 margin 1.5 dB | lna_core page, "Gate and source paths" |
-| Eighty ML1 fingers at the same current, tracking mirror, Cn set again | 4.6 to 4.7 dB | S11 margin 2 dB at ff | this page, "Seven corners" |
-| Lg of 27 nH with Rf of 7.95 kOhm (a higher Q) | 4.1 to 4.2 dB | S11 of -10.7 dB, S21 of 19.3 dB at ss and -40 C | `python benches/studies/sizing_variants.py 460 900 -11` |
-| Pair bias from IREF (beta multiplier) | 0.3 to 0.6 dB worse | | Pair bias page |
+| Eighty ML1 fingers at the same current, tracking mirror, Cn set again | 4.6 to 4.7 dB | S11 margin 2 dB at ff | `make budget` at commit 714cbe6 |
+| Lg of 27 nH with Rf of 7.95 kOhm (a higher Q), on that sizing | 4.1 to 4.2 dB | S11 of -10.7 dB, S21 of 19.3 dB at ss and -40 C | `python benches/studies/sizing_variants.py 460 900 -11` at commit 714cbe6 |
+| Pair bias from IREF (beta multiplier), first look | 0.3 to 0.6 dB worse | | Pair bias page |
 | Sink gate capacitor of 2 pF on the first look | 0.1 dB better | 4,600 um2 of MIM for four | `python benches/studies/back_end_sweep.py` |
+| Cn straps, wide Cn taps and a wider VSS return | 4.1 to 4.2 dB | narrower bands, S11 of -9.5 dB at ff until Rf was lowered | lna_core page, "Cn straps" |
+| Cn targets over 450 to 900 MHz | 0.3 dB worse | S21 0.3 dB | this page, "First sizing" |
+| Rf from 3.8 down to 3.0 kOhm for the bands (committed) | 4.2 to 4.3 dB, within 0.05 dB | S21 0.1 to 0.3 dB | `make size` |
+| IREF at 24 and 28 uA | 4.15 and 4.00 dB at ss (4.34 dB at 20 uA) | 0.22 and 0.43 mA, LNAOUT at ss and -40 C down to 0.33 and 0.31 V | `python benches/studies/sizing_patch.py sparam,noise,dc ss_125,ss_m40,tt_27 1 iref24='{"bench.iref_ua": 24}' iref28='{"bench.iref_ua": 28}'` |
+| IREF falling to 16 uA at -40 C and rising to 25 uA at 125 C, as a PTAT bias would | 4.0 to 4.1 dB | 0.27 to 0.34 mA at 125 C | `python benches/studies/sizing_patch.py sparam,noise,dc tt_125,ss_125,ff_125 1 ptat_hot='{"bench.iref_ua": 25}'` and the same at the -40 C corners with 16 uA |
 
-The higher Q would lower NF further but leaves no S11 margin and raises the cold gain, which IIP3 cannot afford. NF stays an open row with 4.7 dB at ss and 125 C as the best figure that meets the other binding rows.
+With eighty fingers ML1 runs near weak inversion, so its gm now follows the pair current, and more current buys NF at 125 C, about 0.09 dB per uA of IREF. At -40 C the same current pulls LNAOUT down and costs the intercept. A bias that is PTAT, as the pair bias page built from IREF, gives the hot corners the current and takes it from the cold ones. The ideal sources above stand for it. Those sources give 4.0 to 4.1 dB at 125 C and narrow the S21 spread from 4.1 to 3.4 dB (17.27 dB at ss and -40 C, 13.83 dB at ff and 125 C), with S11 at -10.7 dB or better. The bias is not built in the block yet. Even with it NF stays 0.5 to 0.6 dB over the limit, and the rest needs passive gain at the gate, which three Cn settings across 470 to 880 MHz do not leave. NF stays an open row with 4.3 dB at ss and 125 C as the best figure that meets the other binding rows.
 
-### IIP3: -14.9 dBm at worst against -14 dBm
+### IIP3: -14.02 dBm at ss and -40 C against -14 dBm
 
-The intercept falls where the gain is high (ss and -40 C, 17.8 dB) and where the output intercept is low (the 125 C corners, -1.5 to +0.4 dBm, taken as IIP3 plus S21). The window analysis of the architecture needs the S21 spread near 2 dB, and it is 4.4 dB. The pair gives 1.6 dB of it over temperature and about 1.6 dB over process at 125 C, and the back end 1.3 dB over temperature (tt and -40 C against tt and 125 C). These come from the gains from the source EMF to LNAOUT and from LNAOUT to RFOUT at 500 MHz, made by `python benches/studies/gain_split.py`.
+At ss and -40 C the pair and the follower limit together. At the hot corners the pair limits. The split at commit 9f8680e is on the IIP3 limit page. The follower's level used to be a constant 0.80 V, so MB1 had 0.16 V at ff and 125 C. A level centred at the typical corner (0.555 V from RL) then helped the hot corners by 1.5 to 2.8 dB but cost ss and -40 C 1.2 dB, because the sink lost its headroom there. The level diode MV falls with temperature and gives both.
 
 | Attempt | IIP3 at worst | S21 spread | Made by |
 |---|---|---|---|
 | First look | -16.9 dBm (ss, -40 C) | 4.3 dB | `make budget` at commit 7428b83 |
-| Eighty ML1 fingers at the same current | -14.9 dBm (ss, -40 C) | 4.4 dB | this page |
-| Constant-gm or PTAT pair current from IREF | spread 4.1 to 6.6 dB | | Pair bias page |
+| Eighty ML1 fingers at the same current | -14.9 dBm (ss, -40 C) | 4.4 dB | `make budget` at commit 714cbe6 |
+| Constant-gm or PTAT pair current from IREF, first look | spread 4.1 to 6.6 dB | | Pair bias page |
 | Lower pair current (8 to 12 uA into MR on the first look) | -12.6 dBm at ss, -40 C | 4.8 to 5.2 dB, NF 0.3 to 0.6 dB worse | Pair bias page |
+| Ladders' R of 600 ohm, MB1 of six instances | -14.07 dBm at ss, -40 C (S21 at ff, 125 C of 13.34 dB) | | this page, "Back end" |
+| Cn straps, and RL centring the level at 0.555 V | -15.77 dBm (ss, -40 C), -12.1 to -14.8 dBm elsewhere | 4.5 dB | `make budget` at commit 9f8680e |
+| Level diode MV, Rf of 3.0 kOhm (committed) | -14.02 dBm (ss, -40 C), -11.6 to -13.0 dBm elsewhere | 4.1 dB | this page, "Seven corners" |
+| IREF of 16 uA at ss and -40 C, as a PTAT bias would give | -13.27 dBm at ss, -40 C (S21 of 17.27 dB, NF of 2.44 dB there) | 3.4 dB with the 125 C corners at 25 uA | `python benches/studies/sizing_patch.py iip3 ss_m40 1 ptat_cold='{"bench.iref_ua": 16}'` |
 
-The pair's gain is close to gm/gds, and near weak inversion both scale with the current, so no pair bias narrows the spread. The lower pair current helps the cold intercept through LNAOUT's headroom but costs NF, which misses already. IIP3 stays an open row, with -14.9 dBm as the best figure beside S21 and S11 met.
+The row misses by 0.02 dB. The PTAT bias of the NF section lowers the gain at ss and -40 C by 0.46 dB and raises LNAOUT there from 0.36 to 0.38 V, and with ideal sources standing for it the intercept there rises by 0.75 dB to -13.27 dBm. That bias, built in the block from IREF, is the next step for both open rows. IIP3 stays an open row with -14.02 dBm as the best figure beside S21 and S11 met.
 
 ### S11 at ff, 125 C with resistors and capacitors high
 
 | Attempt | That crossing | Worst at the seven corners | S21 at ff, 125 C | Made by |
 |---|---|---|---|---|
-| Targets over 460 to 900 MHz, hand target -13 dB (committed) | -9.0 dB | -11.1 dB | 13.4 dB | `make size` |
-| Targets over 450 to 920 MHz | -9.5 dB | -11.6 dB | 13.0 dB | `python benches/studies/sizing_variants.py 450 920 -13` |
-| Hand target -14 dB (Rf lower, wider bands) | -9.3 dB | -12.2 dB | 11.7 dB | `python benches/studies/sizing_variants.py 460 900 -14` |
-| Both, targets over 445 to 930 MHz | -10.3 dB | -12.7 dB | 11.4 dB | `python benches/studies/sizing_variants.py 445 930 -14` |
+| Targets over 460 to 900 MHz, hand target -13 dB | -9.0 dB | -11.1 dB | 13.4 dB | `make size` at commit 714cbe6 |
+| Targets over 450 to 920 MHz | -9.5 dB | -11.6 dB | 13.0 dB | `python benches/studies/sizing_variants.py 450 920 -13` at commit 714cbe6 |
+| Hand target -14 dB (Rf lower, wider bands) | -9.3 dB | -12.2 dB | 11.7 dB | `python benches/studies/sizing_variants.py 460 900 -14` at commit 714cbe6 |
+| Both, targets over 445 to 930 MHz | -10.3 dB | -12.7 dB | 11.4 dB | `python benches/studies/sizing_variants.py 445 930 -14` at commit 714cbe6 |
+| Cn straps, Rf of 3.0 kOhm for the bands (committed) | -8.5 dB | -10.7 dB | 13.6 dB | this page, "Crossings" |
+| Rf of 2.8 kOhm, at commit 7ce71bb with its sizing rules | -8.0 dB | -10.5 dB | 13.5 dB | `python benches/studies/sizing_variants.py 460 900 -13` with Rf held at 2.8 kOhm in a scratch copy |
 
-Only the last covers the crossing, and it misses S21 at ff and 125 C. The crossing is a study outside the specification's corners, so the committed sizing keeps S21 and lists the crossing as missed.
+Only the fourth covered the crossing, and it missed S21 at ff and 125 C. Since the Cn straps the bands are narrower, and the crossing moves further out of reach. The crossing is a study outside the specification's corners, so the committed sizing keeps S21 and lists the crossing as missed.
 
 ## Things to know
 
