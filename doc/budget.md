@@ -80,7 +80,7 @@ The post script is also given missing and garbled run folders, a run with no thi
 - MB1 is the most instances, up to six, that keep S21 at 13 dB at every corner on the sparam bench. A wider follower is more linear, but its gate capacitance loads LNAOUT through CG1, so S21 falls with its width. Beyond six instances the intercept stops rising (table below).
 - A change of MB1 moves the load on LNAOUT, so the ladders, the Cn steps, MV and MB1 are set again until MB1 stays put.
 
-A test runs `make size` in a copy of the project and requires the committed sizing file back, which takes about 80 s.
+A test runs `make size` in a copy of the project and requires the committed sizing file back, which took 124 s on all cores of this machine (`pytest tests/test_sizing.py -k make_size --durations=1`).
 
 ### Back end
 
