@@ -41,26 +41,36 @@ def read_log(path):
     return found
 
 
-def read_wave(path):
-    """Time and v(rfout) columns as ngspice's wrdata writes them with a header line."""
+def read_columns(path, names):
+    """Time and the named columns of a file that ngspice's wrdata writes with a header line."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise PostError(f"cannot read {path}: {error}") from error
-    if not lines or lines[0].split() != ["time", "v(rfout)"]:
-        raise PostError(f"{path}: header is not 'time v(rfout)'")
-    times, values = [], []
+    header = ["time", *names]
+    if not lines or lines[0].split() != header:
+        raise PostError(f"{path}: header is not {' '.join(header)!r}")
+    times, columns = [], {name: [] for name in names}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
+        if len(fields) != len(header):
+            raise PostError(f"{path}:{number}: {len(fields)} columns, not {len(header)}")
         try:
-            time, value = (float(field) for field in fields)
+            row = [float(field) for field in fields]
         except ValueError:
             raise PostError(f"{path}:{number}: cannot read {line.strip()!r}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
+        if not all(math.isfinite(value) for value in row):
             raise PostError(f"{path}:{number}: not finite")
-        times.append(time)
-        values.append(value)
-    return times, values
+        times.append(row[0])
+        for name, value in zip(names, row[1:]):
+            columns[name].append(value)
+    return times, columns
+
+
+def read_wave(path):
+    """Time and v(rfout) columns of one two-tone run."""
+    times, columns = read_columns(path, ("v(rfout)",))
+    return times, columns["v(rfout)"]
 
 
 def tones(times, values, f1, f2, step):

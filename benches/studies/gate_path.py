@@ -7,7 +7,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import extraction_split  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
@@ -55,43 +57,23 @@ def read(path):
 
 
 def resistance(resistors, port, targets):
-    """Resistance from port to the targets tied together, through the resistors of the port's net
-    alone, so a finger's poly and contacts count and a device's channel does not."""
-    tied = set(targets)
-
-    def merged(node):
-        return "TIED" if node in tied else node
-
-    edges = [(merged(a), merged(b), r) for a, b, r in resistors if net(a) == net(port) and merged(a) != merged(b)]
-    nodes = sorted({n for a, b, _ in edges for n in (a, b)} | {port, "TIED"})
-    index = {node: k for k, node in enumerate(nodes)}
-    laplacian = np.zeros((len(nodes), len(nodes)))
-    for a, b, r in edges:
-        i, j = index[a], index[b]
-        laplacian[i, i] += 1 / r
-        laplacian[j, j] += 1 / r
-        laplacian[i, j] -= 1 / r
-        laplacian[j, i] -= 1 / r
-
-    # port grounded, one ampere into the tied terminals
-    keep = [k for k, node in enumerate(nodes) if node != port]
-    current = np.zeros(len(keep))
-    current[keep.index(index["TIED"])] = 1.0
-    volts = np.linalg.solve(laplacian[np.ix_(keep, keep)], current)
-    return volts[keep.index(index["TIED"])]
+    """Resistance from port to each target alone and to the targets tied together, through the resistors of
+    the port's net alone, so a finger's poly and contacts count and a device's channel does not."""
+    return extraction_split.resistance([edge for edge in resistors if net(edge[0]) == net(port)], [port], targets)
 
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else EXTRACTED
     resistors, groups, rfin_farads = read(path)
     gates = groups[("RFIN", "gates")]
-    fingers = sorted(resistance(resistors, "RFIN", [gate]) for gate in gates)
+    each, tied = resistance(resistors, "RFIN", gates)
+    fingers = sorted(each)
     print(f"fingers = {len(gates)}")
-    print(f"rfin_to_gates_ohm = {resistance(resistors, 'RFIN', gates):.2f}")
+    print(f"rfin_to_gates_ohm = {tied:.2f}")
     print(f"rfin_to_one_gate_ohm = {fingers[0]:.1f} to {fingers[-1]:.1f}")
     for (port, name), nodes in sorted(groups.items()):
         if name != "gates":
-            print(f"{port.lower()}_to_{name}_ohm = {resistance(resistors, port, nodes):.2f}")
+            print(f"{port.lower()}_to_{name}_ohm = {resistance(resistors, port, nodes)[1]:.2f}")
     print(f"rfin_wiring_ff = {rfin_farads * 1e15:.1f}")
 
 

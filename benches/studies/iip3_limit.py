@@ -43,9 +43,6 @@ NEGLIGIBLE = 1e-9
 CASCADE_DB = 1.0
 KNOBS = ("iref", "cg1", "sink", "level")
 
-# a two-tone run takes 10 to 25 minutes with other work on the machine, longer than the kit's default guard
-GUARD_SECONDS = 3600
-
 
 class StudyError(ValueError):
     pass
@@ -56,28 +53,12 @@ class StudyError(ValueError):
 def read_columns(path, names):
     """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error}") from error
-    header = ["time", *names]
-    if not lines or lines[0].split() != header:
-        raise StudyError(f"{path}: header is not {' '.join(header)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise StudyError(f"{path}:{number}: {len(fields)} columns, not {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise StudyError(f"{path}:{number}: cannot read {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise StudyError(f"{path}:{number}: not finite")
-        rows.append(row)
-    if not rows:
+        times, columns = iip3_fft.read_columns(path, names)
+    except iip3_fft.PostError as error:
+        raise StudyError(str(error)) from error
+    if not times:
         raise StudyError(f"{path}: no points")
-    table = np.array(rows)
-    return table[:, 0], {name: table[:, column] for column, name in enumerate(names, start=1)}
+    return np.array(times), {name: np.array(values) for name, values in columns.items()}
 
 
 def phasors(times, values, f1, f2, step):
@@ -259,7 +240,7 @@ def evaluate(job, reread=False):
     text = probe_nodes(text)
     if not reread:
         (run_folder / "run.sp").write_text(low_only(text) if bench == "iip3low" else text)
-        kit.run(run_folder / "run.sp", guard_seconds=GUARD_SECONDS)
+        kit.run(run_folder / "run.sp")
     if bench == "iip3low":
         found = low_figures(run_folder)
         found["split"] = folder_split(run_folder, ("low",))
