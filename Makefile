@@ -12,13 +12,14 @@ all: venv
 
 venv: .venv/bin/python $(HDL21_PYTHON)
 
+# .ci/venv-python picks the interpreter, and holds a PYTHON3 given to make to the same range
 .venv/bin/python: pyproject.toml
-	python3 -m venv .venv
-	.venv/bin/pip install --quiet $$(python3 -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+	python=$$(.ci/venv-python $(PYTHON3)) && $$python -m venv .venv
+	.venv/bin/pip install --quiet $$(.venv/bin/python -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 	touch $@
 
 $(HDL21_PYTHON): baflin/netlist/hdl21-requirements.txt
-	python3 -m venv .venv-hdl21
+	python=$$(.ci/venv-python $(PYTHON3)) && $$python -m venv .venv-hdl21
 	.venv-hdl21/bin/pip install --quiet -r baflin/netlist/hdl21-requirements.txt
 	touch $@
 

@@ -19,7 +19,7 @@ The project needs these tools of the machine, which no package registry serves: 
 
 PDK_ROOT must be set to the folder that holds sky130A. The project names no path of its own for it, and .ci/run stops at once (.ci/check-pdk) when the variable is unset or the folder has no sky130A.
 
-Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-hdl21` holds Hdl21 and sky130-hdl21 from baflin/netlist/hdl21-requirements.txt, apart from the rest because they pin pydantic 2.6.4.
+Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-hdl21` holds Hdl21 and sky130-hdl21 from baflin/netlist/hdl21-requirements.txt, apart from the rest because they pin pydantic 2.6.4. Both are made with Python 3.11 or 3.12, because hdl21 7.0.0 needs Python below 3.13. `make venv` takes the first of `python3`, `python3.12` and `python3.11` on PATH that is in that range, or only the one given as `PYTHON3` (for example `make venv PYTHON3=python3.12`), and stops with a message when there is none.
 
 ## Flow
 
