@@ -5,7 +5,7 @@ CELLS = lna_core buffers attenuator
 LAYOUT_CELLS = lna_core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout guard-ring ekv gmid acceptance hand size budget signoff test clean study-handover
+.PHONY: all venv netlist layout extract guard-ring ekv gmid switch acceptance hand size budget noise signoff test clean study-handover
 
 all: venv
 	$(MAKE) netlist layout signoff
@@ -30,6 +30,10 @@ netlist:
 layout:
 	$(foreach cell,$(LAYOUT_CELLS),$(PYTHON) -m baflin layout $(cell) &&) true
 
+# the extracted lna_core that the short benches and the noise model's test read
+extract:
+	signoff extract signoff/vglna.toml lna_core
+
 guard-ring:
 	$(PYTHON) -m baflin.layout.guard_ring build/gds/lna_core.gds --cell lna_core --devices ML1 ML2
 
@@ -40,6 +44,10 @@ ekv:
 # device tables against IC and the passives, swept in ngspice, written to baflin/data/gmid.json
 gmid:
 	$(PYTHON) -m baflin.gmid
+
+# on-resistance and noise of the closed Cn switches, swept in ngspice, written to baflin/data/switch.json
+switch:
+	$(PYTHON) -m baflin.switch
 
 # hand equations against ngspice on tests/cases, and the hand figures of doc/equations.md
 acceptance:
@@ -53,9 +61,13 @@ size:
 	$(PYTHON) -m baflin.sizing
 
 # short benches of the signal path at maximum gain at the seven corners, on the extracted input pair
-budget: netlist layout
-	signoff extract signoff/vglna.toml lna_core
+budget: netlist layout extract
 	$(PYTHON) -m baflin.short
+
+# hand model of the noise figure against ngspice's budget at ss_125 and tt_27, and what each lever can give
+noise: netlist layout
+	signoff extract signoff/vglna.toml lna_core
+	$(PYTHON) -m baflin.noise --levers
 
 signoff:
 	signoff run signoff/vglna.toml

@@ -73,8 +73,17 @@ def load_case(path):
 
 
 def case_cell(case):
-    """lna_core with the case's own sizes, through the design's own reader."""
-    described = json.loads((design.ROOT / "design" / "vglna.cells.json").read_text())
+    """lna_core with the case's own sizes, through the design's own reader.
+
+    A case may name a cell description of its own ("cells", from the project's root), for a case written
+    against an earlier form of the cell.
+    """
+    try:
+        described = json.loads((design.ROOT / case.get("cells", "design/vglna.cells.json")).read_text())
+    except (OSError, TypeError, json.JSONDecodeError) as error:
+        raise CaseError(f"{case.get('name')}: cannot read its cell description: {error}") from error
+    if "lna_core" not in described:
+        raise CaseError(f"{case.get('name')}: its cell description has no lna_core")
     with tempfile.TemporaryDirectory() as folder:
         cells_path = Path(folder) / "cells.json"
         cells_path.write_text(json.dumps({"lna_core": described["lna_core"]}))

@@ -11,8 +11,10 @@ RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p7
 # the kit refuses a wider nfet_03v3_nvt in one instance, so wide followers are repeated
 NVT_MAX_WIDTH = 100.0
 
-# res_high_po at the kit's typical section: one contact end (ohms) and the body per um of length
-HIGH_PO = {0.35: (589.99, 1112.41), 0.69: (389.90, 491.36), 1.41: (254.77, 230.05),
+# res_high_po at the kit's typical section: one contact end (ohms) and the body per um of length. The 0.35 and
+# 1.41 um entries are ngspice's own at 27 C (2 and 20 um long), because the section's formula read 7 % and 3 %
+# high there.
+HIGH_PO = {0.35: (963.2, 994.96), 0.69: (389.90, 491.36), 1.41: (277.89, 230.31),
            2.85: (130.36, 113.56), 5.73: (68.05, 56.46)}
 
 
@@ -25,16 +27,23 @@ def load(sizing_path=SIZING):
     sizing_path = Path(sizing_path)
     try:
         sizing = json.loads(sizing_path.read_text())
-        cells_path = ROOT / sizing["cells"]
-        cells = json.loads(cells_path.read_text())
-    except (OSError, KeyError, json.JSONDecodeError) as error:
+    except (OSError, json.JSONDecodeError) as error:
+        raise DesignError(f"cannot read the design description: {error}") from error
+    return merged(sizing, sizing_path.name), sizing
+
+
+def merged(sizing, source="the sizing"):
+    """Cell definitions with the sizes of a sizing already read merged in, keyed by cell name."""
+    try:
+        cells = json.loads((ROOT / sizing["cells"]).read_text())
+    except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
         raise DesignError(f"cannot read the design description: {error}") from error
 
-    merged = {}
+    found = {}
     for cell_name, cell in cells.items():
-        sizes = sizing["sizes"].get(cell_name)
+        sizes = sizing.get("sizes", {}).get(cell_name)
         if sizes is None:
-            raise DesignError(f"{cell_name}: no sizes in {sizing_path.name}")
+            raise DesignError(f"{cell_name}: no sizes in {source}")
         devices = {}
         for name, device in cell["devices"].items():
             if name not in sizes:
@@ -44,8 +53,8 @@ def load(sizing_path=SIZING):
         extra = set(sizes) - set(devices)
         if extra:
             raise DesignError(f"{cell_name}: sizes for unknown devices {sorted(extra)}")
-        merged[cell_name] = {"ports": cell["ports"], "devices": devices}
-    return merged, sizing
+        found[cell_name] = {"ports": cell["ports"], "devices": devices}
+    return found
 
 
 def check_device(cell_name, name, device):
@@ -99,11 +108,24 @@ def xhigh_po_ohms(w, l, temp=25.0):
     0.69 um for current crowding, and each end adds a head resistance. Both
     follow the kit's temperature coefficients about 25 C.
     """
-    width = w - 0.056 - 0.0672 * max(0.69 - w, 0.0)
+    width = xhigh_po_width(w)
     rise = temp - 25.0
     body = 2000.0 * (l - 0.0592) / width * (1 - 2.47e-3 * rise + 2.7e-6 * rise ** 2)
-    head = 188.2 / (width + 1.41) * (1 - 4.3e-4 * rise - 1.3e-5 * rise ** 2)
-    return body + 2 * head
+    return body + 2 * xhigh_po_head_ohms(w, temp)
+
+
+def xhigh_po_width(w):
+    return w - 0.056 - 0.0672 * max(0.69 - w, 0.0)
+
+
+def xhigh_po_head_ohms(w, temp=25.0):
+    """One head of a res_xhigh_po at the kit's typical section.
+
+    The kit writes the body as a resistor whose value is an expression of its own voltage, which ngspice
+    treats as noiseless, so in an ngspice noise analysis the two heads are the whole noise of the resistor.
+    """
+    rise = temp - 25.0
+    return 188.2 / (xhigh_po_width(w) + 1.41) * (1 - 4.3e-4 * rise - 1.3e-5 * rise ** 2)
 
 
 def high_po_ohms(w, l, temp=27.0):
@@ -111,6 +133,15 @@ def high_po_ohms(w, l, temp=27.0):
     end, per_um = HIGH_PO[w]
     rise = temp - 27.0
     return end + per_um * l * (1 + 0.514e-3 * rise + 0.122e-5 * rise ** 2)
+
+
+def resistor_ohms(device, temp=27.0):
+    """A described resistor of either kind at a temperature."""
+    if device["kind"] == "res_xhigh_po":
+        return xhigh_po_ohms(device["w"], device["l"], temp)
+    if device["kind"] == "res_high_po":
+        return high_po_ohms(device["w"], device["l"], temp)
+    raise DesignError(f"no resistance for the kind {device['kind']}")
 
 
 def high_po_length(w, ohms):

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from baflin import cases, design, ekv, equations
+from baflin import bias, cases, design, ekv, equations
 
 GRID = np.arange(470e6, 880e6 + 1, 10e6)
 SPOTS = (470e6, 550e6, 630e6, 700e6, 760e6, 800e6, 880e6)
@@ -39,13 +39,16 @@ def switch_on_ohms(device, vgs, corner):
 def input_parts(cell, bench, corner="tt_27", current=None):
     """Small-signal parts of lna_core from its described devices and the bench.
 
-    The pair's current is IREF times the mirror's W/L ratio, the same in ML1
-    and ML2, unless current is given (the mirror then scaled to suit). RB1
-    reaches AC ground through MR's 1/gm.
+    With the pair bias in the cell, the pair's current is the bias's hand figure and RB1 reaches AC ground
+    at NB, which MCB holds. A cell of the earlier form, whose MR is a diode on IREF, has IREF times the
+    mirror's W/L ratio, and RB1 reaches AC ground through MR's 1/gm. A given current overrides either.
     """
     devices = cell["devices"]
     ml1, ml2, mirror = devices["ML1"], devices["ML2"], devices["MR"]
-    if current is None:
+    biased = "MY" in devices
+    if current is None and biased:
+        current = bias.pair_current(devices, bench["iref"], corner)
+    elif current is None:
         ratio = (mos_size(ml1)[0] / mos_size(ml1)[1]) / (mos_size(mirror)[0] / mos_size(mirror)[1])
         current = bench["iref"] * ratio
 
@@ -59,7 +62,7 @@ def input_parts(cell, bench, corner="tt_27", current=None):
     temp = ekv.params(ml1["kind"], ml1["l"], corner)["temp"]
 
     def resistor(device):
-        return design.xhigh_po_ohms(device["w"], device["l"], temp)
+        return design.resistor_ohms(device, temp)
 
     switch = point(devices["MS1"], 1e-9)
     return {
@@ -69,7 +72,7 @@ def input_parts(cell, bench, corner="tt_27", current=None):
         "cc": mim(devices["CC"]),
         "cf": mim(devices["CF"]),
         "rf": resistor(devices["RF"]),
-        "rb1": resistor(devices["RB1"]) + 1 / point(mirror, bench["iref"])["gm"],
+        "rb1": resistor(devices["RB1"]) + (0.0 if biased else 1 / point(mirror, bench["iref"])["gm"]),
         "rb2": resistor(devices["RB2"]),
         "cn": [mim(devices["CN0"]), mim(devices["CN1"]), mim(devices["CN2"])],
         "r_switch": switch_on_ohms(devices["MS1"], bench["vdd"], corner),

@@ -26,6 +26,10 @@ FIGURES = {
            "sink2_margin_v", "sink3_margin_v", "sink4_margin_v"),
 }
 
+# lna_core's bias: the start-up pair are switches by design and MCB is a capacitor, so no margin is asked of them
+BIAS_LEFT_OUT = ("ML1", "ML2", "MS1", "MS2", "MCB")
+BIAS_SWITCHES = ("MU3", "MU4")
+
 # two-tone timing: 100 ns is one period of the 10 MHz spacing
 TONE_DBM = (-47.0, -42.0)
 STEP = 20e-12
@@ -104,6 +108,26 @@ def design_probes():
     return lines
 
 
+def bias_probes(cell):
+    """Probes of the pair current, the replica's two nodes and every bias transistor of the schematic lna_core.
+
+    Magic renumbers the devices of an extraction, so these read the schematic alone.
+    """
+    lines = ["let pair_ma = 1000 * @m.x1.xml1.msky130_fd_pr__nfet_01v8_lvt[id]", "let replica_v = v(x1.vr)",
+             "let target_v = v(x1.vq)"]
+    names = ["pair_ma", "replica_v", "target_v"]
+    for name, device in cell["devices"].items():
+        if device["kind"] not in design.MOS_KINDS or name in BIAS_LEFT_OUT:
+            continue
+        point = f"@m.x1.x{name.lower()}.m{design.model_name(device)}"
+        lines += [f"let {name.lower()}_ua = 1e6 * abs({point}[id])"]
+        names.append(f"{name.lower()}_ua")
+        if name not in BIAS_SWITCHES:
+            lines += [f"let {name.lower()}_margin_v = abs({point}[vds]) - abs({point}[vdsat])"]
+            names.append(f"{name.lower()}_margin_v")
+    return lines + [f"echo \"{name} = $&{name}\"" for name in names], tuple(names)
+
+
 def header(corner, cells, corners_path=kit.LIMITS):
     """Models, temperature and supply of one corner, and the cells' netlists."""
     found = kit.corners(corners_path)
@@ -121,11 +145,13 @@ def header(corner, cells, corners_path=kit.LIMITS):
 # Rendering and running
 
 def render(bench, title, head, source, dut, vdd=1.2, probes=()):
-    if bench not in FIGURES:
+    if bench not in FIGURES and bench != "bias":
         raise BenchError(f"no bench {bench}")
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
-    return env.get_template(f"{bench}.sp.j2").render(
+    # the bias bench is the dc bench with the bias's own probes
+    template = "dc" if bench == "bias" else bench
+    return env.get_template(f"{template}.sp.j2").render(
         title=title, header=head, source=source, dut=dut, vdd=vdd, probes=list(probes),
         tone_low=f"{emf_volts(TONE_DBM[0]):.6g}", tone_high=f"{emf_volts(TONE_DBM[1]):.6g}",
         step=f"{STEP:g}", settle=f"{SETTLE:g}", stop=f"{SETTLE + WINDOW:g}",
@@ -157,13 +183,19 @@ def design_figures(corner, benches, cells, sizing, folder, label, corners_path=k
     head = header(corner, cells, corners_path)
     found = {}
     for bench in benches:
+        probes, names = (design_probes(), FIGURES["dc"]) if bench == "dc" else ((), None)
+        if bench == "bias":
+            extra, extra_names = bias_probes(design.merged(sizing)["lna_core"])
+            probes, names = design_probes() + extra, FIGURES["dc"] + extra_names
         text = render(bench, f"{bench} short bench, {label}, {corner}", head, design_source(sizing), design_dut(sizing),
-                      vdd=kit.corners(corners_path)[corner]["vdd"], probes=design_probes() if bench == "dc" else ())
-        found.update(run(bench, Path(folder) / bench, text))
+                      vdd=kit.corners(corners_path)[corner]["vdd"], probes=probes)
+        found.update(run(bench, Path(folder) / bench, text, names))
     return found
 
 
 def design_run(corner, bench, schematic=False, sizing_path=design.SIZING, build=BUILD, corners_path=kit.LIMITS):
+    if bench == "bias" and not schematic:
+        raise BenchError("the bias bench reads the schematic lna_core; run it with --schematic")
     _, sizing = design.load(sizing_path)
     core = NETLISTS / "lna_core.spice" if schematic else EXTRACTED
     view = "schematic" if schematic else "extracted"

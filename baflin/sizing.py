@@ -1,13 +1,14 @@
 """First sizing of the signal path at maximum gain.
 
-The pair's current comes from the current budget and its mirror is one of ML1's own fingers, so the
-mirror tracks ML1 over process. Lg comes from the hand match and the ladders' R from the hand equations.
-The rest is set on the extracted cell with the back end in place. Each Cn round lays lna_core out,
-extracts it, finds the deepest S11 of each setting and moves the setting's capacitance onto its
-target. Rf steps down from the hand match's value until the bands meet S11 at every corner. The level
-diode MV puts MB1's source midway between the two saturation edges at tt_27, and MB1 is the most
-instances that keep S21 at its aim at every corner. A change of MB1 moves the load on LNAOUT, so all
-of it is set again until MB1 settles.
+ML1's fingers come from the current budget, and the pair's bias replicates a few of them with the same share
+of ML2, so the replica runs at the pair's own densities. The bias's reference keeps the pair where the first
+sizing had it at tt_27 and takes the largest slope with temperature that the supply at 125 C allows. Lg comes
+from the hand match and the ladders' R from the hand equations. The rest is set on the extracted cell with the
+back end in place. Each Cn round lays lna_core out, extracts it, finds the deepest S11 of each setting and
+moves the setting's capacitance onto its target. Rf steps down from the hand match's value until the bands
+meet S11 at every corner. The level diode MV puts MB1's source midway between the two saturation edges at
+tt_27, and MB1 is the most instances that keep S21 at its aim at every corner. A change of MB1 moves the load
+on LNAOUT, so all of it is set again until MB1 settles.
 """
 import argparse
 import copy
@@ -19,7 +20,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 from baflin import design, ekv, equations, gmid, hand, kit, match, short
 from baflin.netlist import spice
@@ -34,15 +34,38 @@ PAIR_CURRENT = 1.6e-3
 SINK_CURRENT = 3.0e-3
 SINK_RATIO = 60
 
-# The three settings share 460 to 900 MHz in equal steps of log frequency, each centred on its target.
-# The span reaches past the band because the ff corners pull the high setting's upper edge below 880 MHz.
-# A lower low setting costs NF at 500 MHz, because it puts more Cn on the gate.
-EDGES_MHZ = [460.0 * (900.0 / 460.0) ** (step / 3) for step in range(4)]
+# The pair's bias. The kit's corner models shift a device's threshold by an amount that grows as its total
+# width shrinks, so a one-finger MR read 12 % off ML1 at ss and ff at -40 C; four fingers keep it within 3 %.
+REPLICA_FINGERS = 4
+# MRQ carries the reference at a quarter of MRP's width, so MRP and MR carry four times the reference
+REPLICA_SCALE = 4
+# The first sizing's pair current at tt_27. The bias keeps it and sets only the slope with temperature.
+PAIR_TYPICAL = 1.26e-3
+# the supply aim less the ACC's share, at the worst 125 C corner
+SUPPLY_AIM_MA = 5.5
+ACC_MA = 0.4
+REFERENCE_CORNERS = ("tt_27", "tt_125", "ss_125", "ff_125")
+REFERENCE_ROUNDS = 8
+REFERENCE_TOLERANCE = 0.005
+SUPPLY_TOLERANCE_MA = 0.01
+REFERENCE_FINGER_MIN = 0.42
+# a 10 nm step of MI's width moves the pair by about 0.5 %, so widths keep Magic's 5 nm grid
+GRID_UM = 0.005
+# the 1.14 V crossings, where the bias has least headroom
+LOW_SUPPLY_CORNERS = ("ss_m40_vdd_low", "ff_125_vdd_low")
+
+# The three settings share 450 to 900 MHz in equal steps of log frequency, each centred on its target. The span
+# reaches past the band because the ff corners pull the low setting's lower edge above 470 MHz and the high
+# setting's upper edge below 880 MHz. A lower low setting costs NF at 500 MHz, because it puts more Cn on the gate.
+EDGES_MHZ = [450.0 * (900.0 / 450.0) ** (step / 3) for step in range(4)]
 TARGET_MHZ = {setting: math.sqrt(low * high) for setting, low, high in zip(match.SETTINGS, EDGES_MHZ, EDGES_MHZ[1:])}
 HAND_TARGET_DB = -13.0
 ROUNDS = 5
 TOLERANCE_MHZ = 10.0
+LOOK_SWEEP = "ac lin 42 470meg 880meg"
+WIDE_SWEEP = "ac lin 81 400meg 1200meg"
 BOND_HENRY = 1e-9
+# Rf is res_high_po, because ngspice gives the body of a res_xhigh_po no noise and would leave Rf's out of NF
 RF_WIDTH = 1.41
 # Rf steps down from the hand match's value until the extracted bands meet S11 with this margin
 RF_STEP_OHMS = 200.0
@@ -50,6 +73,7 @@ RF_MIN_OHMS = 1000.0
 S11_AIM_DB = -10.5
 MIM_DENSITY = 2e-15
 MIM_SIDE_MAX = 30.0
+MIM_SIDE_MIN = 2.0
 
 # back end at maximum gain
 S21_AIM_DB = 13.0
@@ -75,12 +99,21 @@ class SizingError(ValueError):
 # Rules
 
 def pair(sizes, iref):
-    """ML1's finger count from the pair's current, and MR as one finger of ML1."""
-    ml1 = sizes["ML1"]
+    """ML1's finger count from the pair's current at IREF's density, and the replica of the pair.
+
+    MR is REPLICA_FINGERS of ML1's fingers and MRP the same share of ML2, so the replica runs at the pair's
+    own densities and MRP's drain sits at LNAOUT's level. MRQ is MRP over REPLICA_SCALE.
+    """
+    ml1, ml2 = sizes["ML1"], sizes["ML2"]
     fingers = round(PAIR_CURRENT / iref)
-    if fingers < 1:
-        raise SizingError(f"IREF of {iref * 1e6:g} uA is more than the pair's {PAIR_CURRENT * 1e3:g} mA")
-    return {"ML1": dict(ml1, nf=fingers), "MR": {"w": ml1["w"], "l": ml1["l"], "nf": 1}}
+    if fingers < REPLICA_FINGERS:
+        raise SizingError(f"IREF of {iref * 1e6:g} uA leaves the pair's {PAIR_CURRENT * 1e3:g} mA fewer fingers "
+                          f"than the replica's {REPLICA_FINGERS}")
+    # MRP is REPLICA_SCALE fingers of MRQ, so the narrow-width effect of MRQ's finger is in both
+    finger = round(ml2["w"] * ml2["nf"] * REPLICA_FINGERS / fingers / REPLICA_SCALE, 3)
+    return {"ML1": dict(ml1, nf=fingers), "MR": {"w": ml1["w"], "l": ml1["l"], "nf": REPLICA_FINGERS},
+            "MRP": {"w": finger, "l": ml2["l"], "nf": REPLICA_SCALE},
+            "MRQ": {"w": finger, "l": ml2["l"], "nf": 1}}
 
 
 def sink_mirror(sizes):
@@ -103,7 +136,7 @@ def mim(farads):
         if side <= MIM_SIDE_MAX:
             break
         count += 1
-    if side < 2.0:
+    if side < MIM_SIDE_MIN:
         raise SizingError(f"{farads * 1e12:.3f} pF needs a MIM side under 2 um")
     side = round(side, 2)
     return {"w": side, "l": side, "count": count} if count > 1 else {"w": side, "l": side}
@@ -114,8 +147,11 @@ def mim_value(size):
 
 
 def feedback_length(ohms):
-    """Length of the res_xhigh_po feedback resistor that gives these ohms at 27 C."""
-    return round(brentq(lambda length: design.xhigh_po_ohms(RF_WIDTH, length) - ohms, 0.5, 100.0), 2)
+    """Length of the res_high_po feedback resistor that gives these ohms at 27 C."""
+    length = round(design.high_po_length(RF_WIDTH, ohms), 2)
+    if length < 0.5:
+        raise SizingError(f"Rf of {ohms:.0f} ohm needs a res_high_po shorter than 0.5 um")
+    return length
 
 
 def corrected_totals(totals, measured_mhz, lg):
@@ -125,13 +161,21 @@ def corrected_totals(totals, measured_mhz, lg):
     is 1 / (w^2 L), and a move from f to the target needs that capacitance times (f / target)^2 - 1.
     """
     inductance = lg + BOND_HENRY
-    found = []
+    found, fixed = [], []
     for setting, total in zip(match.SETTINGS, totals):
         frequency = measured_mhz[setting] * 1e6
         node = 1 / ((2 * math.pi * frequency) ** 2 * inductance)
         found.append(total + node * ((measured_mhz[setting] / TARGET_MHZ[setting]) ** 2 - 1))
-    if not found[0] >= found[1] >= found[2] > 0:
-        raise SizingError(f"the settings' capacitances are out of order: {[value * 1e12 for value in found]} pF")
+        fixed.append(node - total)
+
+    # each setting's own step, high first, must be a MIM the kit can draw
+    least = design.mim_farads(MIM_SIDE_MIN, MIM_SIDE_MIN)
+    for setting, name, step in zip(reversed(match.SETTINGS), ("CN0", "CN1", "CN2"), match.steps_from_settings(found)):
+        if step < least:
+            why = (f"RFIN already holds {fixed[2] * 1e12:.3f} pF besides Cn" if setting == "high" else
+                   f"its target needs only {step * 1e12:.3f} pF more than the {match.SETTINGS[match.SETTINGS.index(setting) + 1]} setting")
+            raise SizingError(f"the {setting} setting cannot reach {TARGET_MHZ[setting]:.0f} MHz: {name} would be "
+                              f"{step * 1e12:.3f} pF, less than the least MIM of {least * 1e12:.3f} pF, because {why}")
     return found
 
 
@@ -198,15 +242,16 @@ def ladder_sizes(attenuator, ohms):
     return {name: dict(device, w=LADDER_WIDTH, l=lengths[name[:3]]) for name, device in attenuator.items()}
 
 
-def back_end_figures(sized, folder, corners, benches, label, jobs=JOBS):
-    """Short benches at each corner on the extracted lna_core, with the sizing's own buffers and attenuator."""
+def back_end_figures(sized, folder, corners, benches, label, jobs=JOBS, schematic=False, corners_path=kit.LIMITS):
+    """Short benches at each corner on the extracted lna_core, or its schematic, with the sizing's own buffers and
+    attenuator."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "sizing.json"
     path.write_text(json.dumps(sized, indent=2) + "\n")
     cells, _ = design.load(path)
-    netlists = []
-    for cell in ("buffers", "attenuator"):
+    netlists = [] if schematic else [short.EXTRACTED]
+    for cell in ("lna_core", "buffers", "attenuator") if schematic else ("buffers", "attenuator"):
         netlist = folder / f"{cell}.spice"
         netlist.write_text(spice.cell_text(cell, cells[cell]))
         netlists.append(netlist)
@@ -214,7 +259,7 @@ def back_end_figures(sized, folder, corners, benches, label, jobs=JOBS):
     benches = (benches,) if isinstance(benches, str) else tuple(benches)
 
     def figures(corner):
-        return short.design_figures(corner, benches, [short.EXTRACTED, *netlists], sized, folder / corner, label)
+        return short.design_figures(corner, benches, netlists, sized, folder / corner, label, corners_path)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(zip(corners, pool.map(figures, corners)))
@@ -289,6 +334,82 @@ def follower_level(sized, folder, corners, log=print):
     raise SizingError(f"the follower level does not settle in {LEVEL_ROUNDS} rounds")
 
 
+# The pair's bias
+
+def hottest(found):
+    """The corner other than tt_27 with the largest supply."""
+    return max((corner for corner in found if corner != "tt_27"), key=lambda corner: found[corner]["idd_ma"])
+
+
+def reference_widths(sized, found):
+    """MO's and MI's widths that put the pair at PAIR_TYPICAL at tt_27 and the worst supply on its aim.
+
+    Around the present widths MY's current moves with MO's width by MO's current per um and against MI's by
+    MI's, and the pair, the replica and MRQ follow MY. MO's own current adds to the supply. The two conditions
+    are solved on that linear model at tt_27 and at the corner of the largest supply.
+    """
+    core = sized["sizes"]["lna_core"]
+    mo, mi = core["MO"], core["MI"]
+    width_mo, width_mi = mo["w"] * mo["nf"], mi["w"] * mi["nf"]
+    typical, hot = found["tt_27"], found[hottest(found)]
+
+    # rows in uA of pair and of supply per um of MO and of MI
+    pair_gain = 1000 * typical["pair_ma"] / typical["my_ua"]
+    follow = (1000 * hot["pair_ma"] + hot["mr_ua"] + hot["mrq_ua"]) / hot["my_ua"]
+    per_mo, per_mi = hot["mo_ua"] / width_mo, hot["mi_ua"] / width_mi
+    rows = [[pair_gain * typical["mo_ua"] / width_mo, -pair_gain * typical["mi_ua"] / width_mi],
+            [(follow + 1) * per_mo, -follow * per_mi]]
+    wanted = [1e6 * PAIR_TYPICAL - 1000 * typical["pair_ma"], 1000 * (SUPPLY_AIM_MA - ACC_MA - hot["idd_ma"])]
+    try:
+        change_mo, change_mi = np.linalg.solve(np.array(rows), np.array(wanted))
+    except np.linalg.LinAlgError:
+        raise SizingError("the reference's widths have no solution on the linear model") from None
+    width_mo, width_mi = width_mo + change_mo, width_mi + change_mi
+    if width_mo / mo["nf"] < REFERENCE_FINGER_MIN or width_mi / mi["nf"] < REFERENCE_FINGER_MIN:
+        raise SizingError(f"the reference needs MO of {width_mo:.2f} um and MI of {width_mi:.2f} um, below the "
+                          f"kit's {REFERENCE_FINGER_MIN} um finger")
+    return {"MO": dict(mo, w=on_grid(width_mo / mo["nf"])), "MI": dict(mi, w=on_grid(width_mi / mi["nf"]))}
+
+
+def on_grid(value):
+    return round(math.floor(value / GRID_UM + 0.5) * GRID_UM, 3)
+
+
+def reference(sized, folder, log=print):
+    """Rounds of the bias bench on the schematic lna_core until the pair and the worst supply sit on their aims.
+
+    The pair current at tt_27 stays where the first sizing had it, and the slope with temperature is the largest
+    that keeps the worst 125 C supply, with the ACC's share added, at SUPPLY_AIM_MA.
+    """
+    for round_number in range(1, REFERENCE_ROUNDS + 1):
+        found = back_end_figures(sized, Path(folder) / f"reference{round_number}", list(REFERENCE_CORNERS), "bias",
+                                 "pair bias", schematic=True)
+        hot = hottest(found)
+        pair_error = found["tt_27"]["pair_ma"] / (1e3 * PAIR_TYPICAL) - 1
+        supply = found[hot]["idd_ma"] + ACC_MA
+        log(f"reference round {round_number}: pair {found['tt_27']['pair_ma']:.3f} mA at tt_27, supply with the "
+            f"ACC {supply:.3f} mA at {hot}")
+        if abs(pair_error) <= REFERENCE_TOLERANCE and abs(supply - SUPPLY_AIM_MA) <= SUPPLY_TOLERANCE_MA:
+            return found
+        sized["sizes"]["lna_core"].update(reference_widths(sized, found))
+    raise SizingError(f"the reference does not settle in {REFERENCE_ROUNDS} rounds")
+
+
+def bias_margins(sized, folder):
+    """(margin, device, corner) of the bias transistor with least saturation margin over the seven corners and the
+    two 1.14 V crossings, from the bias bench on the schematic lna_core."""
+    found = back_end_figures(sized, Path(folder) / "margins", list(kit.corners()), "bias", "pair bias",
+                             schematic=True)
+    found.update(back_end_figures(sized, Path(folder) / "margins", list(LOW_SUPPLY_CORNERS), "bias", "pair bias",
+                                  schematic=True, corners_path=short.CROSSINGS))
+    least = min(((value, name[:-len("_margin_v")].upper(), corner) for corner, figures in found.items()
+                 for name, value in figures.items() if name.endswith("_margin_v") and not name.startswith(
+                     ("sink", "follower"))), key=lambda item: item[0])
+    if least[0] < 0:
+        raise SizingError(f"{least[1]} is out of saturation by {-least[0] * 1000:.0f} mV at {least[2]}")
+    return least, found
+
+
 # Hand match
 
 def hand_match(cell, bench):
@@ -330,8 +451,13 @@ def look(sizing, folder):
                 "X2 VDD VSS LNAOUT IBIAS IB1 IB2 IB3 IB4 RFOUT OUT2 OUT3 OUT4 buffers",
                 "X3 VSS OUT2 OUT3 OUT4 RFOUT attenuator", "RLOAD RFOUT VSS 50"]
     lines = []
+    swept = False
     for line in LOOK.read_text().splitlines():
-        if line.startswith("CLOAD"):
+        if line.strip() == LOOK_SWEEP:
+            # a wider sweep, so that a setting far off its target still shows its deepest point
+            lines.append(line.replace(LOOK_SWEEP, WIDE_SWEEP))
+            swept = True
+        elif line.startswith("CLOAD"):
             lines += back_end
         elif line.startswith("LG "):
             lines.append(f"LG LGIN LGR {bench['lg_nh']:g}n")
@@ -341,6 +467,8 @@ def look(sizing, folder):
             lines.append(f"IREF VDD IREF {bench['iref_ua']:g}u")
         else:
             lines.append(line)
+    if not swept:
+        raise SizingError(f"lna_core_look has no line {LOOK_SWEEP!r} to widen")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
@@ -436,12 +564,23 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
     core.update(pair(core, bench["iref_ua"] * 1e-6))
     sized["sizes"]["buffers"].update(sink_mirror(sized["sizes"]["buffers"]))
 
-    # hand match on the new pair
+    # the pair's bias, on the schematic, before anything is laid out
+    build_folder = Path(build_folder)
+    reference(sized, build_folder / "bias", log)
+    (least, device, corner), _ = bias_margins(sized, build_folder / "bias")
+    log(f"bias: least saturation margin {least * 1000:.0f} mV, {device} at {corner}")
+
+    # hand match on the new pair, unless the levers were chosen together (python -m baflin.levers), whose Lg
+    # stays and whose Rf is the ceiling
     trial = {**cells["lna_core"], "devices": {name: {**cells["lna_core"]["devices"][name], **core[name]}
                                                for name in cells["lna_core"]["devices"]}}
     best = hand_match(trial, bench)
-    bench["lg_nh"] = round(best["lg"] * 1e9, 1)
-    incoming_rf = design.xhigh_po_ohms(core["RF"]["w"], core["RF"]["l"]) if core["RF"].get("w") == RF_WIDTH else None
+    if "levers" in sized:
+        best = dict(best, rf=sized["levers"]["rf_ohms"])
+        log(f"levers: Lg {bench['lg_nh']:g} nH and Rf up to {best['rf']:.0f} ohm as chosen together")
+    else:
+        bench["lg_nh"] = round(best["lg"] * 1e9, 1)
+    incoming_rf = design.high_po_ohms(core["RF"]["w"], core["RF"]["l"]) if core["RF"].get("w") == RF_WIDTH else None
     log(f"hand match: Lg {bench['lg_nh']:g} nH, Rf {best['rf']:.0f} ohm, "
         f"settings {'/'.join(f'{value * 1e12:.3f}' for value in best['setting_totals'])} pF")
 
@@ -454,7 +593,6 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
         totals = list(best["setting_totals"])
 
     # back end and Cn until MB1 settles
-    build_folder = Path(build_folder)
     build_folder.mkdir(parents=True, exist_ok=True)
     corners = list(kit.corners())
     for settle in range(1, SETTLE_PASSES + 1):
@@ -464,7 +602,7 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
         log(f"ladders: R {ohms:g} ohm with MB1 as {followers[0]['instances']}")
         sized, totals = feedback(sized, totals, best["rf"], incoming_rf, build_folder / f"pass{settle}", corners,
                                  rounds, log)
-        incoming_rf = design.xhigh_po_ohms(RF_WIDTH, sized["sizes"]["lna_core"]["RF"]["l"])
+        incoming_rf = design.high_po_ohms(RF_WIDTH, sized["sizes"]["lna_core"]["RF"]["l"])
         follower_level(sized, build_folder / f"pass{settle}", corners, log)
         count = follower_count(sized, build_folder / f"pass{settle}", corners, log)
         if count == followers[0]["instances"]:
@@ -473,9 +611,10 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
     else:
         raise SizingError(f"MB1 does not settle in {SETTLE_PASSES} passes")
 
-    sized["source"] = f"written by {GENERATOR}: pair and mirror from the current budget, Lg from the hand match, " \
-                      f"the ladders' R from the hand equations, Cn set on the extracted lna_core at tt_27, Rf on " \
-                      f"S11 and MB1 on S21 at the seven corners, MV on the follower's headroom"
+    sized["source"] = f"written by {GENERATOR}: pair and its replica from the current budget, the bias's " \
+                      f"reference on the pair at tt_27 and the supply at 125 C, Lg from the hand match, the ladders' " \
+                      f"R from the hand equations, Cn set on the extracted lna_core at tt_27, Rf on S11 and MB1 on " \
+                      f"S21 at the seven corners, MV on the follower's headroom"
     text = json.dumps(sized, indent=2) + "\n"
     if out is not None:
         Path(out).write_text(text)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan lists twenty-one findings against Baflin
+The design review of the plan lists twenty-six findings against Baflin
 architecture, and the plan was changed for each of them. This file keeps every
 finding as it stands in this project, with the test or run that covers it here.
 Only the input pair cell ``lna_core`` is laid out so far, and the followers
@@ -297,6 +297,101 @@ Findings
        run with ideal sources, narrows the spread to 3.4 dB but is not built
        in the block yet. The row stays open with its attempts recorded under
        "Open rows and attempts".
+   * - 22
+     - The noise was said to grow as T squared at a constant current, so a
+       PTAT bias was credited with three times its worth
+     - high
+     - The mirror read LNAOUT, so the pair current already rose 1.04 to
+       1.38 mA at ss from -40 to 125 C and ML1's gm fell only 15 to 17 %.
+     - Each channel's share is 4kT times the noise factor over gm, read from
+       the tables at each corner's own current. The PTAT reference is a tilt
+       of gm worth about 0.3 dB at 125 C.
+     - Covered. baflin/noise.py is that hand model, held to ngspice's budget
+       at ss_125 and tt_27 by tests/test_noise.py (total within 0.5 dB, the
+       three largest shares within 30 %). The built bias is worth about
+       0.2 dB at 125 C on the extraction (Signal path at maximum gain,
+       "Open rows and attempts").
+   * - 23
+     - A schematic with estimated parasitics cannot carry margins that the
+       optimiser drives to zero
+     - high
+     - Extraction moves NF 0.7 to 0.8 dB and S21 1.2 to 1.6 dB at 125 C.
+     - The optimiser's loop closes on extraction.
+     - Not covered yet; the optimiser comes later. The lever search
+       (python -m baflin.levers) already measures its best hand predictions
+       on the extraction. There the hand model put RFIN's fixed capacitance
+       low for a wider ML2 and wider switches, so points it kept failed Cn or
+       S11 once laid out, as this finding says.
+   * - 24
+     - A PTAT reference on a mirror that reads LNAOUT, with a wider ML2,
+       breaks the supply row at ff and 125 C
+     - medium
+     - The PTAT step, the ACC's 0.4 mA and the reference give 5.4 to 5.5 mA
+       at ff and 125 C, and a 500 um ML2 with the mirror error 6.1 to 6.4 mA.
+     - MR sees a replica of ML1's drain voltage, and the slope is sized
+       against the supply at 125 C.
+     - Covered. The bias's replica holds MR's drain on LNAOUT's level, and
+       the sizing takes the largest slope at which the worst 125 C supply
+       with the ACC's 0.4 mA is 5.5 mA (lna_core page, "Pair bias"). The
+       worst corner is ss and 125 C here, not ff. The bias bench checks every
+       bias transistor's saturation at the seven corners and both 1.14 V
+       crossings.
+   * - 25
+     - The optimiser at maximum gain before the ACC hides the gain range and
+       the load that isolation puts on LNAOUT
+     - high
+     - Six MB1 instances bring the idle feedthrough floor to about 24 dB.
+     - The ACC comes before the optimiser.
+     - Not covered yet; the ACC is the next issue (baflin:cells:acc).
+   * - 26
+     - The IIP3 row cannot be afforded inside the optimiser or in CI as
+       planned
+     - medium
+     - A two-tone run on the extracted pair takes 10 to 30 min a corner.
+     - IIP3 from the equations' split inside the optimiser, and a reduced
+       extraction for sign-off.
+     - Not covered yet; the optimiser and the sign-off iip3 bench come later.
+
+Changes made in this project
+----------------------------
+
+These departures from the plan were made while the pair's bias was built.
+Each was checked by the run that the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 37 30
+
+   * - No.
+     - Change
+     - Reason
+     - Checked by
+   * - 1
+     - Rf is res_high_po, not res_xhigh_po.
+     - ngspice gives the body of a res_xhigh_po no noise, only its two
+       heads, so every bench left Rf's noise out of NF (about 0.2 dB at
+       ss_125 by the hand model). res_high_po is noisy throughout in ngspice
+       and keeps its temperature coefficient there.
+     - A noise run of a 2.95 kOhm res_high_po gave 4kTR within 0.1 %, and a
+       res_xhigh_po of the same value only its heads' share. The bias
+       resistors RB1, RB2 and RG1 to RG4 stay res_xhigh_po, because CF, CC,
+       CG and NB isolate them at 500 MHz.
+   * - 2
+     - The pair bias adds a level-shifted nfet amplifier, four replica
+       fingers and a MOS capacitor to the plan's "replica of ML1's drain
+       voltage".
+     - A pfet amplifier fed at LNAOUT's level had no room for its tail at ss
+       and -40 C and for its output at 125 C. A one-finger replica read ML1
+       12 % off at ss and ff at -40 C, because the kit shifts a narrow
+       device's threshold more.
+     - The bias bench at the seven corners and both 1.14 V crossings, and the
+       loop and start-up runs of the lna_core page ("Pair bias").
+   * - 3
+     - The Cn targets span 450 to 900 MHz, not 460 to 900 MHz.
+     - With the hotter pair the low setting's match at ff and 125 C is
+       shallow, and no Rf met S11 of -10.5 dB there with the 460 MHz edge.
+     - make size converges with the 450 MHz edge (Signal path at maximum
+       gain, "First sizing").
 
 Cases from the second reading of the plan
 -----------------------------------------

@@ -1,9 +1,9 @@
 import importlib.util
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from baflin import extraction
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "tests" / "cases" / "extraction_split_cell.spice"
@@ -92,71 +92,36 @@ def test_a_cell_without_its_ends_fails():
 
 def test_roles_and_resistance_to_the_gates():
     text = CELL.read_text()
-    roles = split.devices(text)
+    roles = extraction.devices(text)
     assert [roles[name]["role"] for name in ("X0", "X1", "X2", "X3", "X4")] == ["ML1", "ML1", "ML2", "MS", "MIM"]
-    path = {entry[0]: entry for entry in split.paths(text)}["RFIN port to ML1 gates"]
-    resistors = [(a, b, ohms) for _, a, b, ohms in split.parasitic_resistors(text) if a.startswith("RFIN")]
-    each, tied = split.resistance(resistors, path[2], path[3])
+    path = {entry[0]: entry for entry in extraction.paths(text)}["RFIN port to ML1 gates"]
+    resistors = [(a, b, ohms) for _, a, b, ohms in extraction.parasitic_resistors(text) if a.startswith("RFIN")]
+    each, tied = extraction.resistance(resistors, path[2], path[3])
     assert each == pytest.approx([30.0, 30.0])
     assert tied == pytest.approx(20.0)
 
 
-# Noise contributions
-
-PRINTED = """frequency = 5.0000000e+08
-gain_squared = 4.0000000e+00
-inoise_spectrum = 1.0000000e-18
-onoise.m.x1.x0.msky130_fd_pr__nfet_01v8_lvt = 3.0000000e-18
-onoise.m.x1.x0.msky130_fd_pr__nfet_01v8_lvt.id = 2.9000000e-18
-onoise.m.x1.x0.msky130_fd_pr__nfet_01v8_lvt.1overf = 1.0000000e-19
-onoise_r.x1.rw0 = 1.0000000e-18
-onoise_r.x1.rw0_thermal = 1.0000000e-18
-onoise_r.x1.rw0_1overf = 0.0000000e+00
-onoise_spectrum = 4.0000000e-18
-"""
+BIAS_LINES = [
+    "X5 ng__a_1_1t0 ng__a_1_1t1 VSS__label3xt0 VSS__label3xt0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1",
+    "X6 VDD__label0xt0 pg__a_2_2t0 ref__a_3_3t0 VDD__label0xt0 sky130_fd_pr__pfet_01v8_lvt w=8 l=1",
+    "X7 RFIN__label1xt0 nb__a_4_4t0 VSS__label3xt0 sky130_fd_pr__res_xhigh_po_0p35 l=10",
+    "X8 ns__a_5_5t0 VSS__label3xt0 VSS__label3xt0 sky130_fd_pr__res_high_po_0p35 l=10",
+    "X9 LNAOUT__label4xt0 fb__a_6_6t0 VSS__label3xt0 sky130_fd_pr__res_high_po_1p41 l=11.82",
+]
 
 
-def test_contributions_keep_device_totals():
-    generators, total, gain_squared, parts = split.contributions(PRINTED)
-    assert set(generators) == {"onoise.m.x1.x0.msky130_fd_pr__nfet_01v8_lvt", "onoise_r.x1.rw0"}
-    assert parts["onoise.m.x1.x0.msky130_fd_pr__nfet_01v8_lvt"] == {"id": 2.9e-18, "1overf": 1e-19}
-    assert total == 4e-18 and gain_squared == 4.0
+def test_bias_devices_rb1_by_its_rfin_end_and_rf_of_either_kind():
+    text = CELL.read_text().replace(".ends lna_core", "\n".join([*BIAS_LINES, ".ends lna_core"]))
+    roles = extraction.devices(text)
+    assert [roles[name]["role"] for name in ("X5", "X6", "X7", "X8", "X9")] == ["bias", "bias", "RB1", "bias", "RF"]
 
 
-@pytest.mark.parametrize("broken", [
-    PRINTED.replace("onoise_spectrum = 4.0000000e-18\n", ""),
-    PRINTED.replace("gain_squared = 4.0000000e+00\n", ""),
-    PRINTED.replace("onoise_r.x1.rw0 = 1.0000000e-18", "onoise_r.x1.rw0 = 1.0e-18 V^2/Hz"),
-    PRINTED.replace("onoise_r.x1.rw0 = 1.0000000e-18", "onoise_r.x1.rw0 = nan"),
-    PRINTED.replace("onoise_spectrum = 4.0000000e-18", "onoise_spectrum = 5.0000000e-18"),
-    "",
+@pytest.mark.parametrize("line", [
+    "X9 VDD__label0xt0 LNAOUT__label4xt0 ref__a_3_3t0 VDD__label0xt0 sky130_fd_pr__pfet_01v8_lvt w=8 l=1",
+    "X9 ng__a_1_1t0 nb__a_4_4t0 VSS__label3xt0 sky130_fd_pr__res_xhigh_po_0p35 l=10",
+    "X9 ng__a_1_1t0 nb__a_4_4t0 VSS__label3xt0 sky130_fd_pr__res_generic_po l=10",
 ])
-def test_broken_contributions_fail(broken):
-    with pytest.raises(split.SplitError):
-        split.contributions(broken)
-
-
-def test_labels_of_generators():
-    text = CELL.read_text()
-    roles = split.devices(text)
-    groups = {name: split.group_of(first) for name, first, _, _ in split.parasitic_resistors(text)}
-    assert split.label("onoise.m.x1.x0.msky130_fd_pr__nfet_01v8_lvt", roles, groups) == "ML1"
-    assert split.label("onoise_r.x1.rw7", roles, groups) == "parasitic R on cn"
-    assert split.label("onoise_rlg", roles, groups) == "Lg loss resistor"
-    for unknown in ("onoise_r.x1.rw99", "onoise.m.x1.x9.msky130_fd_pr__nfet_01v8_lvt", "onoise_rsomething"):
-        with pytest.raises(split.SplitError):
-            split.label(unknown, roles, groups)
-
-
-def test_ngspice_prints_contributions_that_sum(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    deck = "contributions of two resistors\nVS EMF 0 dc 0 ac 1\nR1 EMF RFOUT 1k\nR2 RFOUT 0 3k\n" + split.CONTROL
-    (tmp_path / "run.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
-    generators, total, gain_squared, _ = split.contributions((tmp_path / "contributions.txt").read_text())
-    assert set(generators) == {"onoise_r1", "onoise_r2"}
-    assert gain_squared == pytest.approx(0.75 ** 2, rel=1e-5)
-    # R1's noise reaches the output through R2's divider and R2's through R1's, so R1 gives three times as much
-    assert total / (4 * 1.380649e-23 * 300.15 * 750) == pytest.approx(1, rel=1e-3)
-    assert generators["onoise_r1"] / generators["onoise_r2"] == pytest.approx(3, rel=1e-5)
+def test_a_device_of_no_known_role_fails(line):
+    text = CELL.read_text().replace(".ends lna_core", f"{line}\n.ends lna_core")
+    with pytest.raises(extraction.ExtractionError, match="no role"):
+        extraction.devices(text)

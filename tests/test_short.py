@@ -236,8 +236,8 @@ def test_sparam_hand_case_has_a_different_best_setting_at_each_end():
 # Runner
 
 def test_render_refuses_an_unknown_bench():
-    with pytest.raises(short.BenchError, match="no bench nokit"):
-        short.render("nokit", "t", "", "", "")
+    with pytest.raises(short.BenchError, match="no bench nobench"):
+        short.render("nobench", "t", "", "", "")
 
 
 def test_header_refuses_a_missing_netlist_and_an_unknown_corner(tmp_path):
@@ -301,17 +301,51 @@ def test_dc_bench_on_the_design_against_hand_values(tmp_path):
     vgs = float(np.interp(level_ic, np.log(table["ic"]), table["vgs"]))
     assert found["sink1_v"] == pytest.approx(level - vgs, abs=0.04)
 
-    # The pair copies IREF by ML1 over MR, at ML1's drain voltage (LNAOUT) against MR's, which is its own VGS,
-    # through the fitted Early voltage. Every reference is drawn from VDD.
-    from baflin import ekv
-    mirror = gmid.table_of("nfet_01v8_lvt", 0.15, "tt_27")
-    reference = bench["iref_ua"] * 1e-6
-    mirror_ic = np.interp(np.log(reference / width(core["MR"])), np.log(mirror["id_w"]), np.log(mirror["ic"]))
-    mirror_vgs = float(np.interp(mirror_ic, np.log(mirror["ic"]), mirror["vgs"]))
-    early = ekv.params("nfet_01v8_lvt", 0.15, "tt_27")["va"]
-    pair = reference * width(core["ML1"]) / width(core["MR"]) * (1 + (found["lnaout_v"] - mirror_vgs) / early)
+    # The pair is the bias's reference times the replica's ratios, and the bias draws its core, MO, the
+    # replica and the amplifier besides IREF. Every reference is drawn from VDD.
+    from baflin import bias
+    pair = bias.pair_current(core, bench["iref_ua"] * 1e-6, "tt_27")
+    own = bias.own_current(core, bench["iref_ua"] * 1e-6, "tt_27")
     references = (bench["iref_ua"] + bench["level_ua"] + bench["sink_reference_ua"]) * 1e-6
-    assert found["idd_ma"] == pytest.approx((pair + sink + references) * 1e3, rel=0.05)
+    assert found["idd_ma"] == pytest.approx((pair + own + sink + references) * 1e3, rel=0.05)
+
+
+def test_bias_bench_reads_every_bias_transistor(tmp_path):
+    from baflin.netlist import spice
+
+    cells, sizing = design.load()
+    paths = [spice.write(cell, tmp_path / "netlist") for cell in ("lna_core", "buffers", "attenuator")]
+    found = short.design_figures("tt_27", ["bias"], paths, sizing, tmp_path, "bias bench")
+    devices = cells["lna_core"]["devices"]
+    transistors = [name for name, device in devices.items() if device["kind"] in design.MOS_KINDS
+                   and name not in short.BIAS_LEFT_OUT]
+    assert {f"{name.lower()}_ua" for name in transistors} <= set(found)
+    assert {f"{name.lower()}_margin_v" for name in transistors if name not in short.BIAS_SWITCHES} <= set(found)
+    assert "mu3_margin_v" not in found and "mcb_ua" not in found
+
+    # the amplifier holds the replica on its target, so MR carries MRQ's current times MRP over MRQ
+    assert found["replica_v"] == pytest.approx(found["target_v"], abs=0.01)
+    scale = devices["MRP"]["w"] * devices["MRP"]["nf"] / (devices["MRQ"]["w"] * devices["MRQ"]["nf"])
+    assert found["mr_ua"] == pytest.approx(found["mrq_ua"] * scale, rel=0.03)
+    # and ML1 carries MR's current times ML1 over MR, at MR's own gate and drain voltage
+    ratio = devices["ML1"]["nf"] / devices["MR"]["nf"]
+    assert found["pair_ma"] * 1000 == pytest.approx(found["mr_ua"] * ratio, rel=0.03)
+    # the core's two branches carry the same current
+    assert found["mc1_ua"] == pytest.approx(found["mc3_ua"], rel=0.02)
+
+
+def test_bias_bench_refuses_the_extraction(tmp_path):
+    with pytest.raises(short.BenchError, match="schematic"):
+        short.design_run("tt_27", "bias", schematic=False, build=tmp_path)
+
+
+def test_bias_probes_leave_out_the_pair_and_refuse_a_bench_of_no_name():
+    cells, _ = design.load()
+    lines, names = short.bias_probes(cells["lna_core"])
+    assert not any(name.startswith(("ml1_", "ml2_", "ms1_", "ms2_")) for name in names)
+    assert len(names) == len(set(names))
+    with pytest.raises(short.BenchError):
+        short.render("nobench", "t", "", "", "")
 
 
 # Crossings of resistors and capacitors

@@ -1,6 +1,8 @@
+import itertools
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,16 +16,27 @@ from baflin import design, gmid, match, sizing
 
 # Pair and mirrors
 
-def test_pair_takes_its_fingers_from_the_current_and_mirrors_one_of_them():
-    sizes = {"ML1": {"w": 2.5, "l": 0.15, "nf": 16}}
-    found = sizing.pair(sizes, 20e-6)
+PAIR = {"ML1": {"w": 2.5, "l": 0.15, "nf": 16}, "ML2": {"w": 10.0, "l": 0.35, "nf": 10}}
+
+
+def test_pair_takes_its_fingers_from_the_current_and_a_replica_at_its_densities():
+    found = sizing.pair(PAIR, 20e-6)
     assert found["ML1"] == {"w": 2.5, "l": 0.15, "nf": 80}
-    assert found["MR"] == {"w": 2.5, "l": 0.15, "nf": 1}
+    assert found["MR"] == {"w": 2.5, "l": 0.15, "nf": sizing.REPLICA_FINGERS}
+    # MRP is ML2 scaled as MR is ML1, and MRQ a quarter of it
+    assert found["MRP"]["w"] * found["MRP"]["nf"] / 100.0 == pytest.approx(sizing.REPLICA_FINGERS / 80)
+    assert found["MRP"]["w"] == found["MRQ"]["w"] and found["MRP"]["nf"] == sizing.REPLICA_SCALE * found["MRQ"]["nf"]
+    assert found["MRP"]["l"] == found["MRQ"]["l"] == 0.35
 
 
-def test_pair_refuses_a_reference_above_the_pair_current():
-    with pytest.raises(sizing.SizingError, match="more than the pair"):
-        sizing.pair({"ML1": {"w": 2.5, "l": 0.15, "nf": 16}}, 4e-3)
+@pytest.mark.parametrize("iref, fingers", [(1.6e-3 / sizing.REPLICA_FINGERS, sizing.REPLICA_FINGERS),
+                                           (1.6e-3 / (sizing.REPLICA_FINGERS - 0.6), None)])
+def test_pair_refuses_fewer_fingers_than_its_replica(iref, fingers):
+    if fingers is None:
+        with pytest.raises(sizing.SizingError, match="fewer fingers"):
+            sizing.pair(PAIR, iref)
+    else:
+        assert sizing.pair(PAIR, iref)["ML1"]["nf"] == fingers
 
 
 def test_sink_reference_is_one_finger_of_its_sink():
@@ -79,9 +92,23 @@ def test_a_setting_off_target_moves_the_right_way_by_the_resonance(offset):
     assert (found[1] > totals[1]) == (offset > 0)
 
 
-def test_settings_out_of_order_are_refused():
-    with pytest.raises(sizing.SizingError, match="out of order"):
+def test_settings_out_of_order_are_refused_with_the_setting_named():
+    with pytest.raises(sizing.SizingError, match="the low setting cannot reach 505 MHz: CN2 would be -0.500 pF"):
         sizing.corrected_totals(totals_at(1.0e-12, 1.5e-12, 0.9e-12), dict(sizing.TARGET_MHZ), 22e-9)
+
+
+@pytest.mark.parametrize("high_mhz, reached", [(790.0, True), (700.0, False)])
+def test_high_setting_below_its_target_with_too_little_cn0_says_why(high_mhz, reached):
+    # With only 0.1 pF in CN0, the high band sits low because of what RFIN holds besides Cn. Moving it
+    # up by a few MHz takes little, while moving it from 700 MHz would take more than CN0 has.
+    totals = totals_at(2.7e-12, 1.5e-12, 0.1e-12)
+    measured = dict(sizing.TARGET_MHZ, high=high_mhz)
+    if reached:
+        assert sizing.corrected_totals(totals, measured, 22e-9)[2] > 0
+    else:
+        with pytest.raises(sizing.SizingError, match=r"the high setting cannot reach 802 MHz: CN0 would be .* "
+                                                     r"because RFIN already holds \d\.\d+ pF besides Cn"):
+            sizing.corrected_totals(totals, measured, 22e-9)
 
 
 @pytest.mark.parametrize("offset, inside", [(sizing.TOLERANCE_MHZ, True), (sizing.TOLERANCE_MHZ + 0.1, False),
@@ -92,13 +119,14 @@ def test_on_target_holds_to_the_tolerance(offset, inside):
 
 
 def test_targets_share_the_band_in_equal_steps_of_log_frequency():
-    # 460 MHz times (900 / 460)^(k / 3) gives edges at 460, 575.3, 719.6 and 900 MHz
-    assert [sizing.TARGET_MHZ[setting] for setting in match.SETTINGS] == pytest.approx([514.4, 643.4, 804.8], abs=0.1)
+    # 450 MHz times 2^(k / 3) gives edges at 450, 567.0, 714.3 and 900 MHz, and each target is the
+    # geometric mean of its two edges
+    assert [sizing.TARGET_MHZ[setting] for setting in match.SETTINGS] == pytest.approx([505.1, 636.4, 801.8], abs=0.1)
 
 
 def test_feedback_resistor_length_gives_its_ohms():
     length = sizing.feedback_length(3800.0)
-    assert design.xhigh_po_ohms(sizing.RF_WIDTH, length) == pytest.approx(3800.0, rel=0.002)
+    assert design.high_po_ohms(sizing.RF_WIDTH, length) == pytest.approx(3800.0, rel=0.002)
 
 
 # Back end
@@ -175,7 +203,7 @@ def test_ladder_sizes_give_r_and_2r():
 def test_lowest_s21_takes_the_least_corner_in_either_order(monkeypatch, tmp_path, order):
     figures = {"tt_27": 16.3, "ff_125": 13.4}
     monkeypatch.setattr(sizing.short, "design_figures",
-                        lambda corner, benches, cells, sized, folder, label: {"s21_db": figures[corner]})
+                        lambda corner, benches, cells, sized, folder, label, *corners_path: {"s21_db": figures[corner]})
     tmp_path = tmp_path / "trial"
     assert sizing.lowest_s21(committed(), 2, tmp_path, list(order)) == (13.4, "ff_125")
     assert "MB1_1" in (tmp_path / "buffers.spice").read_text()
@@ -220,7 +248,7 @@ def diode_level(sized):
 
 def fake_margins(level_of, reference=0.66):
     """dc figures whose margins move with the level as the bench's do, the sink's up and MB1's down."""
-    def figures(corner, benches, cells, sized, folder, label):
+    def figures(corner, benches, cells, sized, folder, label, *corners_path):
         level = diode_level(sized)
         sink, follower = level_of[corner]
         return {"level_v": level, "sink1_margin_v": sink + (level - reference),
@@ -287,7 +315,7 @@ def test_follower_level_keeps_a_balanced_diode(monkeypatch, tmp_path):
 
 def test_follower_level_refuses_a_level_that_does_not_settle(monkeypatch, tmp_path):
     monkeypatch.setattr(sizing.short, "design_figures",
-                        lambda corner, benches, cells, sized, folder, label: {"level_v": 0.66, "sink1_margin_v": 0.5,
+                        lambda corner, benches, cells, sized, folder, label, *corners_path: {"level_v": 0.66, "sink1_margin_v": 0.5,
                                                                                "follower1_margin_v": 0.3})
     with pytest.raises(sizing.SizingError, match="does not settle"):
         sizing.follower_level(with_diode(7.0), tmp_path, ["tt_27"], log=lambda text: None)
@@ -343,12 +371,130 @@ def test_feedback_trial_holds_to_the_s11_aim(monkeypatch, tmp_path, s11, passes)
     monkeypatch.setattr(sizing, "worst_s11", lambda sized, folder, corners: (s11, "ff_125"))
     trial, _, ok = sizing.feedback_trial(committed(), [1.0], 3000.0, tmp_path, ["ff_125"], 1, log=lambda text: None)
     assert ok is passes
-    assert design.xhigh_po_ohms(sizing.RF_WIDTH, trial["sizes"]["lna_core"]["RF"]["l"]) == pytest.approx(3000.0, rel=0.002)
+    assert design.high_po_ohms(sizing.RF_WIDTH, trial["sizes"]["lna_core"]["RF"]["l"]) == pytest.approx(3000.0, rel=0.002)
 
 
 @pytest.mark.parametrize("order", [("tt_27", "ff_125"), ("ff_125", "tt_27")])
 def test_worst_s11_takes_the_highest_in_either_order(monkeypatch, tmp_path, order):
     figures = {"tt_27": -13.0, "ff_125": -10.3}
     monkeypatch.setattr(sizing.short, "design_figures",
-                        lambda corner, benches, cells, sized, folder, label: {"s11_db": figures[corner]})
+                        lambda corner, benches, cells, sized, folder, label, *corners_path: {"s11_db": figures[corner]})
     assert sizing.worst_s11(committed(), tmp_path, list(order)) == (-10.3, "ff_125")
+
+
+# The pair's bias
+
+PLANT = {"tt_27": (1.15, 4.6, 3.0), "tt_125": (1.43, 4.8, 2.95), "ss_125": (1.46, 4.7, 3.0),
+         "ff_125": (1.42, 4.9, 2.9)}
+
+
+def plant(swing=None):
+    """Bias figures of a linear stand-in: MO's and MI's uA per um, and the supply without the pair and MO."""
+    def figures(corner, benches, cells, sized, folder, label, *corners_path):
+        core = sized["sizes"]["lna_core"]
+        per_mo, per_mi, base = PLANT[corner]
+        mo = per_mo * core["MO"]["w"] * core["MO"]["nf"]
+        mi = per_mi * core["MI"]["w"] * core["MI"]["nf"]
+        reference = mo - mi
+        pair = 80 * reference + (next(swing) if swing else 0.0)
+        return {"mo_ua": mo, "mi_ua": mi, "my_ua": reference, "mrq_ua": reference, "mr_ua": 4 * reference,
+                "pair_ma": pair / 1000, "idd_ma": base + (pair + 5 * reference + mo) / 1000}
+    return figures
+
+
+def test_reference_settles_on_the_pair_and_the_supply(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing.short, "design_figures", plant())
+    sized = committed()
+    found = sizing.reference(sized, tmp_path, log=lambda text: None)
+    assert found["tt_27"]["pair_ma"] == pytest.approx(1e3 * sizing.PAIR_TYPICAL, rel=sizing.REFERENCE_TOLERANCE)
+    # ss_125 draws most in the stand-in, so it is held at the aim less the ACC's share
+    assert found["ss_125"]["idd_ma"] + sizing.ACC_MA == pytest.approx(sizing.SUPPLY_AIM_MA,
+                                                                       abs=sizing.SUPPLY_TOLERANCE_MA)
+    assert max(found[corner]["idd_ma"] for corner in found) == found["ss_125"]["idd_ma"]
+
+
+@pytest.mark.parametrize("order", [("tt_27", "ss_125", "ff_125"), ("tt_27", "ff_125", "ss_125")])
+def test_hottest_is_the_largest_supply_in_either_order(order):
+    supply = {"tt_27": 9.0, "ss_125": 5.1, "ff_125": 5.0}
+    assert sizing.hottest({corner: {"idd_ma": supply[corner]} for corner in order}) == "ss_125"
+
+
+def test_reference_refuses_widths_below_the_kit_finger(monkeypatch, tmp_path):
+    figures = plant()
+    sized = committed()
+    found = {corner: figures(corner, (), (), sized, None, "") for corner in PLANT}
+    # a supply already far over its aim can only be met by an MO narrower than the kit allows
+    found["ss_125"]["idd_ma"] += 3.0
+    with pytest.raises(sizing.SizingError, match="below the kit"):
+        sizing.reference_widths(sized, found)
+
+
+def test_reference_refuses_a_bias_that_does_not_settle(monkeypatch, tmp_path):
+    # the pair jumps 80 uA either way from one bench to the next, more than the model can follow
+    monkeypatch.setattr(sizing.short, "design_figures", plant(itertools.cycle([80.0] * 4 + [-80.0] * 4)))
+    with pytest.raises(sizing.SizingError, match="does not settle"):
+        sizing.reference(committed(), tmp_path, log=lambda text: None)
+
+
+def margins_of(values):
+    """Bias figures with one margin per corner for MT and a comfortable one for MA1, plus a sink to leave out."""
+    def figures(corner, benches, cells, sized, folder, label, *corners_path):
+        return {"mt_margin_v": values.get(corner, 0.3), "ma1_margin_v": 0.3, "sink1_margin_v": -1.0,
+                "follower1_margin_v": -1.0}
+    return figures
+
+
+@pytest.mark.parametrize("worst", ["ss_125", "ff_125_vdd_low"])
+def test_bias_margins_take_the_least_at_any_corner(monkeypatch, tmp_path, worst):
+    monkeypatch.setattr(sizing.short, "design_figures", margins_of({worst: 0.02, "tt_27": 0.05}))
+    (least, device, corner), found = sizing.bias_margins(committed(), tmp_path)
+    assert (least, device, corner) == (0.02, "MT", worst)
+    assert set(found) == set(sizing.kit.corners()) | set(sizing.LOW_SUPPLY_CORNERS)
+
+
+def test_bias_margins_refuse_a_device_out_of_saturation(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing.short, "design_figures", margins_of({"ss_m40_vdd_low": -0.004}))
+    with pytest.raises(sizing.SizingError, match="MT is out of saturation by 4 mV at ss_m40_vdd_low"):
+        sizing.bias_margins(committed(), tmp_path)
+
+
+@pytest.mark.parametrize("value, expected", [(2.0624, 2.06), (2.0626, 2.065), (0.4225, 0.425)])
+def test_widths_keep_the_grid(value, expected):
+    assert sizing.on_grid(value) == pytest.approx(expected)
+
+
+# The review's probe of the pfet's share: ML2 of fifty fingers with CN0 cut to 15.1 um
+
+PROBE_SCRIPT = """
+import json, sys
+from pathlib import Path
+from baflin import sizing
+sized = json.loads(Path(sys.argv[1]).read_text())
+core = sized["sizes"]["lna_core"]
+totals = [sizing.mim_value(core["CN0"]) + sizing.mim_value(core["CN1"]) + sizing.mim_value(core["CN2"]),
+          sizing.mim_value(core["CN0"]) + sizing.mim_value(core["CN1"]), sizing.mim_value(core["CN0"])]
+try:
+    print(json.dumps(sizing.set_cn(sized, totals, Path("build/probe"), sizing.ROUNDS, log=lambda text: None)))
+except sizing.SizingError as error:
+    print(error)
+    sys.exit(3)
+"""
+
+
+def test_cn_on_the_probe_sizing_converges_or_names_the_setting_and_why(tmp_path):
+    # Each round lays the cell out and extracts it in its build folder, so it runs in a copy of the project.
+    copy = tmp_path / "project"
+    shutil.copytree(design.ROOT, copy, symlinks=True,
+                    ignore=shutil.ignore_patterns("build", ".git", ".venv", ".venv-hdl21", "__pycache__", ".pytest_cache"))
+    (copy / ".venv-hdl21").symlink_to(design.ROOT / ".venv-hdl21")
+    probe = copy / "tests" / "cases" / "sizings" / "probe_ml2_50.json"
+    result = subprocess.run([sys.executable, "-c", PROBE_SCRIPT, str(probe)], cwd=copy, capture_output=True,
+                            text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+    if result.returncode == 3:
+        assert re.fullmatch(r"the (low|mid|high) setting cannot reach \d+ MHz: CN\d would be -?[\d.]+ pF, less than "
+                            r"the least MIM of [\d.]+ pF, because .+", result.stdout.strip()), result.stdout
+        return
+    assert result.returncode == 0, result.stdout + result.stderr
+    totals = json.loads(result.stdout.strip().splitlines()[-1])
+    steps = match.steps_from_settings(totals)
+    assert all(step >= design.mim_farads(sizing.MIM_SIDE_MIN, sizing.MIM_SIDE_MIN) for step in steps)

@@ -11,7 +11,7 @@ def gencell_params(device):
     kind = device["kind"]
     if kind in design.MOS_KINDS:
         return {"w": f"{device['w']:g}", "l": f"{device['l']:g}", "nf": int(device["nf"]), "guard": 1}
-    if kind == "res_xhigh_po":
+    if kind in design.RES_KINDS:
         # Magic extracts no resistor at all without its ring
         return {"w": f"{device['w']:g}", "l": f"{device['l']:g}", "guard": 1}
     return {"w": f"{device['w']:g}", "l": f"{device['l']:g}"}
@@ -74,7 +74,7 @@ def geometry(kind, mag_path, use_box):
         geo.ring_left = shift(left_side(taps), dx, dy)
         if len(geo.columns) < 2 or not geo.gates_top:
             raise magic.MagicError(f"{mag_path}: unexpected MOS layout")
-    elif kind == "res_xhigh_po":
+    elif kind in design.RES_KINDS:
         geo.ends = sorted((shift(r, dx, dy) for r in layers.get("viali", [])), key=lambda r: r[1])
         if len(geo.ends) != 2:
             raise magic.MagicError(f"{mag_path}: expected two resistor heads")

@@ -7,11 +7,11 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import extraction_split  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from baflin import extraction  # noqa: E402
+
 EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -59,7 +59,7 @@ def read(path):
 def resistance(resistors, port, targets):
     """Resistance from port to each target alone and to the targets tied together, through the resistors of
     the port's net alone, so a finger's poly and contacts count and a device's channel does not."""
-    return extraction_split.resistance([edge for edge in resistors if net(edge[0]) == net(port)], [port], targets)
+    return extraction.resistance([edge for edge in resistors if net(edge[0]) == net(port)], [port], targets)
 
 
 def main(argv):

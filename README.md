@@ -2,7 +2,7 @@
 
 Baflin sizes one block, a 1.2 V variable-gain LNA for 470 to 880 MHz on SKY130, after "An Analog Controlled Variable Gain LNA with Tunable Frequency Bands". A specification goes in and device sizes come out, and every sizing is proved by building the block: a netlist, a Magic layout, extraction and sign-off. The design and its budget are described in doc/ and in the plan that the project started from.
 
-Today the input pair cell `lna_core` is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The followers (`buffers`) and the R-2R ladders (`attenuator`) exist as schematics from the same description, and short benches measure the signal path at maximum gain at the seven corners. The sizing tool has its hand equations, held to ngspice, and device tables of the kit at the seven corners. The rest of the block is listed in signoff/pending.
+Today the input pair cell `lna_core`, with the pair's bias inside it, is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The followers (`buffers`) and the R-2R ladders (`attenuator`) exist as schematics from the same description, and short benches measure the signal path at maximum gain at the seven corners. The sizing tool has its hand equations, held to ngspice, and device tables of the kit at the seven corners. The rest of the block is listed in signoff/pending.
 
 ## Set-up
 
@@ -33,8 +33,12 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 | Device tables | `make gmid` (`python -m baflin.gmid`) | baflin/data/gmid.json, committed |
 | Equations against ngspice | `make acceptance` (`python -m baflin.acceptance`) | a table of each case's hand and ngspice figures |
 | Hand figures | `make hand` (`python -m baflin.hand`), `python -m baflin.match CASE` | ladders, fault shifts, the seven-corner budget and the match search |
-| First sizing | `make size` (`python -m baflin.sizing`) | design/vglna.sizing.json, committed: the pair and its mirror, Lg, Rf, the ladders' R, and the Cn steps, RL and MB1, set on the extracted lna_core |
-| Short benches | `make budget` (`signoff extract`, then `python -m baflin.short`) | S11, S21, NF, IIP3, S22, supply current and headroom at maximum gain at the seven corners, build/short/extracted/figures.json |
+| First sizing | `make size` (`python -m baflin.sizing`) | design/vglna.sizing.json, committed: the pair and its replica, the bias's reference on the schematic, Lg, Rf, the ladders' R, and the Cn steps, MV and MB1, set on the extracted lna_core |
+| Levers chosen together | `python -m baflin.levers --measure 4` | a grid of Lg, Rf, the Cn switches' width and ML2's fingers predicted by the hand noise model, and the best predictions measured on the extraction, build/levers/rows.json |
+| Extraction | `make extract` (`signoff extract signoff/vglna.toml lna_core`) | build/extracted/lna_core.spice, which the short benches and the noise model's test read |
+| Short benches | `make budget` (`make extract`, then `python -m baflin.short`) | S11, S21, NF, IIP3, S22, supply current and headroom at maximum gain at the seven corners, build/short/extracted/figures.json |
+| Switch table | `make switch` (`python -m baflin.switch`) | baflin/data/switch.json, committed: on-resistance and noise of a closed Cn switch at the seven corners |
+| Noise by hand | `make noise` (`signoff extract`, then `python -m baflin.noise --levers`) | the hand model's noise shares beside ngspice's at ss_125 and tt_27, the levers table, build/noise/budget.json |
 
 The device tables that the plan calls baflin/devices.py are baflin/gmid.py here, because baflin/layout/devices.py already names the layout's device module.
 
@@ -61,13 +65,14 @@ DRC and LVS can't see a missing guard ring, because the layout without it is leg
 | doc/equations.md | The hand equations, the paper's equations and claims recomputed, and the comparison with ngspice |
 | doc/gmid.md | The device tables and the passives at the seven corners |
 | doc/budget.md | The followers and ladders as cells, the short benches, and the first look at the signal path at maximum gain |
-| doc/pair_bias.md | A beta multiplier from IREF for the input pair, with a PTAT share for MB1's sink, at the seven corners |
+| doc/pair_bias.md | A study of a beta multiplier from IREF outside lna_core, with a PTAT share for MB1's sink, made before the bias was built in the cell (lna_core page, "Pair bias") |
 | doc/extraction_cost.md | What lna_core's extraction costs in NF and S21, split by net, with a noise budget by element |
+| doc/noise.md | The hand model of the noise figure, held to ngspice's budget by group, and what each lever can still give |
 | doc/iip3_limit.md | Which stage limits the intercept at which corner, and what moves it |
 | doc/acc.md | Rules for the analog control circuit found before it exists |
 | doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
 
-Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/back_end_sweep.py` and `python benches/studies/pair_variants.py` run sizes of the back end and of the pair through the short benches, `python benches/studies/sizing_patch.py` runs the short benches with the bench's references or the back end patched, `python benches/studies/iip3_limit.py` splits the intercept between the pair and the follower, `python benches/studies/pair_bias.py` runs bias variants for the input pair through the short benches, and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). None of them is part of sign-off. After `signoff extract`, `python benches/studies/gate_path.py` gives the extracted resistance from the RFIN and VSS ports to ML1's gates and sources and to the Cn array, and `python benches/studies/extraction_split.py` splits the extraction's cost by net and gives the noise budget by element.
+Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/back_end_sweep.py` and `python benches/studies/pair_variants.py` run sizes of the back end and of the pair through the short benches, `python benches/studies/sizing_patch.py` runs the short benches with the bench's references or the back end patched, `python benches/studies/iip3_limit.py` splits the intercept between the pair and the follower, `python benches/studies/pair_bias.py` runs the bias variants of the pair bias page (written for the cell before its bias was built in, so its variants now feed IREF of the new bias), and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). None of them is part of sign-off. After `signoff extract`, `python benches/studies/gate_path.py` gives the extracted resistance from the RFIN and VSS ports to ML1's gates and sources and to the Cn array, and `python benches/studies/extraction_split.py` splits the extraction's cost by net and prints ngspice's noise budget by group from baflin/noise.py.
 
 ## CI time
 

@@ -70,17 +70,18 @@ The post script is also given missing and garbled run folders, a run with no thi
 
 `make size` (baflin/sizing.py) writes the sizing file from the current budget, the hand match, the hand equations of the back end and the extracted cell. It follows these rules:
 
-- The pair's current is 1.6 mA of the budget, so ML1 gets 1.6 mA / 20 uA = 80 fingers of its 2.5/0.15 um finger, and MR is one finger of the same size. The mirror then runs at ML1's own density and tracks it over process.
+- The pair's current budget is 1.6 mA, so ML1 gets 1.6 mA / 20 uA = 80 fingers of its 2.5/0.15 um finger. The bias's replica takes four of those fingers for MR and the same share of ML2 for MRP (lna_core page, "Pair bias").
+- The bias's reference (MO's and MI's widths) puts the pair at 1.26 mA at tt and 27 C, where the first sizing had it, and takes the largest slope with temperature at which the worst supply of the 125 C corners, with the ACC's 0.4 mA added, is 5.5 mA. Each round runs the bias bench on the schematic at tt_27 and the three 125 C corners and solves the two conditions on a linear model of the two widths. The worst supply is at ss and 125 C. The pair then rises as about T^1.4 between -40 and 125 C. The bias bench then runs at the seven corners and both 1.14 V crossings, and any bias transistor out of saturation stops the sizing.
 - Each sink reference is one finger of its sink, 1:60.
-- Lg is the hand match's best gain at 500 MHz among those that cover 470 to 880 MHz at -13 dB (baflin/match.py). That gives Lg of 22 nH, with Rf of 3.8 kOhm.
-- Rf then steps down from the hand match's value in 200 ohm steps until the extracted bands meet S11 of -10.5 dB at every corner, with the Cn steps set again at each step. The 0.5 dB is kept for what the seven corners leave out. Rf's own noise is 0.2 % of the output noise (What the extraction of lna_core costs), so a lower Rf widens the bands for a little gain and no NF. The hand match does not see how narrow the extracted bands are once the wiring loss is gone (lna_core page, "Cn straps"). From the committed sizing's former 3.8 kOhm the worst S11 went -9.47, -9.66, -9.95, -10.31 and -10.69 dB (ff, 125 C every time) in steps to 3.0 kOhm, which is the value now.
+- Lg is the hand match's best gain at 500 MHz among those that cover 470 to 880 MHz at -13 dB (baflin/match.py). That gives Lg of 22 nH, with Rf of 3.16 kOhm. Where the sizing file holds levers chosen together (`python -m baflin.levers`), its Lg stays and its Rf is the ceiling instead.
+- Rf is res_high_po, because ngspice gives the body of a res_xhigh_po no noise (design review, "Changes made in this project"). It steps down from the hand match's value in 200 ohm steps until the extracted bands meet S11 of -10.5 dB at every corner, with the Cn steps set again at each step. The 0.5 dB is kept for what the seven corners leave out. With the bias the worst S11 went -9.68, -10.02, -9.51, -10.20 and -10.51 dB (ff, 125 C every time) in steps from 3.0 to 2.2 kOhm, which is the value now. Rf's noise is now counted, and it is 8.5 % of the output noise at ss and 125 C (Noise figure by hand, "Comparison with ngspice").
 - The ladders' R is the least, in 10 ohm steps, at which the three idle ladders take at most 0.5 dB from MB1's path at every corner, by the hand equations of the back end (baflin/equations.py). Half a dB is half of the room between the aim of 13 dB and the 12 dB limit. With six instances of MB1 that gives 540 ohm. The test holds the hand figure at 600 ohm to a plain divider, three ladders of 2R each in parallel at RFOUT, within 0.1 dB.
-- The Cn steps are set on the extracted cell. Each round lays lna_core out, extracts it, and finds the deepest S11 of each setting at tt and 27 C with the back end on LNAOUT. The setting's capacitance then moves by the node's own capacitance at that frequency, 1 / (w^2 (Lg + 1 nH)), times (f / target)^2 - 1. The targets split 460 to 900 MHz into three equal steps of log frequency (514, 643 and 805 MHz), because the ff corners pull the high setting's top below 880 MHz. Targets over 450 to 900 MHz put more Cn on the gate in the low setting and cost 0.3 dB of NF at 500 MHz and 0.3 dB of S21, without closing the gaps between the bands at the ff corners. The rounds start from the steps that the sizing file already holds, because rounds that start elsewhere can settle on other steps inside the 10 MHz tolerance.
-- MV sets the gate level of the followers. The dc bench runs at the seven corners, the level at tt and 27 C moves by half the difference between the sink's and MB1's margins there, and MV's width for the new level comes from the device tables, until the two margins agree within 20 mV. MB1's source then sits midway between the two saturation edges at the typical corner, and the diode's fall with temperature shares the headroom at the extremes. The level is 0.62 V at tt and 27 C with 13.5 um of pfet_01v8_lvt. The first look's constant 0.80 V left MB1 only 0.16 V at ff and 125 C while its sink had 0.56 V at ss and -40 C. With the diode the least margins are 0.38 V for the sink (ff, 125 C) and 0.42 V for MB1 (ss, -40 C).
-- MB1 is the most instances, up to six, that keep S21 at 13 dB at every corner on the sparam bench. A wider follower is more linear, but its gate capacitance loads LNAOUT through CG1, so S21 falls with its width. Beyond six instances the intercept stops rising (table below).
+- The Cn steps are set on the extracted cell. Each round lays lna_core out, extracts it, and finds the deepest S11 of each setting at tt and 27 C with the back end on LNAOUT, over 400 to 1200 MHz so that a setting far off its target still shows its deepest point. The setting's capacitance then moves by the node's own capacitance at that frequency, 1 / (w^2 (Lg + 1 nH)), times (f / target)^2 - 1. The targets split 450 to 900 MHz into three equal steps of log frequency (505, 636 and 802 MHz). With the bias's hotter pair the low setting's match at ff and 125 C is shallow (-11.5 dB at its deepest), and with the former 460 MHz edge no Rf from 3.0 down to 1.2 kOhm met -10.5 dB there (best -10.35 dB). A step that the kit cannot draw (a MIM under 2 um a side) stops the rounds and names the setting, the step it would need and what RFIN already holds besides Cn. The rounds start from the steps that the sizing file already holds, because rounds that start elsewhere can settle on other steps inside the 10 MHz tolerance.
+- MV sets the gate level of the followers. The dc bench runs at the seven corners, the level at tt and 27 C moves by half the difference between the sink's and MB1's margins there, and MV's width for the new level comes from the device tables, until the two margins agree within 20 mV. MB1's source then sits midway between the two saturation edges at the typical corner, and the diode's fall with temperature shares the headroom at the extremes. The level is 0.62 V at tt and 27 C with 13.5 um of pfet_01v8_lvt. The least margins are 0.38 V for the sink (ff, 125 C) and 0.42 V for MB1 (ss, -40 C).
+- MB1 is the most instances, up to six, that keep S21 at 13 dB at every corner on the sparam bench. A wider follower is more linear, but its gate capacitance loads LNAOUT through CG1, so S21 falls with its width. Six instances give 13.11 dB at ff and 125 C.
 - A change of MB1 moves the load on LNAOUT, so the ladders, the Cn steps, MV and MB1 are set again until MB1 stays put.
 
-A test runs `make size` in a copy of the project and requires the committed sizing file back, which took 124 s on all cores of this machine (`pytest tests/test_sizing.py -k make_size --durations=1`).
+A test runs `make size` in a copy of the project and requires the committed sizing file back. Another runs the Cn rounds on the review's probe of the pfet's share (ML2 of fifty fingers with CN0 cut to 15.1 um, tests/cases/sizings/probe_ml2_50.json), which now converge in three rounds with CN0 at 0.19 pF. Before a small plate could take a narrow RFIN riser, the same rounds stopped in the layout script.
 
 ### Back end
 
@@ -108,70 +109,82 @@ The earlier sweep on the first look's cell at ss and 125 C found that a 2 pF cap
 
 ### Seven corners
 
-Made by `make budget` with the committed sizing (`python -m baflin.short -j 7` after `signoff extract`, tones of -47 and -42 dBm).
+Made by `make budget` with the committed sizing, at commit 8ad15c0 with today's sizing file: `python -m baflin.short --benches sparam,noise,dc -j 7` and `python -m baflin.short --benches iip3 -j 7` after `make extract` (tones of -47 and -42 dBm).
 
-| Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | IIP3 (dBm) | IIP3 apart (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) | Sink margin (V) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | -13.0 | 470 | 16.3 | 3.0 | -12.6 | 0.08 | -7.8 | 4.3 | 0.48 | 0.48 |
-| tt_m40 | -12.9 | 560 | 17.3 | 2.2 | -12.8 | 0.16 | -6.4 | 4.1 | 0.44 | 0.55 |
-| tt_125 | -12.2 | 470 | 14.7 | 4.2 | -12.4 | 0.02 | -9.8 | 4.5 | 0.53 | 0.40 |
-| ss_m40 | -13.3 | 730 | 17.7 | 2.3 | -14.02 | 0.23 | -6.6 | 4.1 | 0.36 | 0.58 |
-| ss_125 | -12.5 | 470 | 15.1 | 4.3 | -13.0 | 0.06 | -10.0 | 4.4 | 0.47 | 0.41 |
-| ff_m40 | -11.3 | 470 | 16.3 | 2.2 | -12.0 | 0.19 | -6.2 | 4.2 | 0.51 | 0.52 |
-| ff_125 | -10.7 | 470 | 13.6 | 4.2 | -11.6 | 0.12 | -9.4 | 4.7 | 0.58 | 0.38 |
+| Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | IIP3 (dBm) | IIP3 apart (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) | Sink margin (V) | MB1 margin (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | -13.08 | 720 | 15.41 | 3.48 | -11.63 | 0.03 | -7.7 | 4.41 | 0.48 | 0.48 | 0.47 |
+| tt_m40 | -12.48 | 730 | 15.84 | 2.86 | -11.35 | 0.12 | -6.5 | 3.97 | 0.48 | 0.55 | 0.45 |
+| tt_125 | -12.28 | 880 | 14.34 | 4.44 | -12.30 | 0.05 | -9.5 | 4.97 | 0.49 | 0.40 | 0.48 |
+| ss_m40 | -12.14 | 750 | 15.98 | 2.98 | -11.85 | 0.06 | -6.7 | 3.92 | 0.40 | 0.58 | 0.42 |
+| ss_125 | -13.00 | 720 | 14.82 | 4.51 | -13.62 | 0.05 | -9.6 | 4.94 | 0.41 | 0.41 | 0.45 |
+| ff_m40 | -12.79 | 880 | 15.00 | 2.86 | -10.93 | 0.01 | -6.2 | 4.01 | 0.55 | 0.52 | 0.49 |
+| ff_125 | -10.51 | 880 | 13.11 | 4.51 | -11.12 | 0.07 | -9.3 | 5.02 | 0.55 | 0.38 | 0.51 |
 
-The intercept at ss and -40 C is given to two decimals because it sits 0.02 dB below the limit. MB1's own margin is 0.42 to 0.52 V at every corner (least at ss and -40 C), against 0.16 V at ff and 125 C in the first sizing.
+The bias lowers the pair current at -40 C (0.84 mA against 1.04 mA at ss) and raises it at 125 C (1.84 mA against 1.38 mA at ss). The cold corners lose gain and the hot ones gain it, so the S21 spread falls from 4.1 to 2.9 dB, and the highest-gain corner, ss and -40 C, now has 15.98 dB and an intercept of -11.85 dBm, with LNAOUT 40 mV higher than before. The worst intercept is -13.62 dBm at ss and 125 C. The supply includes the bias's own 0.1 to 0.16 mA and the bench's 60 uA of follower references.
+
+Against the aims of the noise issue:
+
+| Row | Aim | Worst corner | Result |
+|---|---|---|---|
+| NF at 125 C | 3.2 dB | ss and ff, 125 C | 4.51 dB, missed (the limit of 3.5 dB is missed by 1.0 dB) |
+| IIP3 at its highest-gain corner | -13 dBm | ss, -40 C | -11.85 dBm, met (-13.62 dBm at worst, ss and 125 C) |
+| S21 | at least 13 dB | ff, 125 C | 13.11 dB, met |
+| S11 | -10.5 dB or better | ff, 125 C, 880 MHz | -10.51 dB, met |
+| Supply, with the ACC's 0.4 mA | at most 5.5 mA | ff, 125 C | 5.42 mA, met |
 
 ### Crossings
 
-Made by `python -m baflin.short --crossings -j 6`, the same benches at the corners of signoff/crossings.toml. A crossing loads the kit's section of its process with the resistor and capacitor files of its res and cap swapped in.
+Made by `python -m baflin.short --crossings --benches sparam,noise,dc -j 6` and `python -m baflin.short --crossings --corners ss_m40_vdd_low,ss_m40_rc_low --benches iip3 -j 2`, the same benches at the corners of signoff/crossings.toml. A crossing loads the kit's section of its process with the resistor and capacitor files of its res and cap swapped in.
 
-| Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | IIP3 (dBm) | IIP3 apart (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) | Sink margin (V) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_rc_low | -12.8 | 470 | 15.7 | 2.9 | -12.2 | 0.11 | -7.6 | 4.3 | 0.48 | 0.48 |
-| tt_rc_high | -10.6 | 880 | 16.6 | 3.2 | -12.8 | 0.14 | -8.1 | 4.3 | 0.48 | 0.48 |
-| ss_m40_rc_low | -12.8 | 780 | 17.0 | 2.2 | -13.5 | 0.11 | -6.5 | 4.1 | 0.36 | 0.58 |
-| ff_125_rc_high | -8.5 | 880 | 13.8 | 4.5 | -11.7 | 0.10 | -9.8 | 4.7 | 0.58 | 0.38 |
-| ff_125_vdd_low | -10.6 | 470 | 13.3 | 4.3 | -11.6 | 0.08 | -9.5 | 4.6 | 0.54 | 0.38 |
-| ss_m40_vdd_low | -13.1 | 740 | 17.3 | 2.4 | -14.9 | 0.31 | -6.6 | 4.1 | 0.31 | 0.58 |
+| Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) | Sink margin (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_rc_low | -11.8 | 880 | 15.1 | 3.1 | -7.3 | 4.9 | 0.42 | 0.48 |
+| tt_rc_high | -11.1 | 880 | 15.2 | 4.0 | -8.2 | 4.1 | 0.53 | 0.48 |
+| ss_m40_rc_low | -11.3 | 780 | 16.0 | 2.6 | -6.3 | 4.3 | 0.35 | 0.58 |
+| ff_125_rc_high | -8.4 | 880 | 13.0 | 5.1 | -9.8 | 4.6 | 0.61 | 0.38 |
+| ff_125_vdd_low | -10.6 | 880 | 12.9 | 4.6 | -9.3 | 4.9 | 0.51 | 0.38 |
+| ss_m40_vdd_low | -11.7 | 750 | 15.4 | 3.2 | -6.8 | 3.8 | 0.36 | 0.58 |
 
-With resistors and capacitors high at ff and 125 C, the high setting no longer reaches 880 MHz and S11 there is -8.5 dB. The MIM is 12 % high in that section, which moves every band down by about 6 %. At 1.14 V and ss, -40 C, LNAOUT falls to 0.31 V and the intercept to -14.9 dBm.
+The intercept was run at the two crossings at ss and -40 C, where the gain is highest: -11.9 dBm at 1.14 V and -12.4 dBm with resistors and capacitors low, against -11.85 dBm at ss and -40 C. "Apart" is the difference between the intercepts of the two tone levels (0.29 and 0.12 dB). The other four crossings were not run for IIP3.
+
+The resistor corners now move the pair current, because RC sets the bias's PTAT share and the reference subtracts a constant share of IREF from it, which multiplies RC's spread by about 1.7. At tt with resistors and capacitors low the supply rises to 4.9 mA, and with them high NF at tt and 27 C rises from 3.48 to 4.0 dB. With resistors and capacitors high at ff and 125 C the high setting still stops short of 880 MHz (-8.4 dB, a listed miss of the crossings since before the bias), and NF is 5.1 dB there. At 1.14 V and ff, 125 C, S21 is 12.9 dB, under the sizing's 13 dB aim and above the 12 dB limit.
 
 ### Schematic at 125 C
 
-Made by `python -m baflin.short --schematic --corners tt_125,ss_125,ff_125 --benches sparam,noise,dc`. The match is set for the extraction, so the schematic misses S11 at 470 MHz at ff.
+Made by `python -m baflin.short --schematic --corners tt_125,ss_125,ff_125,tt_27 --benches sparam,noise,dc -j 4`. The match is set for the extraction, so the schematic sits off its bands.
 
 | Corner | S11 worst (dB) | at MHz | S21 (dB) | NF (dB) | S22 (dB) | Supply (mA) | LNAOUT (V) |
 |---|---|---|---|---|---|---|---|
-| tt_125 | -10.9 | 470 | 16.1 | 3.5 | -9.7 | 4.5 | 0.54 |
-| ss_125 | -11.5 | 800 | 16.7 | 3.5 | -9.9 | 4.6 | 0.46 |
-| ff_125 | -9.4 | 470 | 14.8 | 3.5 | -9.4 | 4.6 | 0.60 |
+| tt_125 | -11.5 | 770 | 15.6 | 3.7 | -9.4 | 5.0 | 0.49 |
+| ss_125 | -10.8 | 790 | 16.2 | 3.7 | -9.5 | 5.1 | 0.41 |
+| ff_125 | -11.9 | 470 | 14.2 | 3.8 | -9.2 | 5.0 | 0.57 |
+| tt_27 | -11.2 | 790 | 16.6 | 2.8 | -7.6 | 4.4 | 0.48 |
 
-Extraction now costs 0.7 to 0.8 dB of NF and 1.2 to 1.6 dB of S21 at 125 C, against 1.2 to 1.3 dB and 1.8 to 2.3 dB before the Cn straps, and 2.8 dB of both in the first look.
+Extraction still costs 0.7 to 0.8 dB of NF and 1.1 to 1.4 dB of S21 at 125 C. The schematic itself now misses 3.5 dB at 125 C, because Rf's noise is counted.
 
 ### Against the architecture's budget
 
-| Item | Architecture's budget | First sizing |
+| Item | Architecture's budget | This sizing |
 |---|---|---|
-| Input pair current | 1.8 mA | 1.04 to 1.65 mA (lna_core_look), 1.26 mA at tt and 27 C |
+| Input pair current | 1.8 mA | 0.83 to 1.84 mA over the corners, 1.26 mA at tt and 27 C (schematic, lna_core page, "Pair bias") |
 | Follower sinks | 3.0 mA, all in MB1 | about 3 mA |
 | ACC and mirrors | 0.4 mA | set aside, not built |
-| References | 0.02 mA (IREF) | 0.08 mA (IREF, and the bench's 10 uA into IBIAS and 50 uA into IB1, which the ACC will take over) |
-| Supply current | 5.2 mA, limit 6 mA | 4.1 to 4.7 mA measured, 4.5 to 5.1 mA with the ACC's 0.4 mA |
-| S21 at its lowest corner | 13 dB, limit 12 dB | 13.6 dB (ff, 125 C) |
-| S21 spread | at most 2 dB | 4.1 dB |
-| NF | 2.2 dB in the trial | 2.2 to 4.3 dB, limit 3.5 dB |
-| IIP3 at the highest-gain corner | -13 dBm, limit -14 dBm | -14.02 dBm (ss, -40 C, S21 of 17.7 dB) |
-| MIM | 36 pF | 40 pF (lna_core 8.0 pF, buffers 32 pF) |
-| Area | 0.049 mm2 | lna_core laid out at 12,469 um2 (signoff's lvs figure), the rest not laid out |
-
-Against the specification at the seven corners, S11 (worst -10.7 dB), S21 (least 13.6 dB) and the supply current (at most 5.1 mA with the ACC's share) are met. NF is met at 27 and -40 C (3.0 dB at most) and missed by 0.7 to 0.8 dB at 125 C. IIP3 is met at six corners and missed by 0.02 dB at ss and -40 C. S22, a stretch row, reaches -10 dB only at ss and 125 C. Against the aims of the issue (S21 of 13 dB, NF of 2.5 dB, IIP3 of -12 dBm, 5.5 mA), S21 and the current are met, and NF and IIP3 are not.
+| References | 0.02 mA (IREF) | 0.08 mA (IREF, and the bench's 10 uA into IBIAS and 50 uA into IB1, which the ACC will take over), and the pair bias's own 0.10 to 0.16 mA |
+| Supply current | 5.2 mA, limit 6 mA | 3.9 to 5.0 mA measured, 4.3 to 5.4 mA with the ACC's 0.4 mA |
+| S21 at its lowest corner | 13 dB, limit 12 dB | 13.11 dB (ff, 125 C) |
+| S21 spread | at most 2 dB | 2.9 dB |
+| NF | 2.2 dB in the trial | 2.9 to 4.5 dB, limit 3.5 dB |
+| IIP3 at the highest-gain corner | -13 dBm, limit -14 dBm | -11.85 dBm (ss, -40 C, S21 of 15.98 dB) |
+| Area | 0.049 mm2 | lna_core laid out at 16,586 um2 (signoff's lvs figure), the rest not laid out |
 
 ## Open rows and attempts
 
-### NF at 125 C: 4.2 to 4.3 dB against 3.5 dB
+### NF at 125 C: 4.4 to 4.5 dB against 3.5 dB
 
-The pair's channel noise at 125 C sets it, 56 % of the output noise at ss and 125 C (What the extraction of lna_core costs, "Noise budget"). The gate gets no passive gain from the source EMF (between -0.3 and +0.5 dB over the corners, from `python benches/studies/gain_split.py`), so the pair's noise is referred to the source almost one to one, and at 398 K it is a third larger than at 300 K. The schematic cell alone gives 3.5 dB at 125 C, so the layout can no longer close the row by itself.
+ML1's channel is 52 % of the output noise at ss and 125 C. The Cn switches and the buffers take about 9 % each, Rf 8.5 %, ML2 6.5 % and the wiring of RFIN, VSS and the rest about 10 % (Noise figure by hand, "Comparison with ngspice"). The gate gets almost no passive gain from the source EMF, so the pair's noise is referred to the source almost one to one, and the schematic cell alone gives 3.7 to 3.8 dB at 125 C now that Rf's noise is counted.
+
+The figures of the earlier attempts below were made while Rf was a res_xhigh_po, whose body ngspice leaves noiseless. They read about 0.2 dB low against today's benches, as the hand model showed by putting that noise back (4.45 against 4.23 dB at ss and 125 C on the sizing of commit 9e37915).
 
 | Attempt | NF at 125 C | What it cost | Made by |
 |---|---|---|---|
@@ -183,15 +196,34 @@ The pair's channel noise at 125 C sets it, 56 % of the output noise at ss and 12
 | Sink gate capacitor of 2 pF on the first look | 0.1 dB better | 4,600 um2 of MIM for four | `python benches/studies/back_end_sweep.py` |
 | Cn straps, wide Cn taps and a wider VSS return | 4.1 to 4.2 dB | narrower bands, S11 of -9.5 dB at ff until Rf was lowered | lna_core page, "Cn straps" |
 | Cn targets over 450 to 900 MHz | 0.3 dB worse | S21 0.3 dB | this page, "First sizing" |
-| Rf from 3.8 down to 3.0 kOhm for the bands (committed) | 4.2 to 4.3 dB, within 0.05 dB | S21 0.1 to 0.3 dB | `make size` |
+| Rf from 3.8 down to 3.0 kOhm for the bands | 4.2 to 4.3 dB, within 0.05 dB | S21 0.1 to 0.3 dB | `make size` |
 | IREF at 24 and 28 uA | 4.15 and 4.00 dB at ss (4.34 dB at 20 uA) | 0.22 and 0.43 mA, LNAOUT at ss and -40 C down to 0.33 and 0.31 V | `python benches/studies/sizing_patch.py sparam,noise,dc ss_125,ss_m40,tt_27 1 iref24='{"bench.iref_ua": 24}' iref28='{"bench.iref_ua": 28}'` |
 | IREF falling to 16 uA at -40 C and rising to 25 uA at 125 C, as a PTAT bias would | 4.0 to 4.1 dB | 0.27 to 0.34 mA at 125 C | `python benches/studies/sizing_patch.py sparam,noise,dc tt_125,ss_125,ff_125 1 ptat_hot='{"bench.iref_ua": 25}'` and the same at the -40 C corners with 16 uA |
+| Pair bias built in the cell, Rf as res_high_po with its noise counted, targets over 460 to 900 MHz, Rf of 3.0 kOhm | 4.2 to 4.3 dB | S11 of -10.35 dB at ff and 125 C, and no Rf down to 1.2 kOhm reached -10.5 dB there | `python -m baflin.short --benches sparam,noise,dc -j 7` at commit 65caf04, and `make size` in a copy |
+| The same with targets over 450 to 900 MHz, Rf of 2.2 kOhm (committed) | 4.44 to 4.51 dB | S21 0.4 dB at 125 C, S11 -10.51 dB | this page, "Seven corners" |
+| Levers chosen together, best hand prediction measured: Lg 27 nH, Rf 3.5 kOhm, switches twice as wide, ML2 of 20 fingers | 3.37 dB | S11 -8.7 dB, so out | `python -m baflin.levers --measure 4` at commit e612889 |
+| Lg 22 nH, Rf 3.0 kOhm, switches twice as wide, ML2 of 10 and of 20 fingers | 4.03 and 3.86 dB | S11 -9.4 and -9.0 dB | a measurement of those points with the levers' functions at commit e612889 |
+| Lg 27 nH, Rf 3.0 kOhm, switches and ML2 as committed | 3.73 dB | S11 -9.2 dB | the same |
+| Lg 27 nH, switches twice as wide, with the Rf rule over 450 to 900 MHz | | no Rf down to 2.4 kOhm reached better than -8.6 dB at ff and 125 C | `make size` on that point in a copy |
+| Lg 22 nH, switches twice as wide, with the Rf rule over 450 to 900 MHz | | no Rf down to 1.4 kOhm reached -10.5 dB (best -10.27 dB) | the same |
+| ML2 of 20 fingers with its replica, Lg 27 nH | | the bias's MBR out of saturation by 26 mV at ss, -40 C and 1.14 V, because VR rises with the wider ML2 | the same |
 
-With eighty fingers ML1 runs near weak inversion, so its gm now follows the pair current, and more current buys NF at 125 C, about 0.09 dB per uA of IREF. At -40 C the same current pulls LNAOUT down and costs the intercept. A bias that is PTAT, as the pair bias page built from IREF, gives the hot corners the current and takes it from the cold ones. The ideal sources above stand for it. Those sources give 4.0 to 4.1 dB at 125 C and narrow the S21 spread from 4.1 to 3.4 dB (17.27 dB at ss and -40 C, 13.83 dB at ff and 125 C), with S11 at -10.7 dB or better. The bias is not built in the block yet. Even with it NF stays 0.5 to 0.6 dB over the limit, and the rest needs passive gain at the gate, which three Cn settings across 470 to 880 MHz do not leave. NF stays an open row with 4.3 dB at ss and 125 C as the best figure that meets the other binding rows.
+The levers were chosen together by `python -m baflin.levers`: 162 points of Lg (22, 27, 33 nH), Rf (2.5 to 6 kOhm), the switches' width (x1, x1.5, x2) and ML2's fingers (10, 20, 30) were predicted by the hand model with their Cn set again by hand, 31 kept S11 by hand and 16 found no Cn that reaches the targets. The four best were laid out and measured:
 
-### IIP3: -14.02 dBm at ss and -40 C against -14 dBm
+| Levers | Hand NF at 125 C (dB) | Hand S11 (dB) | NF at 125 C (dB) | S11 (dB) | S21 (dB) | Supply (mA) |
+|---|---|---|---|---|---|---|
+| Lg 27 nH, Rf 5 kOhm, switches x2, ML2 30 fingers | 3.17 | -10.6 | | | | |
+| Lg 27 nH, Rf 5 kOhm, switches x1.5, ML2 30 fingers | 3.26 | -10.7 | | | | |
+| Lg 27 nH, Rf 4 kOhm, switches x2, ML2 20 fingers | 3.26 | -10.9 | | | | |
+| Lg 27 nH, Rf 3.5 kOhm, switches x2, ML2 20 fingers | 3.33 | -10.7 | 3.37 | -8.7 | 14.7 | 5.07 |
 
-At ss and -40 C the pair and the follower limit together. At the hot corners the pair limits. The split at commit 9f8680e is on the IIP3 limit page. The follower's level used to be a constant 0.80 V, so MB1 had 0.16 V at ff and 125 C. A level centred at the typical corner (0.555 V from RL) then helped the hot corners by 1.5 to 2.8 dB but cost ss and -40 C 1.2 dB, because the sink lost its headroom there. The level diode MV falls with temperature and gives both.
+The first two stopped in the Cn rounds: RFIN held 1.47 pF besides Cn with the wider ML2 and switches, and the high setting would have needed CN0 of -0.07 pF to reach its target. The third stopped in the layout script, whose small CN0 had no room for a wide RFIN riser (since mended, tests/test_layout.py). The fourth met the hand's NF within 0.04 dB but missed its S11 by 2 dB. The hand model predicts NF well and S11 poorly, because the extracted bands are narrower than the hand's and move with what the layout adds at RFIN, as the review's finding 23 says.
+
+What each lever can still give, from the hand model on the committed sizing (Noise figure by hand, "Levers", each lever alone at ss and 125 C): the match's Q 0.8 dB (Lg 27 nH with Rf 7.95 kOhm) with no point of the Lg and Rf grid within S11 by hand, switches four times as wide 0.43 dB, all RFIN, Cn and VSS wiring at zero 0.36 dB as an upper bound, another 20 % of PTAT tilt 0.21 dB, and ML2 of fifty fingers 0.18 dB. Their sum would reach the limit, but every one of them narrows the bands or adds capacitance at RFIN, and the measured points show that three Cn settings cannot keep S11 across 470 to 880 MHz at ff and 125 C once the Q is high enough. The binding trade is therefore S11 coverage against NF at 125 C, and NF stays an open row with 4.51 dB as the best figure that meets S11, S21, IIP3 and the supply.
+
+### IIP3: met at the seven corners
+
+The bias lowers the cold pair current, so LNAOUT at ss and -40 C rises from 0.36 to 0.40 V and the gain there falls by 1.7 dB. The intercept at the highest-gain corner is -11.85 dBm, and the worst over the seven corners is -13.62 dBm at ss and 125 C. The row still stands on the pending list, because signoff has no iip3 bench of the block yet.
 
 | Attempt | IIP3 at worst | S21 spread | Made by |
 |---|---|---|---|
@@ -203,8 +235,7 @@ At ss and -40 C the pair and the follower limit together. At the hot corners the
 | Cn straps, and RL centring the level at 0.555 V | -15.77 dBm (ss, -40 C), -12.1 to -14.8 dBm elsewhere | 4.5 dB | `make budget` at commit 9f8680e |
 | Level diode MV, Rf of 3.0 kOhm (committed) | -14.02 dBm (ss, -40 C), -11.6 to -13.0 dBm elsewhere | 4.1 dB | this page, "Seven corners" |
 | IREF of 16 uA at ss and -40 C, as a PTAT bias would give | -13.27 dBm at ss, -40 C (S21 of 17.27 dB, NF of 2.44 dB there) | 3.4 dB with the 125 C corners at 25 uA | `python benches/studies/sizing_patch.py iip3 ss_m40 1 ptat_cold='{"bench.iref_ua": 16}'` |
-
-The row misses by 0.02 dB. The PTAT bias of the NF section lowers the gain at ss and -40 C by 0.46 dB and raises LNAOUT there from 0.36 to 0.38 V, and with ideal sources standing for it the intercept there rises by 0.75 dB to -13.27 dBm. That bias, built in the block from IREF, is the next step for both open rows. IIP3 stays an open row with -14.02 dBm as the best figure beside S21 and S11 met.
+| Pair bias in the cell (committed) | -13.62 dBm (ss, 125 C), -11.85 dBm at the highest-gain corner | 2.9 dB | this page, "Seven corners" |
 
 ### S11 at ff, 125 C with resistors and capacitors high
 

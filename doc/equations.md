@@ -168,48 +168,81 @@ These are schematic figures. The extracted lna_core loses about 2.6 dB of gain t
 
 ## Against ngspice
 
-Each case in tests/cases holds sizes and a bench. `python -m baflin.acceptance` runs it in ngspice with the kit's models at tt and 27 C and compares the hand prediction at one point, 500 MHz. The tolerances are the architecture's acceptance figures: 30 % for gm and real parts of impedances, 2 dB for gains and S11, and 2 dB for the intercept. tests/test_acceptance.py runs the same comparison, and a case that misses stays in as a listed miss with its reason.
+Each case in tests/cases holds sizes and a bench. `python -m baflin.acceptance` runs it in ngspice with the kit's models at the case's corner (tt and 27 C unless it names another) and compares the hand prediction at one point, 500 MHz. The tolerances are the architecture's acceptance figures: 30 % for gm and real parts of impedances, 2 dB for gains and S11, and 2 dB for the intercept. tests/test_acceptance.py runs the same comparison, and a case that misses stays in as a listed miss with its reason.
 
 | Case | What it is |
 |---|---|
-| lna_core | The committed lna_core in the low setting, with the lna_core_look bench |
+| lna_core | lna_core as committed while MR was a one-finger diode on IREF (sixteen ML1 fingers), in the low setting, with the lna_core_look bench; its cell description is kept in tests/cases/cells |
 | trial_pair | The architecture's schematic trial pair: ML1 as eight 5 um fingers at 2.4 mA, Rf near 5 kOhm, Lg of 47 nH, 1.5 pF of Cn, high setting |
 | miller_pair | lna_core with Rf near 0.7 MOhm and 55 fF of Cn, so that the Miller path sets the real part |
+| biased_pair, biased_pair_cold | lna_core with its pair bias at an earlier sizing (Rf 1.41/2.0 um, about 0.45 kOhm as res_high_po), at tt_27 and at ss_m40 |
+| sized_bias, sized_bias_cold | lna_core of the committed sizing with its pair bias, at tt_27 and at ss_m40, where the hand reference is furthest from ngspice |
 | followers_max_gain | The back end above at maximum gain, with two tones of 50 and 28 mV at LNAOUT |
+| followers_two_instances | The same with MB1 as two instances at the same 3 mA sink |
 | followers_min_gain | The same at minimum gain: MB4 on, MB1 to MB3 idle |
 | followers_min_gain_grounded | The same with the idle gates grounded |
 | followers_min_gain_open_leg | The same with leg 3 of the -30 dB ladder open |
 
+Made by `make acceptance` (`python -m baflin.acceptance`) on the committed design of the pair bias. The biased and sized cases run at the corner they name, the others at tt and 27 C.
+
 | Case | Quantity | Hand | ngspice | Error | Result |
 |---|---|---|---|---|---|
-| lna_core | gm of ML1 | 13.5 mS | 14.0 mS | 3 % | within |
-| lna_core | gm of ML2 | 6.47 mS | 7.23 mS | 11 % | within |
-| lna_core | Re[Zin] at RFIN | 36.5 ohm | 39.0 ohm | 6 % | within |
-| lna_core | S11 | -9.4 dB | -11.3 dB | 1.9 dB | within |
-| lna_core | EMF to LNAOUT | 18.7 dB | 18.1 dB | 0.6 dB | within |
-| trial_pair | gm of ML1 | 15.5 mS | 14.7 mS | 5 % | within |
-| trial_pair | gm of ML2 | 8.04 mS | 8.82 mS | 9 % | within |
-| trial_pair | Re[Zin] at RFIN | 58.3 ohm | 51.5 ohm | 13 % | within |
-| trial_pair | S11 | -15.4 dB | -17.8 dB | 2.5 dB | listed miss |
-| trial_pair | EMF to LNAOUT | 21.3 dB | 21.0 dB | 0.3 dB | within |
-| miller_pair | gm of ML1 | 13.5 mS | 14.0 mS | 3 % | within |
-| miller_pair | gm of ML2 | 6.47 mS | 7.23 mS | 11 % | within |
+| biased_pair | gm of ML1 | 23.2 mS | 22.6 mS | 3 % | within |
+| biased_pair | gm of ML2 | 5.72 mS | 6.1 mS | 6 % | within |
+| biased_pair | Re[Zin] at RFIN | 63.8 ohm | 57.6 ohm | 11 % | within |
+| biased_pair | S11 | -9.53 dB | -11.83 dB | 2.30 dB | listed miss |
+| biased_pair | EMF to LNAOUT | 13.75 dB | 12.70 dB | 1.05 dB | within |
+| biased_pair_cold | gm of ML1 | 19.5 mS | 19.6 mS | 0 % | within |
+| biased_pair_cold | gm of ML2 | 5.32 mS | 6.03 mS | 12 % | within |
+| biased_pair_cold | Re[Zin] at RFIN | 70.1 ohm | 62.5 ohm | 12 % | within |
+| biased_pair_cold | S11 | -9.55 dB | -11.00 dB | 1.45 dB | within |
+| biased_pair_cold | EMF to LNAOUT | 13.49 dB | 12.77 dB | 0.72 dB | within |
+| followers_max_gain | gm of the follower on | 34 mS | 35.6 mS | 5 % | within |
+| followers_max_gain | Re[Z] at RFOUT | 27.8 ohm | 26.4 ohm | 5 % | within |
+| followers_max_gain | EMF to LNAOUT | -7.17 dB | -7.43 dB | 0.25 dB | within |
+| followers_max_gain | IIP3 at LNAOUT | 2.12 dBV | 1.90 dBV | 0.22 dB | within |
+| followers_min_gain | gm of the follower on | 15.7 mS | 15 mS | 5 % | within |
+| followers_min_gain | Re[Z] at RFOUT | 205 ohm | 206 ohm | 0 % | within |
+| followers_min_gain | EMF to LNAOUT | -35.05 dB | -34.92 dB | 0.13 dB | within |
+| followers_min_gain_grounded | gm of the follower on | 15.7 mS | 15 mS | 5 % | within |
+| followers_min_gain_grounded | Re[Z] at RFOUT | 205 ohm | 206 ohm | 0 % | within |
+| followers_min_gain_grounded | EMF to LNAOUT | -53.44 dB | -53.59 dB | 0.15 dB | within |
+| followers_min_gain_open_leg | gm of the follower on | 15.7 mS | 15 mS | 5 % | within |
+| followers_min_gain_open_leg | Re[Z] at RFOUT | 206 ohm | 207 ohm | 0 % | within |
+| followers_min_gain_open_leg | EMF to LNAOUT | -50.02 dB | -50.17 dB | 0.14 dB | within |
+| followers_two_instances | gm of the follower on | 24.1 mS | 25.7 mS | 6 % | within |
+| followers_two_instances | Re[Z] at RFOUT | 34.4 ohm | 32.7 ohm | 5 % | within |
+| followers_two_instances | EMF to LNAOUT | -7.95 dB | -7.90 dB | 0.06 dB | within |
+| followers_two_instances | IIP3 at LNAOUT | 3.00 dBV | 0.92 dBV | 2.08 dB | listed miss |
+| lna_core | gm of ML1 | 13.5 mS | 14 mS | 3 % | within |
+| lna_core | gm of ML2 | 6.46 mS | 7.23 mS | 11 % | within |
+| lna_core | Re[Zin] at RFIN | 36.5 ohm | 39 ohm | 6 % | within |
+| lna_core | S11 | -9.38 dB | -11.29 dB | 1.92 dB | within |
+| lna_core | EMF to LNAOUT | 18.70 dB | 18.07 dB | 0.63 dB | within |
+| miller_pair | gm of ML1 | 13.5 mS | 14 mS | 3 % | within |
+| miller_pair | gm of ML2 | 6.46 mS | 7.23 mS | 11 % | within |
 | miller_pair | Re[Zin] at RFIN | 267 ohm | 184 ohm | 45 % | listed miss |
 | miller_pair | S11 | -0.35 dB | -0.33 dB | 0.02 dB | within |
-| miller_pair | EMF to LNAOUT | 19.3 dB | 19.2 dB | 0.1 dB | within |
-| followers_max_gain | gm of MB1 | 34.0 mS | 35.6 mS | 5 % | within |
-| followers_max_gain | Re[Z] at RFOUT | 27.8 ohm | 26.4 ohm | 5 % | within |
-| followers_max_gain | LNAOUT to RFOUT | -7.17 dB | -7.43 dB | 0.25 dB | within |
-| followers_max_gain | IIP3 at LNAOUT | 2.1 dBV | 1.9 dBV | 0.2 dB | within |
-| followers_min_gain | gm of MB4 | 15.7 mS | 15.0 mS | 5 % | within |
-| followers_min_gain | Re[Z] at RFOUT | 205 ohm | 206 ohm | 0.4 % | within |
-| followers_min_gain | LNAOUT to RFOUT | -35.1 dB | -34.9 dB | 0.13 dB | within |
-| followers_min_gain_grounded | LNAOUT to RFOUT | -53.4 dB | -53.6 dB | 0.15 dB | within |
-| followers_min_gain_open_leg | LNAOUT to RFOUT | -50.0 dB | -50.2 dB | 0.15 dB | within |
+| miller_pair | EMF to LNAOUT | 19.35 dB | 19.23 dB | 0.11 dB | within |
+| sized_bias | gm of ML1 | 23.7 mS | 22.5 mS | 5 % | within |
+| sized_bias | gm of ML2 | 5.8 mS | 6.07 mS | 4 % | within |
+| sized_bias | Re[Zin] at RFIN | 58.8 ohm | 45.4 ohm | 29.5 % | within |
+| sized_bias | S11 | -20.69 dB | -21.45 dB | 0.76 dB | within |
+| sized_bias | EMF to LNAOUT | 20.07 dB | 18.33 dB | 1.74 dB | within |
+| sized_bias_cold | gm of ML1 | 19.6 mS | 19.4 mS | 1 % | within |
+| sized_bias_cold | gm of ML2 | 5.33 mS | 5.99 mS | 11 % | within |
+| sized_bias_cold | Re[Zin] at RFIN | 66.4 ohm | 53.1 ohm | 25 % | within |
+| sized_bias_cold | S11 | -15.47 dB | -21.98 dB | 6.51 dB | listed miss |
+| sized_bias_cold | EMF to LNAOUT | 19.94 dB | 18.77 dB | 1.17 dB | within |
+| trial_pair | gm of ML1 | 15.5 mS | 14.7 mS | 5 % | within |
+| trial_pair | gm of ML2 | 8.04 mS | 8.81 mS | 9 % | within |
+| trial_pair | Re[Zin] at RFIN | 58.3 ohm | 51.5 ohm | 13 % | within |
+| trial_pair | S11 | -15.36 dB | -17.82 dB | 2.46 dB | listed miss |
+| trial_pair | EMF to LNAOUT | 21.28 dB | 21.01 dB | 0.27 dB | within |
 
 The two grounded cases also hold the fault shift: leg 3 raises the minimum gain by 3.42 dB by hand and 3.42 dB in ngspice. The two-tone runs agree with each other within 1 dB, and IM3 grows as the cube of the tone from 5 to 100 mV, so they are in the third-order region.
 
-Two misses are listed.
+Five misses are listed. Two are explained here; the others carry their reasons in the cases (followers_two_instances, biased_pair, sized_bias_cold), and the tests print them.
 
 - miller_pair, Re[Zin]. There the real part goes as gm Cgd CL / (GL^2 + (w CL)^2) at LNAOUT, so it follows the device values closely. With ngspice's own values of gm, gds, Cgs, Cgd and the junctions, the same equations give 203 ohm (10 %). The hand values miss on gds, because VA is fitted at VDS = 0.6 V and ML1 runs at 0.42 V with twice the fitted gds, and on ML2's Cgs and gm, where the pfet_01v8_lvt fit is rough.
 - trial_pair, S11. Near its minimum S11 moves fast in dB. The 13 % error in Re[Zin] is inside its own tolerance but moves S11 by 2.5 dB.

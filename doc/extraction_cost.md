@@ -20,6 +20,8 @@ Magic names each piece of a net after the net (`RFIN__label1xt63`, `gp__a_1725_2
 | sw | SW1, SW2 | 28 | MS1's and MS2's gates |
 | iref | IREF | 7 | MR and RB1 |
 
+Since the pair's bias moved into the cell, the study also has a group bias for its twelve internal nets (NG to NB), and RB1 is found by its RFIN end. The tables on this page were made before that.
+
 ## Variants
 
 Each variant is a copy of the extracted netlist. In `no_r` every wiring resistor is set to 1 mOhm and its nodes are kept, in `no_c` every wiring capacitor is removed, and `no_r_G` and `no_c_G` do the same for group G alone. The schematic row runs the schematic lna_core in place of the extraction. The tables were made with
@@ -128,6 +130,8 @@ S21 loses 2.25 dB at ss and 125 C, about evenly to resistance (1.01 dB) and capa
 Note that every row that removes loss makes S11 worse, mostly at 470 MHz. Lg, RF and the Cn steps were set on this extraction, whose wiring resistance broadens the bands. The schematic cell has an S11 of -7.9 dB at ff and 125 C, and shorting the cn resistance alone takes that corner from -11.1 to -9.7 dB. Every layout change below therefore has to be followed by setting the Cn steps again on the new extraction.
 
 ## Noise budget at 500 MHz
+
+The table of this section was made before the Cn straps and with the study's former groups. The budget now comes from baflin/noise.py in the groups of the hand model, and its figures on the present extraction are in "Noise figure by hand", "Comparison with ngspice".
 
 ngspice's noise analysis with one summary point prints each generator's output noise density, and `set sqrnoise` gives them in V^2/Hz. The study keeps each device's total, groups the totals, and stops if they do not add up to the output noise within 1 % or if a generator has no group. The column "NF without it" is the noise figure with that group's output noise taken away at the same gain, from F = 1 + N_out / (|H|^2 4 k T0 50). The table was made with
 

@@ -6,18 +6,18 @@ The cell `lna_core` is the input pair of the VGLNA together with its bias, its f
 
 | Port | Level | Purpose |
 |---|---|---|
-| VDD | 1.2 V | Supply of the pair and the mirror |
+| VDD | 1.2 V | Supply of the pair and its bias |
 | VSS | 0 V | Ground and substrate |
 | RFIN | ML1's gate bias, 0.55 to 0.75 V | Gate node, fed through the off-chip Lg and DC block |
 | LNAOUT | VDD less ML2's VSG | Joined drains of the pair |
 | SW1, SW2 | 0 or 1.2 V | Band select, high connects a Cn step |
-| IREF | 20 uA into the cell | Bias reference, drives the mirror |
+| IREF | 20 uA into the cell | Bias reference, into the diode MU1, which starts the bias and sets its constant share |
 
 ## Circuit
 
 ML1 (nfet_01v8_lvt) and ML2 (pfet_01v8_lvt) form an inverter with both drains on LNAOUT, so the pair's gm is the sum of the two devices. We bias the two gates apart, because a self-biased inverter cannot hold its current over corners at 1.2 V.
 
-ML1's current is set by the mirror. IREF flows into MR, a diode-connected nfet_01v8_lvt of one 2.5 um finger, and RB1 carries MR's gate voltage to RFIN. ML1 has eighty fingers of the same 2.5 um (200 um in all), so the mirror ratio is 1:80 and MR runs at ML1's own current density, which lets it track ML1 over process. The sizing tool (`make size`, baflin/sizing.py) sets the finger count from the pair's current budget of 1.6 mA and IREF. Short fingers keep the poly resistance in series with ML1's gate small, because it adds to the noise figure and lowers the Q of the match. ML2's gate (node GP) is AC-coupled to RFIN through CC and fed at DC from LNAOUT through RB2. ML2 therefore carries whatever ML1 sinks, and LNAOUT settles at VDD less ML2's VSG.
+ML1's current is set by the pair bias below, which drives ML1's gate through RB1 from its node NB. ML1 has eighty fingers of 2.5 um (200 um in all). The sizing tool (`make size`, baflin/sizing.py) sets the finger count from the pair's current budget of 1.6 mA at IREF's density. Short fingers keep the poly resistance in series with ML1's gate small, because it adds to the noise figure and lowers the Q of the match. ML2's gate (node GP) is AC-coupled to RFIN through CC and fed at DC from LNAOUT through RB2. ML2 therefore carries whatever ML1 sinks, and LNAOUT settles at VDD less ML2's VSG.
 
 RF and its DC block CF close a feedback path from LNAOUT to RFIN. It raises the real part at the gate, which Lg and the shunt capacitance at RFIN then transform to 50 ohm.
 
@@ -29,25 +29,107 @@ The Cn array sits from RFIN to VSS. CN0 is always in circuit. CN1 and CN2 reach 
 | mid | 1.2 V | 0 V | CN0, CN1 | 600 to 760 MHz |
 | high | 0 V | 0 V | CN0 | 720 to 880 MHz |
 
+### Pair bias
+
+The bias makes a reference current that rises with absolute temperature and copies it into the pair by a replica of the pair itself, so that neither LNAOUT nor the mirror's own drain voltage sets the pair current. It was built after the first sizing found that a mirror whose reference sits at its own VGS reads LNAOUT, which moved the pair current by a third from -40 to 125 C at ss (design review, finding 24).
+
+| Part | Devices | What it does |
+|---|---|---|
+| PTAT core | MC1 to MC4, RC | A beta multiplier. MC2 is four MC1 with RC (res_high_po) in its source, and the pfet mirror MC3, MC4 forces equal branch currents, so the current settles where the two gate voltages differ by its drop on RC. |
+| Start-up | MU1 to MU4 | IREF flows into MU1. MU2 sinks a trickle from SU, and while the core is off MU4 pushes current into NG. Once the core runs, MU3 lifts SU to VDD and MU4 is off. MU3 and MU4 are switches and sit out of saturation by design. |
+| Reference | MO, MI, MY | MO copies the core's PTAT current into the diode MY, and MI takes a copy of IREF out of it. Subtracting a constant steepens the slope with temperature beyond the core's own. |
+| Replica target | MQ, MRQ | MQ copies MY's current into MRQ, a pfet diode of ML2's length and finger width, so VQ sits where LNAOUT would at the same current density. |
+| Replica | MRP, MR | MRP is four fingers of MRQ and MR four fingers of ML1, so they run at the pair's own densities. |
+| Amplifier | MSR, MSQ, MBR, MBQ, MA1, MA2, MT, MP1, MP2 | Holds VR on VQ by driving MR's gate (NB). The pfet followers MSR and MSQ lift VR and VQ by one VSG into the nfet pair MA1, MA2, because a pfet pair fed at LNAOUT's level had no room for its tail at -40 C and its output at 125 C. |
+| Compensation | MCB | A MOS capacitor of about 2 pF on NB, which sets the loop's dominant pole and holds NB at AC ground at 500 MHz. |
+
+With VR on VQ, MRP carries four times MRQ's current and MR, at ML1's gate and drain voltage, copies that into ML1 by 80 over 4. The pair current is therefore 80 times MY's current, less a few percent because MQ's drain sits below MY's gate. The kit's ss and ff sections shift a device's threshold by more as its total width shrinks, so a one-finger MR read ML1 12 % off at ss and ff at -40 C, and four fingers bring that within 3 %. MRP is four fingers of MRQ's own width for the same reason.
+
+The sizing tool sets the reference's two widths (MO and MI) so that the pair carries 1.26 mA at tt and 27 C, where the first sizing had it, and so that the largest supply at the 125 C corners plus the 0.4 mA kept for the ACC is 5.5 mA. That gives the largest slope the supply allows, a pair current about T^1.4 between -40 and 125 C. Then it runs the bias bench (`python -m baflin.short --schematic --benches bias`) at the seven corners and both 1.14 V crossings and refuses any bias transistor out of saturation. baflin/bias.py holds the hand figures of the core, the reference and the replica.
+
+The loop was checked outside CI by breaking it at MR's gate: with MCB the loop gain is 27 to 29 dB at 10 Hz, crosses unity at 13 to 15 MHz with 78 to 80 degrees of phase margin at tt_27, ss_m40, ss_125 and ff_125. From every node at 0 V, with VDD ramped over 20 us and IREF ramped with it or 40 us later, NB settled on the operating point within 0.1 mV at tt_27, ss_m40, ff_125 and ss_m40 at 1.14 V. These two runs were made with scratch decks around the schematic lna_core of commit 172c313 with the amplifier as it is now, and they are not repeated by any test.
+
 ### Sizes
 
-The sizes come from the design's sizing file, which `make size` writes. W is per finger. Capacitor values follow the kit's MIM model, ca (w + dw) (l + dw) with ca = 2 fF/um2 and dw = 0.15 um at typical. RB1 and RB2 come from an operating point of the kit's models alone at tt and 27 C, and RF from baflin/design.py's hand value of res_xhigh_po.
+The sizes come from the design's sizing file, which `make size` writes. W is per finger. Capacitor values follow the kit's MIM model, ca (w + dw) (l + dw) with ca = 2 fF/um2 and dw = 0.15 um at typical. RB1 and RB2 come from an operating point of the kit's models alone at tt and 27 C, RF and RC from baflin/design.py's values of res_high_po, which are ngspice's own at these widths.
 
 | Device | Type | Size | Value | Between |
 |---|---|---|---|---|
 | ML1 | nfet_01v8_lvt | 80 x 2.5 / 0.15 um | | LNAOUT, RFIN, VSS |
 | ML2 | pfet_01v8_lvt | 10 x 10 / 0.35 um | | LNAOUT, GP, VDD |
-| MR | nfet_01v8_lvt | 1 x 2.5 / 0.15 um | | IREF (diode) |
-| RB1 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | IREF, RFIN |
+| RB1 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | NB, RFIN |
 | RB2 | res_xhigh_po_0p35 | L = 10 um | 74 kOhm | LNAOUT, GP |
-| RF | res_xhigh_po_1p41 | L = 2.0 um | 3.0 kOhm | LNAOUT, FB |
+| RF | res_high_po_1p41 | L = 8.35 um | 2.2 kOhm | LNAOUT, FB |
 | CC | cap_mim_m3_1 | 2 x 30 x 30 um | 3.6 pF | GP, RFIN |
 | CF | cap_mim_m3_1 | 30 x 30 um | 1.8 pF | FB, RFIN |
-| CN0 | cap_mim_m3_1 | 19.08 x 19.08 um | 0.74 pF | RFIN, VSS |
-| CN1 | cap_mim_m3_1 | 19.53 x 19.53 um | 0.77 pF | RFIN, X1 |
-| CN2 | cap_mim_m3_1 | 23.76 x 23.76 um | 1.14 pF | RFIN, X2 |
+| CN0 | cap_mim_m3_1 | 19.88 x 19.88 um | 0.80 pF | RFIN, VSS |
+| CN1 | cap_mim_m3_1 | 20.43 x 20.43 um | 0.85 pF | RFIN, X1 |
+| CN2 | cap_mim_m3_1 | 23.96 x 23.96 um | 1.16 pF | RFIN, X2 |
 | MS1 | nfet_01v8_lvt | 8 x 5 / 0.15 um | | X1, SW1, VSS |
 | MS2 | nfet_01v8_lvt | 8 x 5 / 0.15 um | | X2, SW2, VSS |
+
+The bias:
+
+| Device | Type | Size | Between (d, g, s) |
+|---|---|---|---|
+| MC1 | nfet_01v8_lvt | 1 x 4 / 1 um | NG, NG, VSS |
+| MC2 | nfet_01v8_lvt | 4 x 4 / 1 um | PG, NG, NS |
+| RC | res_high_po_0p35 | L = 10 um, 10.9 kOhm | NS, VSS |
+| MC3, MC4 | pfet_01v8_lvt | 1 x 5 / 1 um | PG and NG, PG, VDD |
+| MU1 | nfet_01v8_lvt | 1 x 4 / 1 um | IREF, IREF, VSS |
+| MU2 | nfet_01v8_lvt | 1 x 0.5 / 2 um | SU, IREF, VSS |
+| MU3 | pfet_01v8_lvt | 1 x 5 / 1 um | SU, PG, VDD |
+| MU4 | pfet_01v8_lvt | 1 x 0.5 / 1 um | NG, SU, VDD |
+| MO | pfet_01v8_lvt | 4 x 6.15 / 1 um | REF, PG, VDD |
+| MI | nfet_01v8_lvt | 1 x 2.375 / 1 um | REF, IREF, VSS |
+| MY, MQ | nfet_01v8_lvt | 1 x 4 / 1 um | REF and VQ, REF, VSS |
+| MRQ | pfet_01v8_lvt | 1 x 1.25 / 0.35 um | VQ, VQ, VDD |
+| MRP | pfet_01v8_lvt | 4 x 1.25 / 0.35 um | VR, VR, VDD |
+| MR | nfet_01v8_lvt | 4 x 2.5 / 0.15 um | VR, NB, VSS |
+| MSR, MSQ | pfet_01v8_lvt, body on source | 2 x 10 / 0.5 um | VSS, VR and VQ, SR and SQ |
+| MBR, MBQ | pfet_01v8_lvt | 1 x 2.5 / 1 um | SR and SQ, PG, VDD |
+| MA1, MA2 | nfet_01v8_lvt | 2 x 8 / 1 um | OA and NB, SR and SQ, TAIL |
+| MT | nfet_01v8_lvt | 1 x 4 / 1 um | TAIL, NG, VSS |
+| MP1, MP2 | pfet_01v8_lvt | 2 x 10 / 1 um | OA and NB, OA, VDD |
+| MCB | nfet_01v8_lvt | 4 x 10 / 6 um | VSS, NB, VSS |
+
+The bias bench (`python -m baflin.short --schematic --benches bias`, run through `sizing.bias_margins` at the committed sizing) gives these saturation margins, |VDS| less |vdsat| in V. The least is 57 mV (MBR at ss, -40 C and 1.14 V).
+
+| Device | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 | ss_m40, 1.14 V | ff_125, 1.14 V |
+|---|---|---|---|---|---|---|---|---|---|
+| MC1 | 0.464 | 0.516 | 0.396 | 0.538 | 0.418 | 0.494 | 0.374 | 0.537 | 0.373 |
+| MC2 | 0.414 | 0.364 | 0.485 | 0.283 | 0.402 | 0.444 | 0.564 | 0.228 | 0.508 |
+| MC3 | 0.461 | 0.588 | 0.279 | 0.679 | 0.370 | 0.498 | 0.188 | 0.678 | 0.188 |
+| MC4 | 0.437 | 0.461 | 0.396 | 0.448 | 0.382 | 0.473 | 0.407 | 0.392 | 0.351 |
+| MU1 | 0.498 | 0.554 | 0.425 | 0.576 | 0.448 | 0.531 | 0.402 | 0.576 | 0.402 |
+| MU2 | 0.980 | 1.015 | 0.926 | 1.021 | 0.932 | 1.008 | 0.919 | 0.961 | 0.859 |
+| MO | 0.364 | 0.412 | 0.288 | 0.399 | 0.271 | 0.425 | 0.302 | 0.347 | 0.249 |
+| MI | 0.474 | 0.507 | 0.437 | 0.528 | 0.462 | 0.485 | 0.414 | 0.522 | 0.409 |
+| MY | 0.491 | 0.537 | 0.429 | 0.559 | 0.452 | 0.515 | 0.406 | 0.557 | 0.405 |
+| MQ | 0.331 | 0.377 | 0.267 | 0.285 | 0.173 | 0.467 | 0.351 | 0.244 | 0.307 |
+| MRQ | 0.341 | 0.458 | 0.170 | 0.569 | 0.281 | 0.346 | 0.060 | 0.566 | 0.057 |
+| MRP | 0.341 | 0.457 | 0.171 | 0.560 | 0.275 | 0.354 | 0.071 | 0.556 | 0.067 |
+| MR | 0.386 | 0.419 | 0.340 | 0.331 | 0.252 | 0.502 | 0.415 | 0.289 | 0.371 |
+| MSR | 0.797 | 0.934 | 0.608 | 0.939 | 0.617 | 0.927 | 0.591 | 0.895 | 0.545 |
+| MSQ | 0.798 | 0.932 | 0.614 | 0.932 | 0.619 | 0.929 | 0.601 | 0.886 | 0.554 |
+| MBR | 0.132 | 0.064 | 0.220 | 0.070 | 0.226 | 0.058 | 0.220 | 0.057 | 0.208 |
+| MBQ | 0.130 | 0.066 | 0.214 | 0.077 | 0.224 | 0.057 | 0.210 | 0.065 | 0.199 |
+| MA1 | 0.309 | 0.146 | 0.531 | 0.079 | 0.462 | 0.216 | 0.606 | 0.059 | 0.588 |
+| MA2 | 0.260 | 0.234 | 0.299 | 0.300 | 0.373 | 0.154 | 0.218 | 0.336 | 0.259 |
+| MT | 0.240 | 0.333 | 0.111 | 0.315 | 0.093 | 0.348 | 0.121 | 0.279 | 0.084 |
+| MP1 | 0.405 | 0.538 | 0.222 | 0.626 | 0.311 | 0.449 | 0.134 | 0.624 | 0.132 |
+| MP2 | 0.453 | 0.450 | 0.452 | 0.406 | 0.399 | 0.510 | 0.519 | 0.349 | 0.459 |
+
+The same run gives the pair current (schematic) and LNAOUT against the replica's VR:
+
+| Figure | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 | ss_m40, 1.14 V | ff_125, 1.14 V |
+|---|---|---|---|---|---|---|---|---|---|
+| Pair current (mA) | 1.255 | 0.835 | 1.800 | 0.842 | 1.836 | 0.829 | 1.796 | 0.749 | 1.709 |
+| Reference MY (uA) | 15.9 | 11.0 | 22.3 | 10.8 | 22.6 | 11.1 | 22.3 | 9.9 | 21.5 |
+| LNAOUT (V) | 0.485 | 0.481 | 0.492 | 0.391 | 0.406 | 0.568 | 0.570 | 0.346 | 0.523 |
+| VR (V) | 0.484 | 0.484 | 0.488 | 0.397 | 0.401 | 0.569 | 0.565 | 0.354 | 0.519 |
+
+The pair current rises as about T^1.4 from -40 to 125 C and hardly moves with process. The extraction carries a few percent less than the schematic (Noise figure by hand, "Comparison with ngspice"); the cause was not split further.
 
 ## Bench
 
@@ -142,6 +224,43 @@ In these sections the MIM moves by about 12 % either way, through both its area 
 With resistors and capacitors high, the MIM is 12 % high and every band moves down by about 6 %. The high setting then stops short of 880 MHz: -9.7 dB at tt and 27 C and -7.9 dB at ff and 125 C on this bench (the block's figures are in Signal path at maximum gain, "Crossings"). Before the first sizing every crossing met -10 dB with 2.8 dB to spare, because the bands were 160 MHz and more wide. The higher gain of the first sizing and the lower wiring loss since the Cn straps narrowed them. Covering this crossing again costs S21 at ff and 125 C, as the attempts on that page show, so it stays a listed miss of the crossings study. With resistors and capacitors low the bands move up and the low setting still reaches 470 MHz with 3.8 dB to spare.
 
 The two low-supply rows keep typical resistors and capacitors. At 1.14 V the bands hardly move, because the match is set by Lg, Cn and RF rather than by the pair's bias. At ss and -40 C LNAOUT falls from 0.36 to 0.31 V and the gain to LNAOUT from 19.0 to 18.8 dB, much less than the 2 dB that the former sixteen fingers lost there.
+
+## Floorplan
+
+The signal devices (RB1, RB2, RF, ML1, ML2, MS1 and MS2) sit in one row over a VSS rail in metal2 and a VDD rail in metal3, and the MIM capacitors sit in a row above them. A channel of metal2 tracks between the two rows joins them, and every riser from a terminal to its track is metal3. The row starts 4.08 um from the cell's origin, where it stood beside the former one-finger MR, so the pair, the Cn array and their wiring are where the figures on this page were measured.
+
+The pair's bias (MC1 to MCB and RC, 26 devices) hangs below the rails in a row of its own, in the order of the cell description, with its own channel of tracks underneath. Each device reaches the rails straight up, and every other net goes down to its track on a metal3 riser. The source or drain on a supply takes the strap nearer the rails. MC2, MA1 and MA2 have sources off VSS, so their source straps stay off their rings, and each ring has a strap of its own to VSS. MSR and MSQ keep the n-well and ring that the generator draws round each device, tied to their sources (SR and SQ). The 2.5 um gaps of the row keep those wells 2 um from the wells beside them. MCB has source and drain on VSS, so one strap covers the whole device.
+
+The bias row's VSS is a metal2 rail of its own under the VDD rail. It joins the VSS rail through 2 um straps at the ends, where nothing from the signal row meets the VSS rail. In a trial sizing, bias straps that met the VSS rail itself close to the edge of ML1's source sheet broke Magic's spacing rule for large metal2 (met2.3a).
+
+The bias tracks carry DC only, so they are 0.38 um wide on a 0.53 um pitch. Tracks are packed by their left ends, and nets that do not overlap share a row, so the thirteen bias nets take six rows. NB leaves RB1's lower end in metal1, which passes under the rails, and lands on its track left of the bias row. The IREF port is the metal3 of MU1's drain riser where it meets the IREF track. The VSS and VDD port labels cover only the rails under the signal row, as before, so the resistances from those ports are measured from the same place.
+
+RC is the tallest bias device (15.3 um), so it sets the height of the bias row. The bias row and its channel add 20.3 um below the former VDD rail. The bias row (7.3 to 171.7 um) stays within the width that the capacitor row already sets, so the cell grows in height only. The figures below come from
+
+    make netlist layout
+    signoff run signoff/vglna.toml
+    signoff extract signoff/vglna.toml lna_core
+    .venv/bin/python benches/studies/extraction_split.py resistance
+    .venv/bin/python benches/studies/gate_path.py
+
+with every terminal of a path tied together. Before is the layout of commit dd5c8f0, which still had the one-finger MR.
+
+| Figure | Before | After |
+|---|---|---|
+| Cell area (lna_core.area_um2) | 12,469 um2 | 16,247 um2 |
+| RFIN port to ML1 gates | 5.05 ohm | 5.05 ohm |
+| RFIN port to CN0 plate | 1.23 ohm | 1.23 ohm |
+| RFIN port to CN1 and CN2 plates | 1.08 ohm | 1.08 ohm |
+| RFIN port to CC plates | 3.25 ohm | 3.25 ohm |
+| RFIN port to CF plate | 3.27 ohm | 3.27 ohm |
+| VSS port to ML1 sources | 0.97 ohm | 0.97 ohm |
+| VSS port to ML1 bulk | 5.89 ohm | 5.73 ohm |
+| VSS port to CN0 plate | 3.76 ohm | 3.63 ohm |
+| VSS port to MS sources | 4.27 ohm | 4.11 ohm |
+| Wiring capacitance on RFIN | 511.8 fF | 511.8 fF |
+| Wiring capacitance of the cell (lna_core.wiring_fF) | 706 fF | 1061 fF |
+
+The RFIN paths are unchanged. The VSS paths are a little lower, because the rails are longer and the end straps put the bias row's VSS rail in parallel with the VSS rail.
 
 ## Gate and source paths
 
