@@ -228,6 +228,21 @@ def table(results, corners):
     return "\n".join(lines)
 
 
+def bias_table(results, corners):
+    """Markdown table of the bias bench: the pair current, LNAOUT and VR, then each bias transistor's saturation
+    margin, a row per figure and a column per corner."""
+    first = results[corners[0]]["bias"]
+    rows = [("Pair current (mA)", "pair_ma", "{:.3f}"), ("LNAOUT (V)", "lnaout_v", "{:.3f}"),
+            ("VR (V)", "replica_v", "{:.3f}")]
+    rows += [(name[:-len("_margin_v")].upper(), name, "{:.3f}") for name in first
+             if name.endswith("_margin_v") and not name.startswith(("sink", "follower"))]
+    lines = ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for label, name, form in rows:
+        lines.append(f"| {label} | " + " | ".join(form.format(results[corner]["bias"][name]) for corner in corners)
+                     + " |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m baflin.short")
     parser.add_argument("--corners", help="corner names, by default all of the specification or of the crossings")
@@ -257,7 +272,10 @@ def main(argv=None):
     (BUILD / view).mkdir(parents=True, exist_ok=True)
     name = "crossings.json" if args.crossings else "figures.json"
     (BUILD / view / name).write_text(json.dumps(results, indent=1) + "\n")
-    print(table(results, corners))
+    if any(bench != "bias" for bench in benches):
+        print(table(results, corners))
+    if "bias" in benches:
+        print(bias_table(results, corners))
     return 0
 
 

@@ -398,3 +398,25 @@ def test_crossing_moves_a_resistor_and_a_capacitor_the_named_way(tmp_path):
         found[name] = kit.figures(kit.run(deck), ("ohms", "farads"))
     assert found["low"]["ohms"] < found["typical"]["ohms"] < found["high"]["ohms"]
     assert found["low"]["farads"] < found["typical"]["farads"] < found["high"]["farads"]
+
+
+# The bias bench's table
+
+def bias_figures(pair, margin_mr, margin_ma1):
+    return {"bias": {"pair_ma": pair, "lnaout_v": 0.48, "replica_v": 0.47, "sink1_margin_v": 0.5,
+                     "mr_ua": 60.0, "mr_margin_v": margin_mr, "ma1_margin_v": margin_ma1}}
+
+
+def test_bias_table_puts_each_corner_in_its_column_and_each_device_in_its_row():
+    results = {"tt_27": bias_figures(1.255, 0.386, 0.309), "ss_m40": bias_figures(0.842, 0.331, 0.079)}
+    lines = short.bias_table(results, ["tt_27", "ss_m40"]).splitlines()
+    assert lines[0] == "| Figure | tt_27 | ss_m40 |"
+    assert lines[2] == "| Pair current (mA) | 1.255 | 0.842 |"
+    assert lines[5:] == ["| MR | 0.386 | 0.331 |", "| MA1 | 0.309 | 0.079 |"]
+
+
+def test_bias_table_fails_on_a_missing_figure():
+    results = {"tt_27": bias_figures(1.255, 0.386, 0.309), "ss_m40": bias_figures(0.842, 0.331, 0.079)}
+    del results["ss_m40"]["bias"]["ma1_margin_v"]
+    with pytest.raises(KeyError):
+        short.bias_table(results, ["tt_27", "ss_m40"])
