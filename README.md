@@ -76,4 +76,4 @@ Studies outside CI: `make study-handover` runs the follower handover deck in ben
 
 ## CI time
 
-A fresh clone through `.ci/run`, with an empty HOME and held to two cores by `taskset -c 0,1`, took 6 min 30 s on this machine at commit edac0fd. The tests took 311 s of it. The longest are the test that runs `make size` in a copy of the project and requires the committed sizing back (it lays the cell out and extracts it three times, for the committed Rf, for the step above it and again for the committed one, and runs the short benches at the seven corners), the ngspice runs of the acceptance cases (eight cases, two of them with two-tone transients) and one corner of the EKV fit. signoff run itself takes about 20 s, with the one fault copy. The seven-corner tables of `make budget` stay out of CI, because their two-tone runs take 10 to 30 min a corner on one core with the eighty-finger pair.
+A fresh clone through `.ci/run`, with an empty HOME and held to two cores by `taskset -c 0,1`, took 25 min 2 s on this machine at commit b82db02, and ended with SIGNOFF OPEN (lvs, pex, drc and faults PASS, the spec rows on signoff/pending). The tests took 1,353 s of it. They hold the test that runs `make size` in a copy of the project and requires the committed sizing back (it lays the cell out and extracts it three times and runs the short benches and the bias bench at the seven corners), the ngspice runs of the twelve acceptance cases (two of them with two-tone transients), the noise model's two noise runs on the extraction, the levers' probe sizing and one corner of the EKV fit; their single times were not recorded. The netlists, the layout and the extraction before the tests take about 2 min, and signoff run itself about 50 s with the one fault copy. The seven-corner tables of `make budget` stay out of CI, because their two-tone runs take 10 to 30 min a corner on one core with the eighty-finger pair.

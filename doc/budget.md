@@ -176,7 +176,7 @@ Extraction still costs 0.7 to 0.8 dB of NF and 1.1 to 1.4 dB of S21 at 125 C. Th
 | S21 spread | at most 2 dB | 2.9 dB |
 | NF | 2.2 dB in the trial | 2.9 to 4.5 dB, limit 3.5 dB |
 | IIP3 at the highest-gain corner | -13 dBm, limit -14 dBm | -11.85 dBm (ss, -40 C, S21 of 15.98 dB) |
-| Area | 0.049 mm2 | lna_core laid out at 16,586 um2 (signoff's lvs figure), the rest not laid out |
+| Area | 0.049 mm2 | lna_core laid out at 16,304 um2 (the figure of `signoff run` in .ci/run at commit b82db02), the rest not laid out |
 
 ## Open rows and attempts
 
