@@ -278,10 +278,6 @@ def ngspice_budgets(corners, jobs=2, **options):
 
 # Device values from the tables
 
-def total_width(device):
-    return device["w"] * device["nf"] * int(device.get("count", 1))
-
-
 def fit_of(kind, length, corner):
     """The EKV fit of this kind and length, or of the nearest length fitted for the kind.
 
@@ -343,7 +339,7 @@ def lnaout_volts(core, current, corner):
     """LNAOUT at DC: ML2 is a diode through RB2, so LNAOUT is VDD less ML2's VSG at the pair current."""
     ml2 = core["ML2"]
     vdd = kit.corners()[corner]["vdd"]
-    return vdd - operating_point(ml2["kind"], total_width(ml2), ml2["l"], current, corner)["vgs"]
+    return vdd - operating_point(ml2["kind"], bias.width(ml2), ml2["l"], current, corner)["vgs"]
 
 
 def pair_current(cells, bench, corner):
@@ -357,8 +353,8 @@ def pair_current(cells, bench, corner):
         return bias.pair_current(core, bench["iref_ua"] * 1e-6, corner)
     ml1, reference_device = core["ML1"], core["MR"]
     reference = bench["iref_ua"] * 1e-6
-    ratio = (total_width(ml1) / ml1["l"]) / (total_width(reference_device) / reference_device["l"])
-    mirror = operating_point(reference_device["kind"], total_width(reference_device), reference_device["l"],
+    ratio = (bias.width(ml1) / ml1["l"]) / (bias.width(reference_device) / reference_device["l"])
+    mirror = operating_point(reference_device["kind"], bias.width(reference_device), reference_device["l"],
                              reference, corner)
     try:
         return brentq(lambda current: current - mirrored(reference, ratio, mirror,
@@ -373,13 +369,13 @@ def sink_current(cells, bench, corner):
     buffers = cells["buffers"]["devices"]
     sink, reference_device, follower, diode = buffers["MS1"], buffers["MR1"], buffers["MB1"], buffers["MV"]
     reference = bench["sink_reference_ua"] * 1e-6
-    ratio = (total_width(sink) / sink["l"]) / (total_width(reference_device) / reference_device["l"])
-    mirror = operating_point(reference_device["kind"], total_width(reference_device), reference_device["l"],
+    ratio = (bias.width(sink) / sink["l"]) / (bias.width(reference_device) / reference_device["l"])
+    mirror = operating_point(reference_device["kind"], bias.width(reference_device), reference_device["l"],
                              reference, corner)
-    level = operating_point(diode["kind"], total_width(diode), diode["l"], bench["level_ua"] * 1e-6, corner)["vgs"]
+    level = operating_point(diode["kind"], bias.width(diode), diode["l"], bench["level_ua"] * 1e-6, corner)["vgs"]
 
     def source_volts(current):
-        return level - operating_point(follower["kind"], total_width(follower), follower["l"], current, corner,
+        return level - operating_point(follower["kind"], bias.width(follower), follower["l"], current, corner,
                                        FOLLOWER_VSB)["vgs"]
 
     try:
@@ -557,7 +553,7 @@ def hand_parts(corner, cells, bench, wiring, change=None):
     switches = {}
     for name in ("MS1", "MS2"):
         device = dict(core[name], w=core[name]["w"] * change.get("switch_scale", 1.0))
-        width = total_width(device)
+        width = bias.width(device)
         fit = fit_of(device["kind"], device["l"], corner)
         channel = fit["cox"] * width * device["l"]
         ohms, gamma = switch.on_state(device, vdd, corner)
@@ -579,9 +575,9 @@ def hand_parts(corner, cells, bench, wiring, change=None):
         "source": dict(match.SOURCE, lg=lg, r_lg=2 * math.pi * FREQ * lg / 40),
         "pair_current": current,
         "lnaout_v": lnaout_volts(core, current, corner),
-        "ml1": operating_point(ml1["kind"], total_width(ml1), ml1["l"], current, corner),
-        "ml2": operating_point(ml2["kind"], total_width(ml2), ml2["l"], current, corner),
-        "mr": None if "MY" in core else operating_point(reference["kind"], total_width(reference), reference["l"],
+        "ml1": operating_point(ml1["kind"], bias.width(ml1), ml1["l"], current, corner),
+        "ml2": operating_point(ml2["kind"], bias.width(ml2), ml2["l"], current, corner),
+        "mr": None if "MY" in core else operating_point(reference["kind"], bias.width(reference), reference["l"],
                                                         bench["iref_ua"] * 1e-6, corner),
         "rf": resistor_ohms(rf, corner, body),
         "rb1": resistor_ohms(core["RB1"], corner, body),
@@ -606,7 +602,7 @@ def back_end_parts(cells, bench, corner, body_noise=False):
             entry = {"cell": cell, "name": name, "device": device}
             kind = device["kind"]
             if kind in design.MOS_KINDS:
-                width = total_width(device)
+                width = bias.width(device)
                 if kind == FOLLOWER_KIND and name in currents:
                     entry["point"] = operating_point(kind, width, device["l"], currents[name], corner, FOLLOWER_VSB)
                 elif kind == FOLLOWER_KIND:

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from baflin import design, extraction, kit, noise, short, switch
+from baflin import bias, design, extraction, kit, noise, short, switch
 
 ROOT = design.ROOT
 CELL = ROOT / "tests" / "cases" / "extraction_split_cell.spice"
@@ -357,9 +357,9 @@ def test_pair_current_of_a_mirror_cell_follows_the_mirror_ratio_and_lnaout():
     current = noise.pair_current(cells, bench, "tt_27")
     core = cells["lna_core"]["devices"]
     reference = bench["iref_ua"] * 1e-6
-    mirror = noise.operating_point("nfet_01v8_lvt", noise.total_width(core["MR"]), 0.15, reference, "tt_27")
+    mirror = noise.operating_point("nfet_01v8_lvt", bias.width(core["MR"]), 0.15, reference, "tt_27")
     lnaout = noise.lnaout_volts(core, current, "tt_27")
-    ratio = noise.total_width(core["ML1"]) / noise.total_width(core["MR"])
+    ratio = bias.width(core["ML1"]) / bias.width(core["MR"])
     assert current == pytest.approx(reference * ratio * (1 + mirror["gds"] / reference * (lnaout - mirror["vgs"])),
                                     rel=1e-6)
     # LNAOUT sits below MR's own VGS, so the pair runs under the plain ratio
