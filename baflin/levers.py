@@ -80,10 +80,7 @@ def apply(sized, point):
 
 def measure(sized, folder, rounds=sizing.ROUNDS, log=print):
     """The point laid out and extracted, its Cn set on the extraction, and the short benches at the corners."""
-    core = sized["sizes"]["lna_core"]
-    totals = [sizing.mim_value(core["CN0"]) + sizing.mim_value(core["CN1"]) + sizing.mim_value(core["CN2"]),
-              sizing.mim_value(core["CN0"]) + sizing.mim_value(core["CN1"]), sizing.mim_value(core["CN0"])]
-    sizing.set_cn(sized, totals, Path(folder), rounds, log)
+    sizing.set_cn(sized, sizing.setting_totals(sized["sizes"]["lna_core"]), Path(folder), rounds, log)
     found = sizing.back_end_figures(sized, Path(folder) / "corners", list(kit.corners()), ("sparam", "noise", "dc"),
                                     "levers")
     return summary(found)

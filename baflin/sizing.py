@@ -146,6 +146,12 @@ def mim_value(size):
     return design.mim_farads(size["w"], size["l"]) * int(size.get("count", 1))
 
 
+def setting_totals(core):
+    """Cn at RFIN in the low, mid and high settings: all three steps, CN0 and CN1, and CN0 alone."""
+    cn0, cn1, cn2 = (mim_value(core[name]) for name in ("CN0", "CN1", "CN2"))
+    return [cn0 + cn1 + cn2, cn0 + cn1, cn0]
+
+
 def feedback_length(ohms):
     """Length of the res_high_po feedback resistor that gives these ohms at 27 C."""
     length = round(design.high_po_length(RF_WIDTH, ohms), 2)
@@ -542,8 +548,7 @@ def set_cn(sized, totals, folder, rounds, log=print):
     for round_number in range(1, rounds + 1):
         for name, value in zip(("CN0", "CN1", "CN2"), match.steps_from_settings(totals)):
             core[name] = mim(value)
-        totals = [mim_value(core["CN0"]) + mim_value(core["CN1"]) + mim_value(core["CN2"]),
-                  mim_value(core["CN0"]) + mim_value(core["CN1"]), mim_value(core["CN0"])]
+        totals = setting_totals(core)
         path.write_text(json.dumps(sized, indent=2) + "\n")
         build(path)
         measured = deepest(sized, folder / f"round{round_number}")
@@ -587,8 +592,7 @@ def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS,
     # The extracted rounds start from the Cn that the sizing already has, so that a sizing already on
     # target comes back unchanged. Rounds that start elsewhere can settle on other steps inside the tolerance.
     if all(name in core for name in ("CN0", "CN1", "CN2")):
-        totals = [mim_value(core["CN0"]) + mim_value(core["CN1"]) + mim_value(core["CN2"]),
-                  mim_value(core["CN0"]) + mim_value(core["CN1"]), mim_value(core["CN0"])]
+        totals = setting_totals(core)
     else:
         totals = list(best["setting_totals"])
 

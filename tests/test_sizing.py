@@ -498,3 +498,11 @@ def test_cn_on_the_probe_sizing_converges_or_names_the_setting_and_why(tmp_path)
     totals = json.loads(result.stdout.strip().splitlines()[-1])
     steps = match.steps_from_settings(totals)
     assert all(step >= design.mim_farads(sizing.MIM_SIDE_MIN, sizing.MIM_SIDE_MIN) for step in steps)
+
+
+def test_setting_totals_add_the_steps_that_each_setting_closes():
+    core = {"CN0": {"w": 10.0, "l": 10.0}, "CN1": {"w": 20.0, "l": 20.0}, "CN2": {"w": 30.0, "l": 30.0, "count": 2}}
+    cn0, cn1, cn2 = (sizing.mim_value(core[name]) for name in ("CN0", "CN1", "CN2"))
+    assert cn2 == pytest.approx(2 * design.mim_farads(30.0, 30.0))
+    assert sizing.setting_totals(core) == pytest.approx([cn0 + cn1 + cn2, cn0 + cn1, cn0])
+    assert match.steps_from_settings(sizing.setting_totals(core)) == pytest.approx([cn0, cn1, cn2])
