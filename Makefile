@@ -1,11 +1,11 @@
 # Baflin: the committed design through sign-off, and the tests
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 HDL21_PYTHON ?= .venv-hdl21/bin/python
-CELLS = lna_core buffers attenuator
+CELLS = lna_core buffers attenuator acc
 LAYOUT_CELLS = lna_core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout extract guard-ring ekv gmid switch acceptance hand size budget noise signoff test clean study-handover
+.PHONY: all venv netlist layout extract guard-ring ekv gmid switch acceptance hand size budget noise gain-ctrl signoff test clean study-handover
 
 all: venv
 	$(MAKE) netlist layout signoff
@@ -68,6 +68,10 @@ budget: netlist layout extract
 noise: netlist layout
 	signoff extract signoff/vglna.toml lna_core
 	$(PYTHON) -m baflin.noise --levers
+
+# the gain curve against VCTRL with the ACC, on the extracted input pair, at the seven corners
+gain-ctrl: netlist layout extract
+	$(PYTHON) -m baflin.gain_ctrl
 
 signoff:
 	signoff run signoff/vglna.toml

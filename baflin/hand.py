@@ -29,16 +29,18 @@ def with_sinks(followers, sinks):
     return [dict(follower, sink=sink) for follower, sink in zip(followers, sinks)]
 
 
-def paths(followers, bench, corner, freq=FREQ, r_ladder=None, open_leg=None, isolate_idle=False):
+def paths(followers, bench, corner, freq=FREQ, r_ladder=None, open_leg=None, isolate_idle=False,
+          device_of=follower_device):
     """Path records for equations.back_end(); open_leg opens one shunt leg of the six-section ladder.
 
     isolate_idle stands for a switch that grounds an idle follower's gate, so
-    its feedthrough is gone and its output impedance stays.
+    its feedthrough is gone and its output impedance stays. device_of gives a
+    follower's small-signal values, from the EKV fit unless told otherwise.
     """
     resistance = bench["r_ladder"] if r_ladder is None else r_ladder
     built = []
     for follower in followers:
-        device = follower_device(follower, corner, bench["v_gate"])
+        device = device_of(follower, corner, bench["v_gate"])
         gain, impedance = equations.follower(np.array([freq]), device, bench["c_gate"], bench["r_gate"])
         if isolate_idle and follower["sink"] <= IDLE:
             gain = 0 * gain

@@ -70,6 +70,8 @@ SHORT_OHMS = 1e-3
 # The followers' source sits about 0.6 V above the substrate, so they are read from the 0.7 V tables
 FOLLOWER_VSB = 0.7
 FOLLOWER_KIND = "nfet_03v3_nvt"
+# MB1's series switch, closed at maximum gain with its gate at VDD
+CLOSED_AT_MAX_GAIN = ("MX1",)
 
 # levers
 # A PTAT reference is set at 27 C, so the pair current tilts with temperature: +20 % at 125 C, about the
@@ -594,6 +596,7 @@ def hand_parts(corner, cells, bench, wiring, change=None):
 
 def back_end_parts(cells, bench, corner, body_noise=False):
     """Each device of the buffers and the attenuator with its value at this corner."""
+    vdd = kit.corners()[corner]["vdd"]
     sink = sink_current(cells, bench, corner)
     currents = {"MB1": sink, "MS1": sink, "MR1": bench["sink_reference_ua"] * 1e-6, "MV": bench["level_ua"] * 1e-6}
     found = []
@@ -601,7 +604,12 @@ def back_end_parts(cells, bench, corner, body_noise=False):
         for name, device in cells[cell]["devices"].items():
             entry = {"cell": cell, "name": name, "device": device}
             kind = device["kind"]
-            if kind in design.MOS_KINDS:
+            if kind in design.MOS_KINDS and name in CLOSED_AT_MAX_GAIN:
+                fit = fit_of(kind, device["l"], corner)
+                width = bias.width(device)
+                entry["r_on"], entry["gamma"] = switch.on_state(device, vdd, corner)
+                entry["c_on"] = fit["cox"] * width * device["l"] / 2 + (fit["cov"] + fit["cj"]) * width
+            elif kind in design.MOS_KINDS:
                 width = bias.width(device)
                 if kind == FOLLOWER_KIND and name in currents:
                     entry["point"] = operating_point(kind, width, device["l"], currents[name], corner, FOLLOWER_VSB)
@@ -712,6 +720,11 @@ def build(parts, freq, setting="low"):
         if "point" in entry:
             nodes = [back_end_node(cell, device[terminal]) for terminal in ("d", "g", "s", "b")]
             circuit.mos(*nodes, entry["point"], group)
+        elif "r_on" in entry:
+            drain, source = back_end_node(cell, device["d"]), back_end_node(cell, device["s"])
+            circuit.resistor(drain, source, entry["r_on"], group, factor=entry["gamma"])
+            circuit.capacitor(drain, None, entry["c_on"])
+            circuit.capacitor(source, None, entry["c_on"])
         elif "ohms" in entry:
             circuit.resistor(back_end_node(cell, device["p"]), back_end_node(cell, device["n"]), entry["ohms"], group,
                              entry["noisy_ohms"])

@@ -79,7 +79,8 @@ def design_dut(sizing):
         "IB4 VDD IB4 0",
         "",
         "X1 VDD 0 RFIN LNAOUT SW1 SW2 IREF lna_core",
-        "X2 VDD 0 LNAOUT IBIAS IB1 IB2 IB3 IB4 RFOUT OUT2 OUT3 OUT4 buffers",
+        "* MB1's path switched in, as the ACC leaves it at maximum gain",
+        "X2 VDD 0 LNAOUT IBIAS IB1 IB2 IB3 IB4 RFOUT OUT2 OUT3 OUT4 VDD 0 buffers",
         "X3 0 OUT2 OUT3 OUT4 RFOUT attenuator",
     ])
 

@@ -75,8 +75,9 @@ MIM_DENSITY = 2e-15
 MIM_SIDE_MAX = 30.0
 MIM_SIDE_MIN = 2.0
 
-# back end at maximum gain
-S21_AIM_DB = 13.0
+# back end at maximum gain; MB1's series switch takes 0.5 dB of the 1 dB that the first budget kept over the
+# limit
+S21_AIM_DB = 12.5
 LADDER_COST_DB = 0.5
 LADDER_WIDTH = 5.73
 LADDER_OHMS = (100.0, 3000.0, 10.0)
@@ -454,7 +455,7 @@ def look(sizing, folder):
                                   short.NETLISTS / "attenuator.spice"])
     back_end = [f"IBIAS VDD IBIAS {bench['level_ua']:g}u", f"IB1 VDD IB1 {bench['sink_reference_ua']:g}u",
                 "IB2 VDD IB2 0", "IB3 VDD IB3 0", "IB4 VDD IB4 0",
-                "X2 VDD VSS LNAOUT IBIAS IB1 IB2 IB3 IB4 RFOUT OUT2 OUT3 OUT4 buffers",
+                "X2 VDD VSS LNAOUT IBIAS IB1 IB2 IB3 IB4 RFOUT OUT2 OUT3 OUT4 VDD VSS buffers",
                 "X3 VSS OUT2 OUT3 OUT4 RFOUT attenuator", "RLOAD RFOUT VSS 50"]
     lines = []
     swept = False

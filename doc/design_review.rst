@@ -4,9 +4,9 @@ Design review
 The design review of the plan lists twenty-six findings against Baflin
 architecture, and the plan was changed for each of them. This file keeps every
 finding as it stands in this project, with the test or run that covers it here.
-Only the input pair cell ``lna_core`` is laid out so far, and the followers
-and ladders exist as schematics, so most rows name the part that will cover
-them once it exists.
+Only the input pair cell ``lna_core`` is laid out so far, and the followers,
+ladders and ACC exist as schematics, so most rows name the part that will
+cover them once it exists.
 
 Findings
 --------
@@ -30,10 +30,12 @@ Findings
      - Each follower reaches the RF network through its own DC block and is
        biased by its own sink. The ladders and RFOUT are referenced to VSS and
        carry no DC current.
-     - Not covered yet. The gain_ctrl bench at all corners, with each
-       follower's current printed, will cover it when the followers,
-       attenuator and ACC exist. The 40 dB isolation test first planned here
-       is replaced by the range budget of finding 12.
+     - Covered by the gain_ctrl short bench, which prints each sink
+       reference at every VCTRL step at the seven corners, with the ACC
+       driving the followers. An idle branch carries well under 1 uA above
+       its fall (Analog control circuit, "The gain curve"). The 40 dB
+       isolation test first planned here is replaced by the range budget of
+       finding 12.
    * - 2
      - The input was matched where the real part at the gate equals the
        pair's gm
@@ -237,10 +239,13 @@ Findings
      - The window is measured again with the sized ladders and followers, for
        all three handovers, before the offset becomes the ACC's sizing
        figure.
-     - Not covered yet. The followers and ladders now exist as the schematic
-       cells ``buffers`` and ``attenuator``, so the window can be measured on
-       them, but no handover sweep has run on them. The ACC's handover sweep
-       at seven corners and gain_ctrl's worst_drop_db will cover it.
+     - Covered by the hand equation and the gain_ctrl bench. baflin/handover.py
+       holds the fall to the study within 5 % at d = 0 and d = -3, and puts
+       the window of MB2 to MB1 with the sized back end between about -10 and
+       -0.4 units at every corner, around the ACC's -1.5. For the two lower
+       handovers the hand back end finds no window, which is a listed miss,
+       and gain_ctrl measures their falls at the seven corners instead
+       (Analog control circuit, "The gain curve").
    * - 18
      - A threshold spacing fixed in volts drifts out of the window over
        temperature
@@ -249,8 +254,12 @@ Findings
        spacing of 4.5 units at 125 C becomes 7.7 units at -40 C, where the
        sweep fell 0.52 dB.
      - The ACC spaces its thresholds in proportion to absolute temperature.
-     - Not covered yet. gain_ctrl's worst_drop_db at -40 and 125 C and the
-       mc_gain_monotonic row will cover it when the ACC exists.
+     - Covered by the ACC's string. Its taps are n VT ln 4 of a beta
+       multiplier times resistor ratios, and T1/T6 is 0.254 at every corner.
+       The pairs' slope units grow 1.4 to 1.6 times from -40 to 125 C against
+       1.7 for the taps, so the offsets shrink by up to 15 % at the cold
+       corners. gain_ctrl's worst fall at the seven corners and in the
+       mismatch samples is on the Analog control circuit page.
    * - 19
      - Scaling VCTRL into the lvt PMOS pair's input range leaves no room for
        the offsets
@@ -260,8 +269,12 @@ Findings
        and -40 C.
      - The thresholds spread over the whole 0 to 1.2 V, and the upper ones
        are NMOS or level-shifted stages.
-     - Not covered yet. The saturation margin of every ACC device over the
-       VCTRL sweep at seven corners will cover it when the ACC exists.
+     - Covered, with the split the other way round: T4 to T6 are pfet pairs
+       on VCTRL itself, and T1 to T3 are nfet pairs on VCTRL and taps lifted
+       by one pfet VSG, because a low pfet pair has no room for its fold.
+       gain_ctrl prints every ACC transistor's least saturation margin over
+       the sweep at the seven corners; the ones that go negative are listed
+       with their reason on the Analog control circuit page.
    * - 20
      - The NF line kept the trial's 2.2 dB after the gate lost its passive
        gain
@@ -342,7 +355,11 @@ Findings
      - high
      - Six MB1 instances bring the idle feedthrough floor to about 24 dB.
      - The ACC comes before the optimiser.
-     - Not covered yet; the ACC is the next issue (baflin:cells:acc).
+     - Covered. MB1's path is switched at its output, between CD1 and RFOUT,
+       so LNAOUT carries the same load in every ACC state. Grounding MB1's gate
+       instead took S11 to -6 dB (benches/studies/isolation.py). The switch
+       costs 0.5 dB of S21 at maximum gain, and the sizing's S21 aim moved
+       from 13.0 to 12.5 dB for it (change 4 below).
    * - 26
      - The IIP3 row cannot be afforded inside the optimiser or in CI as
        planned
@@ -355,8 +372,8 @@ Findings
 Changes made in this project
 ----------------------------
 
-These departures from the plan were made while the pair's bias was built.
-Each was checked by the run that the last column names.
+These departures from the plan were made while the pair's bias and the ACC
+were built. Each was checked by the run that the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -392,6 +409,27 @@ Each was checked by the run that the last column names.
        shallow, and no Rf met S11 of -10.5 dB there with the 460 MHz edge.
      - make size converges with the 450 MHz edge (Signal path at maximum
        gain, "First sizing").
+   * - 4
+     - MB1's idle path is cut at its output by a series switch MX1 between CD1
+       and RFOUT with a shunt switch MY1, not at its gate, and the sizing aims
+       S21 at 12.5 dB instead of 13.0 dB.
+     - A grounded gate hangs CG1 on LNAOUT and took S11 at the lowest VCTRL
+       to -6.0 dB. The output switch sits at 0 V DC with its gate at VDD and
+       leaves LNAOUT alone, but costs 0.5 dB of S21 at maximum gain, so with
+       six MB1 instances ff_125 reaches 12.61 dB, and no count reached 13.0 dB.
+       The limit of 12 dB is unchanged.
+     - benches/studies/isolation.py at tt_27, and make size, which returns
+       the committed sizing with the new aim.
+   * - 5
+     - The ACC's lower thresholds are nfet pairs on lifted signals and its
+       upper ones pfet pairs, and its branch currents are differences of
+       steps rather than a chain of pairs.
+     - A pfet pair's output must stay above its fold, which the lowest taps
+       cannot give, and two stacked pfet pairs have no headroom at ss and
+       -40 C. A difference of two steps lets each branch rise and fall on
+       thresholds of its own.
+     - python -m baflin.acc and the gain_ctrl bench at the seven corners
+       (Analog control circuit).
 
 Cases from the second reading of the plan
 -----------------------------------------

@@ -16,7 +16,7 @@ from baflin import design  # noqa: E402
 from baflin.netlist import spice  # noqa: E402
 
 CELL = "lna_core"
-CELLS = ("lna_core", "buffers", "attenuator")
+CELLS = ("lna_core", "buffers", "attenuator", "acc")
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "PDK_ROOT is not set"))
 RELATIVE = 1e-6

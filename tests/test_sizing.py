@@ -212,7 +212,7 @@ def test_lowest_s21_takes_the_least_corner_in_either_order(monkeypatch, tmp_path
 
 @pytest.mark.parametrize("fifth, expected", [(sizing.S21_AIM_DB - 0.01, 4), (sizing.S21_AIM_DB, 5)])
 def test_follower_count_is_the_most_at_the_aim(monkeypatch, tmp_path, fifth, expected):
-    by_count = {1: 11.5, 2: 13.5, 3: 13.9, 4: 13.8, 5: fifth, 6: 12.7}
+    by_count = {1: 11.5, 2: 13.5, 3: 13.9, 4: 13.8, 5: fifth, 6: sizing.S21_AIM_DB - 0.3}
     monkeypatch.setattr(sizing, "lowest_s21", lambda sized, count, folder, corners: (by_count[count], "ff_125"))
     assert sizing.follower_count(committed(), tmp_path, ["ff_125"], log=lambda text: None) == expected
 

@@ -2,7 +2,7 @@
 
 Baflin sizes one block, a 1.2 V variable-gain LNA for 470 to 880 MHz on SKY130, after "An Analog Controlled Variable Gain LNA with Tunable Frequency Bands". A specification goes in and device sizes come out, and every sizing is proved by building the block: a netlist, a Magic layout, extraction and sign-off. The design and its budget are described in doc/ and in the plan that the project started from.
 
-Today the input pair cell `lna_core`, with the pair's bias inside it, is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The followers (`buffers`) and the R-2R ladders (`attenuator`) exist as schematics from the same description, and short benches measure the signal path at maximum gain at the seven corners. The sizing tool has its hand equations, held to ngspice, and device tables of the kit at the seven corners. The rest of the block is listed in signoff/pending.
+Today the input pair cell `lna_core`, with the pair's bias inside it, is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The followers (`buffers`, with MB1's isolation switches), the R-2R ladders (`attenuator`) and the analog control circuit (`acc`) exist as schematics from the same description. Short benches measure the signal path at maximum gain at the seven corners, and the gain_ctrl short bench measures the gain curve against VCTRL with the ACC driving the sinks. The sizing tool has its hand equations, held to ngspice, and device tables of the kit at the seven corners. The rest of the block is listed in signoff/pending.
 
 ## Set-up
 
@@ -25,7 +25,7 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 
 | Step | Command | Output |
 |---|---|---|
-| Netlist | `make netlist` (`python -m baflin netlist CELL --writer hdl21` in the Hdl21 venv) | build/netlist/lna_core.spice, buffers.spice and attenuator.spice |
+| Netlist | `make netlist` (`python -m baflin netlist CELL --writer hdl21` in the Hdl21 venv) | build/netlist/lna_core.spice, buffers.spice, attenuator.spice and acc.spice |
 | Layout | `make layout` | build/gds/lna_core.gds, with the Magic script in build/layout/lna_core/ |
 | Guard ring | `make guard-ring` | a line that starts `guard ring:` |
 | Sign-off | `make signoff` | build/signoff/vglna/report.json |
@@ -39,6 +39,10 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 | Short benches | `make budget` (`make extract`, then `python -m baflin.short`) | S11, S21, NF, IIP3, S22, supply current and headroom at maximum gain at the seven corners, build/short/extracted/figures.json |
 | Switch table | `make switch` (`python -m baflin.switch`) | baflin/data/switch.json, committed: on-resistance and noise of a closed Cn switch at the seven corners |
 | Noise by hand | `make noise` (`signoff extract`, then `python -m baflin.noise --levers`) | the hand model's noise shares beside ngspice's at ss_125 and tt_27, the levers table, build/noise/budget.json |
+| Gain curve | `make gain-ctrl` (`make extract`, then `python -m baflin.gain_ctrl`) | range, worst fall, feedthrough floor, supply, S22 and the ACC's saturation margins over VCTRL from 0 to 1.2 V on a 10 mV grid at the seven corners, build/gain_ctrl/extracted/figures.json |
+| Mismatch | `python -m baflin.gain_ctrl --schematic --samples 30 --seed 1` | the same figures in 30 mismatch samples at tt_27 |
+| ACC alone | `python -m baflin.acc` | the taps, the slope units, the branch peaks and the ACC's own current at the seven corners |
+| Handover by hand | `python -m baflin.handover` | the fall at a follower handover against the offset, held to the study deck, and the window of each handover at the seven corners |
 
 The device tables that the plan calls baflin/devices.py are baflin/gmid.py here, because baflin/layout/devices.py already names the layout's device module.
 
@@ -69,10 +73,10 @@ DRC and LVS can't see a missing guard ring, because the layout without it is leg
 | doc/extraction_cost.md | What lna_core's extraction costs in NF and S21, split by net, with a noise budget by element |
 | doc/noise.md | The hand model of the noise figure, held to ngspice's budget by group, and what each lever can still give |
 | doc/iip3_limit.md | Which stage limits the intercept at which corner, and what moves it |
-| doc/acc.md | Rules for the analog control circuit found before it exists |
+| doc/acc.md | The analog control circuit, MB1's isolation, the handover equation against the study, and the gain curve at the seven corners and in mismatch |
 | doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
 
-Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/back_end_sweep.py` and `python benches/studies/pair_variants.py` run sizes of the back end and of the pair through the short benches, `python benches/studies/sizing_patch.py` runs the short benches with the bench's references or the back end patched, `python benches/studies/iip3_limit.py` splits the intercept between the pair and the follower, `python benches/studies/pair_bias.py` runs the bias variants of the pair bias page (written for the cell before its bias was built in, so its variants now feed IREF of the new bias), and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). None of them is part of sign-off. After `signoff extract`, `python benches/studies/gate_path.py` gives the extracted resistance from the RFIN and VSS ports to ML1's gates and sources and to the Cn array, and `python benches/studies/extraction_split.py` splits the extraction's cost by net and prints ngspice's noise budget by group from baflin/noise.py.
+Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/back_end_sweep.py` and `python benches/studies/pair_variants.py` run sizes of the back end and of the pair through the short benches, `python benches/studies/sizing_patch.py` runs the short benches with the bench's references or the back end patched, `python benches/studies/iip3_limit.py` splits the intercept between the pair and the follower, `python benches/studies/isolation.py` compares MB1's series switch with no switch and with a grounded gate, `python benches/studies/pair_bias.py` runs the bias variants of the pair bias page (written for the cell before its bias was built in, so its variants now feed IREF of the new bias), and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). None of them is part of sign-off. After `signoff extract`, `python benches/studies/gate_path.py` gives the extracted resistance from the RFIN and VSS ports to ML1's gates and sources and to the Cn array, and `python benches/studies/extraction_split.py` splits the extraction's cost by net and prints ngspice's noise budget by group from baflin/noise.py.
 
 ## CI time
 

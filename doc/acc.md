@@ -1,18 +1,178 @@
 # Analog control circuit
 
-The ACC is not built yet. This note holds the rules that its design must meet, as they were found before the circuit exists.
+The ACC (`acc` in design/vglna.cells.json) turns VCTRL into the four sink references IB1 to IB4, which the followers' mirrors in `buffers` multiply by 60. It is built from differential pairs that compare VCTRL with six thresholds T1 to T6, and each branch current is the difference of two of their steps. As VCTRL rises, MB4's branch falls at T1, MB3's rises at T2 and falls at T3, MB2's rises at T4 and falls at T5, and MB1's rises at T6. MB4's branch is already on at VCTRL = 0 V, so VCTRL needs no offset. The ACC also switches MB1's path out of RFOUT while VCTRL is below T3, which keeps the six idle MB1 instances from setting the minimum gain.
 
-## The handover must keep the gain rising
+## Circuit
 
-The ACC moves the follower sink current from one path to the next as VCTRL rises. The plan splits one tail into four branches, so the sum of the sinks is constant. That alone does not make the gain monotonic. Near the end of each handover the outgoing follower still adds its own path's signal in phase at little current, while the incoming follower's gain is already flat in current, so the sum of the two paths is larger than the incoming path alone.
+| Part | Devices | What it does |
+|---|---|---|
+| Reference | MR0, MR1, MR2 | The ACC's own port IREF (5 uA in the benches) sets every tail through MR0 and the pfet diode MR2 |
+| PTAT current | MQ1 to MQ4, RQ, start-up MU1 to MU3 | A beta multiplier in weak inversion, 4:1 in width, about 2 uA through RQ; MU3 injects into MQ1 until MU2 pulls SU up |
+| Threshold string | MS0, RT1 to RT6 | MQ3's current copied into six res_xhigh_po in series, so every tap is a resistor ratio times n VT ln 4 |
+| Level shift | MF0 to MF3, MH0 to MH3, MF5 | Matched pfet followers, each in its own well, lift VCTRL (to VC) and T1 to T3 (to U1 to U3) by one VSG; MF5 makes VC follow the lower of VCTRL and T5 |
+| Lower pairs | MA1 to MA3, MW1 to MW3, tails MK1 to MK3 | nfet pairs on the lifted signals, 2.5 uA tails; their drains sink straight from Z4 and Z3, or from the diode MY3 |
+| Upper pairs | MA4 to MA6, MW4 to MW6, tails MK4 to MK6 | pfet pairs (100/0.35 um) on VCTRL and T4 to T6, each body on its own source, folded by ND4 to ND6 and NM4 to NM6 |
+| Subtraction | MY2, MV2, MY3, MV3 | The outgoing step of MB2's and MB3's branches, copied 1.12 times so that an idle branch stays at zero |
+| Outputs | MZ1 to MZ4, MO1 to MO4 | pfet diodes at Z1 to Z4 and their 1:20 copies into IB1 to IB4, 50 uA for a full branch |
+| Isolation drive | MX7, NM7, MX8, NM8, MI1 to MI3, MJ1 to MJ3 | Two current comparators on MB3's outgoing step, at a tenth and at half a tail, and inverters to ISOB and ISO, so that MY1 lets go before MX1 closes |
 
-We ran the MB2 to MB1 handover with four nfet_03v3_nvt followers (100/0.5 um, gates AC-coupled and biased at 0.8 V), their DC blocks, the three R-2R ladders at R = 150 ohm and 50 ohm at RFOUT, at tt and 27 C. The sweep moves 3 mA from MB2 to MB1 in 30 uA steps.
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V, 0 V |
+| VCTRL | input | 0 to 1.2 V |
+| IREF | input | 5 uA into the ACC, a copy of the block's reference |
+| IB1 to IB4 | output | 0 to about 50 uA into each follower's reference diode |
+| ISO | output | VDD when MB1's path is switched in, above about T3 |
+| ISOB | output | VDD when Y1 is grounded, below about T3 less two units; both are low in between |
 
-| Handover | S21 with MB2 alone | S21 with MB1 alone | Largest fall as VCTRL rises |
+In weak inversion a pair hands its tail from one side to the other on a logistic, I = I0 / (1 + exp(-(VCTRL - T) / u)), with a slope unit u of n VT. The taps are the beta multiplier's n VT ln 4 times a resistor ratio, so the spacing between two thresholds is a fixed number of slope units at every temperature. The string was drawn for a unit of 40 mV at 27 C. Between T1 and T6 it holds 1.75, 2.5, 1.75, 2.5 and 1.75 units, with T1 at 3.5 units, so MB4's branch is at about 85 % at VCTRL = 0 V and the whole curve fits below 0.9 V at 125 C.
+
+Headroom set the split between the two kinds of pair. A pfet pair's common source sits one VSG above its lower gate, and its output must stay above the fold diode's VGS. T1 to T3 are too low for that, so their pairs are nfet pairs on signals lifted by one VSG. T4 to T6 are high enough for pfet pairs, and low enough (0.74 V at most, at tt_125) to keep their tails in saturation. VC is limited by MF5 to T5 plus one VSG, because a free VC reaches VDD and pushes the nfet pairs' sources above their drains, which had left MB3's branch at 11 uA above VCTRL = 0.45 V in the first draft.
+
+The branch currents are differences:
+
+    IB4 = I0 - s1,   IB3 = s2 - 1.12 s3,   IB2 = s4 - 1.12 s5,   IB1 = s6
+
+where sj = I0 / (1 + exp(-(VCTRL - Tj) / u)) is the step of pair j, times 20 at the outputs. The factor 1.12 takes each middle branch to zero, rather than to a few percent of mismatch, once both of its steps are complete. At ff and 125 C the first draft's 1.08 left 5.8 and 6.7 uA in MB3's and MB2's branches at VCTRL = 1.2 V, because MZ's diode carries current there at a VSG of only 0.16 V.
+
+## The isolation
+
+An idle follower still couples LNAOUT to RFOUT through its gate-source capacitance and its DC block. With six MB1 instances that floor sat only 25 dB below the maximum gain. The plan's remedy, MB1's gate pulled to VSS, hangs CG1 (2 pF) from LNAOUT to VSS and breaks the match. So MB1's DC block CD1 reaches RFOUT through MX1 (nfet_01v8_lvt, 500/0.15 um), whose gate is ISO, and MY1 (20/0.15 um) grounds the node between them (Y1) when MB1's path is out. Both switches sit at 0 V DC with their gates at VDD when on, so they are strong, and LNAOUT sees CG1 and MB1 in every ACC state exactly as before. The switch costs 0.5 dB of S21 at maximum gain, mostly its capacitance, since 500 um is near the width where the loss is least (300 um lost 0.55 dB and 1200 um 0.70 dB on the schematic at tt_27).
+
+`python benches/studies/isolation.py` (tt_27, schematic lna_core, ideal 50 uA sink references) gave:
+
+| State | S21 (dB) | S11 worst, 470 to 880 MHz (dB) |
+|---|---|---|
+| Maximum gain, MB1's path switched in | 16.08 | -11.1 at 790 MHz |
+| MB4 on, MB1's path switched in | -9.40 | -11.2 at 780 MHz |
+| MB4 on, MB1's path switched out | -28.32 | -11.2 at 780 MHz |
+| MB4 on, MB1's gate grounded instead | -35.70 | -6.0 at 470 MHz |
+
+The isolation switches where MB3's branch falls (T3, about 0.32 V at tt_27). MY1 lets go first, where MB3's outgoing step reaches a tenth of a tail, and MX1 closes where it reaches half, so the two switches are never on together. Below T3 the paths of MB3 and MB4 are 25 to 40 dB below the maximum and would sit under MB1's floor. Above T3 MB1's floor joins in at about -8 dB, which is a step up of a few dB at T3, so the curve still rises. MB2's path is only 2 to 3 dB above MB1's idle floor with the committed ladders, so MB2's plateau hardly shows.
+
+The hand range as a function of MB1's instance count, for the optimiser, is the maximum gain less the larger of MB4's path and the floor that is left. With MB1 switched out the floor is the idle MB2 and MB3 behind their ladders, so the range no longer depends on MB1's count through the feedthrough. It still depends on it through the maximum gain, which the sizing's follower count reads at the seven corners. Without the switch the floor grew with the count (27.6 dB of range with four instances at 600 ohm, about 24 dB with six).
+
+## The handover
+
+A constant sum of currents makes the gain fall at a handover, because a follower's gain is concave in its current. baflin/handover.py writes the gain at RFOUT as the phasor sum of the two paths through the hand back end, with the follower's gm, gds and capacitances read from the kit's sweep at each current, and the fall as the largest drop of that curve below its running maximum. Held to the study deck (benches/studies/handover.sp, one 100/0.5 um follower per path, R = 150 ohm, tt_27), `python -m baflin.handover` gives:
+
+| Offset d (slope units) | Hand fall (dB) | ngspice (dB) |
+|---|---|---|
+| 0 | 0.552 | 0.577 |
+| -3 | 0.071 | 0.067 |
+
+With the sized back end (R = 540 ohm, six MB1 instances) the same command puts the window of MB2 to MB1 between d = -10.4 and -0.4 at tt_27, and between -8.55 and -0.30 at ff_125 at its narrowest. The ACC's T5 to T6 spacing is 1.75 units of 40 mV, which is d = -1.5 in the pfet pairs' own units (46 mV at tt_27), so it lies inside the window at every corner. For MB4 to MB3 and MB3 to MB2 the hand model finds no window. Without the isolation that is correct, because both paths sit at MB1's floor. With MB1 switched out it still finds none, while the gain_ctrl bench measures no fall there; that is a listed miss of the hand back end at low gain (tests/test_handover.py).
+
+## The ACC alone
+
+`python -m baflin.acc` runs the ACC with its outputs into diodes like the followers' references, on a 10 mV grid. The tap ratio T1/T6 is 0.254 by hand from the string's resistances and 0.254 in ngspice at every corner.
+
+| Corner | T1 to T6 (V) | T1/T6 measured, by hand | MB4's fall: unit (mV), centre (V) | MB1's rise: unit (mV), centre (V) | Peaks IB1 to IB4 (uA) | Isolation at (V) | Own current (uA) | With its outputs (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 0.140 0.211 0.311 0.382 0.482 0.552 | 0.254, 0.254 | 39.5, 0.136 | 46.4, 0.586 | 51.5 19.2 22.1 41.9 | 0.32 | 67 | 113 |
+| tt_m40 | 0.113 0.170 0.251 0.308 0.389 0.446 | 0.254, 0.254 | 32.4, 0.106 | 41.1, 0.481 | 52.2 18.1 20.4 40.0 | 0.27 | 74 | 112 |
+| tt_125 | 0.188 0.282 0.417 0.511 0.645 0.739 | 0.254, 0.254 | 51.0, 0.189 | 57.7, 0.770 | 51.1 20.0 24.3 42.8 | 0.42 | 87 | 118 |
+| ss_m40 | 0.109 0.163 0.241 0.296 0.373 0.428 | 0.254, 0.254 | 32.5, 0.100 | 40.0, 0.458 | 51.6 19.0 17.8 39.1 | 0.26 | 58 | 109 |
+| ss_125 | 0.180 0.270 0.398 0.489 0.617 0.707 | 0.254, 0.254 | 50.7, 0.179 | 57.0, 0.734 | 50.3 21.3 23.2 43.4 | 0.41 | 142 | 164 |
+| ff_m40 | 0.118 0.177 0.261 0.320 0.405 0.464 | 0.254, 0.254 | 32.1, 0.112 | 42.1, 0.504 | 52.5 15.7 21.3 40.3 | 0.27 | 70 | 113 |
+| ff_125 | 0.203 0.305 0.450 0.552 0.697 0.799 | 0.254, 0.254 | 51.7, 0.207 | 58.3, 0.830 | 51.8 18.6 25.7 41.3 | 0.45 | 109 | 132 |
+
+The slope units grow 1.6 times from -40 to 125 C for the nfet pairs and 1.4 times for the pfet pairs, against 1.7 times for the taps. So the offsets in units shrink by up to 15 % at the cold corners. The own current is at most 142 uA (ss_125), or 164 uA with the outputs, against the 0.4 mA set aside.
+
+## The gain curve
+
+`make gain-ctrl` runs the gain_ctrl bench at the seven corners: the extracted lna_core, the schematic buffers, attenuator and ACC, S21 and S22 at 500 MHz in the low setting on a 10 mV grid of VCTRL from 0 to 1.2 V, and one more run at VCTRL = 0 V with the four sink references cut for the feedthrough floor. Every reference is drawn from VDD, so the supply holds IREF, the followers' level current and the ACC's reference.
+
+| Corner | Range (dB) | Worst fall (dB) | S21 at 0 V (dB) | S21 at 1.2 V (dB) | Floor below maximum (dB) | Supply, most (mA) | S22 worst (dB) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 42.06 | 0.0000 | -27.36 | 14.70 | 46.7 | 4.56 | -2.4 |
+| tt_m40 | 41.88 | 0.0000 | -26.80 | 15.08 | 47.3 | 4.16 | -2.4 |
+| tt_125 | 42.05 | 0.0000 | -28.34 | 13.71 | 45.1 | 5.16 | -2.3 |
+| ss_m40 | 41.48 | 0.0000 | -26.37 | 15.11 | 47.4 | 4.07 | -2.4 |
+| ss_125 | 42.46 | 0.0000 | -28.40 | 14.06 | 45.4 | 5.04 | -2.3 |
+| ff_m40 | 42.25 | 0.0000 | -27.92 | 14.33 | 47.1 | 4.22 | -2.4 |
+| ff_125 | 38.89 | 0.0000 | -26.25 | 12.64 | 44.9 | 5.35 | -2.3 |
+
+The curve never falls at any corner, so the range of 38.9 to 42.5 dB and the supply of at most 5.35 mA meet their rows with room. S21 at VCTRL = 1.2 V is 12.64 dB at ff_125, 0.02 dB above the short sparam bench with an ideal 50 uA reference and MB1's switch gate at VDD (Signal path at maximum gain), with MB1's branch at 51.8 uA. At the other six corners it is 0.10 to 0.39 dB below that bench, although MB1's branch gives 50.3 to 52.5 uA. On the schematic lna_core at tt_27 the two agree within 0.1 dB (tests/test_gain_ctrl.py), so most of the difference comes with the extraction, and its cause was not found here. S22 is a stretch row and misses at the low end (-2.3 dB), where RFOUT sees the ladders from a follower whose output resistance is high.
+
+At each gain step, the VCTRL where one branch carries its most current:
+
+| Corner | MB4's step: VCTRL, S21, S22 | MB3's step: VCTRL, S21, S22 | MB2's step: VCTRL, S21, S22 | MB1's step: VCTRL, S21, S22 | Idle branches at 1.2 V (uA) |
+|---|---|---|---|---|---|
+| tt_27 | 0.00 V, -27.4, -2.4 | 0.27 V, -11.9, -2.5 | 0.47 V, 6.3, -8.5 | 1.12 V, 14.7, -7.6 | 0.06 0.02 0.00 |
+| tt_m40 | 0.00 V, -26.8, -2.4 | 0.22 V, -10.9, -2.6 | 0.39 V, 8.8, -11.5 | 0.90 V, 15.1, -6.4 | 0.04 0.01 0.00 |
+| tt_125 | 0.00 V, -28.3, -2.3 | 0.35 V, -13.8, -2.4 | 0.62 V, 4.2, -7.0 | 1.20 V, 13.7, -9.4 | 0.46 0.39 0.03 |
+| ss_m40 | 0.00 V, -26.4, -2.4 | 0.21 V, -10.4, -2.6 | 0.37 V, 9.0, -11.6 | 1.02 V, 15.1, -6.7 | 0.03 0.02 0.01 |
+| ss_125 | 0.00 V, -28.4, -2.3 | 0.34 V, -12.2, -2.4 | 0.59 V, 4.9, -7.1 | 1.20 V, 14.1, -9.7 | 0.18 0.14 0.01 |
+| ff_m40 | 0.00 V, -27.9, -2.4 | 0.22 V, -13.2, -2.5 | 0.41 V, 7.8, -11.3 | 0.95 V, 14.3, -6.1 | 0.04 0.01 0.00 |
+| ff_125 | 0.00 V, -26.2, -2.3 | 0.38 V, -17.4, -2.3 | 0.68 V, 3.2, -7.2 | 1.20 V, 12.6, -9.1 | 1.15 1.03 0.12 |
+
+The least saturation margin of each ACC transistor over the sweep, while it carries more than 50 nA, at its worst corner. The switches of the start-up and of the isolation drive are left out, and so are the diodes, which are saturated by their connection.
+
+| Device | Least margin (mV) | Corner | VCTRL (V) |
 |---|---|---|---|
-| Constant sum (I2 = 3 mA less I1) | -26.65 dB | -11.30 dB | 0.585 dB, from I1 = 2.34 mA to 3 mA |
-| I2 held at 3 mA up to I1 = 2.7 mA, then ramped out | -26.65 dB | -11.30 dB | 0.799 dB, from I1 = 2.76 mA to 3 mA |
+| MH0 | -86 | ss_125 | 1.20 |
+| MA4 | -73 | ff_125 | 0.00 |
+| MA5 | -73 | ff_125 | 0.00 |
+| MA6 | -73 | ff_125 | 0.00 |
+| MW4 | -34 | ff_125 | 1.20 |
+| MK1 | -24 | ff_125 | 0.00 |
+| MA3 | -6 | ss_m40 | 0.93 |
+| MA2 | -5 | ss_m40 | 0.24 |
+| MW1 | 6 | ss_m40 | 0.00 |
+| MV2 | 13 | ff_125 | 0.41 |
+| MV3 | 18 | ff_125 | 1.20 |
+| MK2 | 61 | ff_125 | 0.00 |
 
-The gain_monotonic row allows 0.01 dB, so the rule for the ACC is that the gain must be the quantity that rises, not the sum of currents. One way is to stop the handover where the constant-sum curve peaks (I1 = 2.34 mA and I2 = 0.66 mA here) and never fully turn the outgoing follower off at the top of the range. That costs some IIP3 at full gain and has not been run at other corners, for the other three paths, or with other follower sizes.
+MH0 leaves saturation only where MF5 holds VC, above T5. MA4 to MA6 are the pfet pairs' VCTRL sides at VCTRL = 0 V at ff_125, which dump their tail to VSS from a source one low VSG above it; their tails stay in saturation, so the pairs still steer. MW4 at ff_125 and MK1, MA2 and MA3 are within 34 mV of saturation, and no branch current moves with them at those points.
 
-The figures come from `make study-handover`, which runs benches/studies/handover.sp in ngspice with the kit's tt models. The ladder in that deck is a 300 ohm shunt then a 150 ohm series resistor in each section, which puts the MB2 path 15.4 dB below MB1 rather than the nominal 10 dB.
+## Mismatch
+
+`python -m baflin.gain_ctrl --schematic --samples 30 --seed 1` runs the gain_ctrl bench in 30 mismatch samples of tt_27 (the kit's tt_mm section, seeds 1 to 30), and `--seed 31` another 30 as a score, not a gate. They use the schematic lna_core, because one extracted run takes about 30 minutes on a core; the ACC, the followers and the ladders carry their mismatch either way.
+
+| Set | Range (dB) | Worst fall (dB) | S21 at 1.2 V (dB) | Supply, most (mA) |
+|---|---|---|---|---|
+| Seeds 1 to 30 | 40.69 to 43.20 | 0.0000 in every sample | 14.55 to 16.34 | 3.86 to 5.11 |
+| Seeds 31 to 60, score | 40.50 to 43.05 | 0.0000 in every sample | 14.66 to 16.38 | 4.01 to 5.35 |
+
+| Sample | Seed | Range (dB) | Worst fall (dB) | S21 at 1.2 V (dB) | Supply, most (mA) | Score seed | Range (dB) | Worst fall (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | 42.52 | 0.0000 | 15.63 | 4.37 | 31 | 41.96 | 0.0000 |
+| 2 | 2 | 41.01 | 0.0000 | 16.16 | 4.79 | 32 | 42.09 | 0.0000 |
+| 3 | 3 | 41.29 | 0.0000 | 15.97 | 4.60 | 33 | 42.11 | 0.0000 |
+| 4 | 4 | 42.22 | 0.0000 | 15.51 | 4.39 | 34 | 42.37 | 0.0000 |
+| 5 | 5 | 41.58 | 0.0000 | 16.18 | 4.88 | 35 | 41.30 | 0.0000 |
+| 6 | 6 | 42.43 | 0.0000 | 15.74 | 4.83 | 36 | 41.09 | 0.0000 |
+| 7 | 7 | 42.07 | 0.0000 | 16.34 | 5.11 | 37 | 41.54 | 0.0000 |
+| 8 | 8 | 41.55 | 0.0000 | 16.02 | 4.66 | 38 | 41.95 | 0.0000 |
+| 9 | 9 | 42.15 | 0.0000 | 15.88 | 4.62 | 39 | 42.77 | 0.0000 |
+| 10 | 10 | 43.20 | 0.0000 | 16.04 | 4.68 | 40 | 42.26 | 0.0000 |
+| 11 | 11 | 42.78 | 0.0000 | 16.00 | 4.63 | 41 | 42.67 | 0.0000 |
+| 12 | 12 | 42.17 | 0.0000 | 15.15 | 3.98 | 42 | 43.05 | 0.0000 |
+| 13 | 13 | 42.48 | 0.0000 | 15.61 | 4.56 | 43 | 40.50 | 0.0000 |
+| 14 | 14 | 41.67 | 0.0000 | 15.80 | 4.70 | 44 | 41.74 | 0.0000 |
+| 15 | 15 | 41.66 | 0.0000 | 15.99 | 4.80 | 45 | 41.79 | 0.0000 |
+| 16 | 16 | 42.89 | 0.0000 | 15.79 | 4.61 | 46 | 42.09 | 0.0000 |
+| 17 | 17 | 42.17 | 0.0000 | 15.98 | 4.57 | 47 | 41.83 | 0.0000 |
+| 18 | 18 | 41.22 | 0.0000 | 15.23 | 4.46 | 48 | 42.21 | 0.0000 |
+| 19 | 19 | 41.83 | 0.0000 | 16.04 | 4.63 | 49 | 42.52 | 0.0000 |
+| 20 | 20 | 42.70 | 0.0000 | 15.49 | 4.26 | 50 | 41.57 | 0.0000 |
+| 21 | 21 | 40.69 | 0.0000 | 16.02 | 4.79 | 51 | 42.40 | 0.0000 |
+| 22 | 22 | 42.25 | 0.0000 | 16.14 | 4.92 | 52 | 41.84 | 0.0000 |
+| 23 | 23 | 41.47 | 0.0000 | 15.36 | 4.16 | 53 | 42.72 | 0.0000 |
+| 24 | 24 | 42.56 | 0.0000 | 16.03 | 4.58 | 54 | 41.54 | 0.0000 |
+| 25 | 25 | 42.33 | 0.0000 | 15.88 | 4.91 | 55 | 42.86 | 0.0000 |
+| 26 | 26 | 42.35 | 0.0000 | 15.22 | 3.86 | 56 | 42.69 | 0.0000 |
+| 27 | 27 | 41.07 | 0.0000 | 16.04 | 4.84 | 57 | 41.98 | 0.0000 |
+| 28 | 28 | 41.93 | 0.0000 | 16.25 | 5.11 | 58 | 42.49 | 0.0000 |
+| 29 | 29 | 42.03 | 0.0000 | 15.40 | 4.48 | 59 | 42.71 | 0.0000 |
+| 30 | 30 | 42.03 | 0.0000 | 14.55 | 3.93 | 60 | 41.96 | 0.0000 |
+
+Mismatch moves S21 at maximum gain by 1.8 dB and the supply by 1.3 mA at tt_27, because MB1's branch passes through four mirrors before its 1:60 sink. Those rows are judged at the corners without mismatch, but the spread is large against the 12 dB limit at ff_125.
+
+## Findings on the way
+
+- The AC analysis of the first gain_ctrl decks moved S21 by 0.008 dB between neighbouring points with no change in any DC figure. BSIM4 picks MX1's drain and source by the sign of VDS, which is exactly 0 V and follows rounding noise. The bench's load port carries 1 uV, and the deck tightens reltol, vntol and abstol, which also steadies the idle followers' sources.
+- The inverters that drive ISO and ISOB set the isolation at 500 MHz. The first inverters (1 and 2 um) let the floor and the lowest S21 read 0.5 dB apart from a bench with ideal gate drives, and the 2 to 16 um inverters bring that to about 0.1 dB when both benches carry the microvolt on the load port.
+- With one comparator driving both switches through a chain of inverters, MX1 and MY1 were both half on for one grid point while the comparator changed state, which tied RFOUT to VSS through them. The extracted run at ss_125 fell 0.64 dB there. The two comparators now open MY1 well before MX1 closes.
+- MH0, the current source of VC's follower, leaves saturation at the top of the sweep once MF5 holds VC, by up to 85 mV at ss_125. The pairs that VC drives are fully switched there, so it changes no branch current.
