@@ -175,4 +175,5 @@ Mismatch moves S21 at maximum gain by 1.8 dB and the supply by 1.3 mA at tt_27, 
 - The AC analysis of the first gain_ctrl decks moved S21 by 0.008 dB between neighbouring points with no change in any DC figure. BSIM4 picks MX1's drain and source by the sign of VDS, which is exactly 0 V and follows rounding noise. The bench's load port carries 1 uV, and the deck tightens reltol, vntol and abstol, which also steadies the idle followers' sources.
 - The inverters that drive ISO and ISOB set the isolation at 500 MHz. The first inverters (1 and 2 um) let the floor and the lowest S21 read 0.5 dB apart from a bench with ideal gate drives, and the 2 to 16 um inverters bring that to about 0.1 dB when both benches carry the microvolt on the load port.
 - With one comparator driving both switches through a chain of inverters, MX1 and MY1 were both half on for one grid point while the comparator changed state, which tied RFOUT to VSS through them. The extracted run at ss_125 fell 0.64 dB there. The two comparators now open MY1 well before MX1 closes.
+- The patch tests/faults/swapped_acc_outputs.patch, which exchanges MB2's and MB3's outputs, makes the gain_ctrl bench fall only 0.0 dB at tt_27 on the schematic lna_core, because MB2's and MB3's paths differ by 2 to 3 dB with the committed ladders and MB1's path is switched in over both. It is a listed miss in tests/test_gain_ctrl.py, and an earlier draft of the ACC gave 0.027 dB.
 - MH0, the current source of VC's follower, leaves saturation at the top of the sweep once MF5 holds VC, by up to 85 mV at ss_125. The pairs that VC drives are fully switched there, so it changes no branch current.
