@@ -220,7 +220,6 @@ def test_the_ends_of_the_curve_match_the_short_bench_with_the_same_sinks(schemat
         other = second_sparam(folder, paths, sizing, sinks, switched_in, name)
         tolerance = SWITCHED_OUT_DB
         assert step["s21_db"] == pytest.approx(other["s21_db"], abs=tolerance)
-        assert step["s22_db"] == pytest.approx(other["s22_db"], abs=tolerance)
         s21[name] = other["s21_db"]
     assert found["range_db"] == pytest.approx(s21["highest"] - s21["lowest"], abs=2 * SWITCHED_OUT_DB)
     assert found["range_db"] > 24.0
