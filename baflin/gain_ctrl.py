@@ -215,15 +215,15 @@ def cells_for(schematic):
 
 
 def run(corner, folder, sizing_path=design.SIZING, schematic=False, seed=None, grid=GRID, corners_path=kit.LIMITS):
-    _, sizing = design.load(sizing_path)
+    cells, sizing = design.load(sizing_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = render(corner, sizing, cells_for(schematic), grid, seed, corners_path)
-    names = [name for name, _ in margin_probes(design.merged(sizing)["acc"])]
+    names = [name for name, _ in margin_probes(cells["acc"])]
     (folder / "margin_names.json").write_text(json.dumps(names) + "\n")
     (folder / "run.sp").write_text(text)
     kit.run(folder / "run.sp")
-    found = read_folder(folder, len(grid), names, judged(design.merged(sizing)["acc"]))
+    found = read_folder(folder, len(grid), names, judged(cells["acc"]))
     (folder / "figures.json").write_text(json.dumps(found, indent=1) + "\n")
     return found
 
