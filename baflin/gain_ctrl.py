@@ -20,6 +20,8 @@ MC_CORNER = "tt_27"
 ACC_SWITCHES = ("MU2", "MU3", "NM7", "MX7", "NM8", "MX8", "MI1", "MJ1", "MI2", "MJ2", "MI3", "MJ3")
 # a device below this drain current is off, and an off device has no saturation to lose
 CONDUCTING_UA = 0.05
+# ISO and ISOB swing rail to rail; a drive that moves less than half of 1.2 V has not switched
+LOGIC_SWING_V = 1.2
 
 BenchError = short.BenchError
 
@@ -98,7 +100,7 @@ def render(corner, sizing, cells, grid=GRID, seed=None, corners_path=kit.LIMITS)
 
 # Reading what the deck printed
 
-STEP_NAMES = ("vctrl", "s21_db", "s22_db", "idd_ma", "ib1_ua", "ib2_ua", "ib3_ua", "ib4_ua")
+STEP_NAMES = ("vctrl", "s21_db", "s22_db", "idd_ma", "ib1_ua", "ib2_ua", "ib3_ua", "ib4_ua", "iso_v", "isob_v")
 
 
 def number(word, line):
@@ -157,6 +159,29 @@ def worst_drop(values):
     return best, found
 
 
+def one_edge(values, rising):
+    """Index of the one grid point where a logic level first passes mid-rail; it must cross exactly once."""
+    middle = 0.5 * (max(values) + min(values))
+    if max(values) - min(values) < 0.5 * LOGIC_SWING_V:
+        raise BenchError(f"the switch drive never switches (it spans {max(values) - min(values):.2f} V)")
+    above = [value > middle for value in values]
+    crossings = [index for index in range(1, len(values)) if above[index] != above[index - 1]]
+    if len(crossings) != 1 or above[crossings[0]] != rising:
+        raise BenchError(f"the switch drive crosses mid-rail {len(crossings)} times, or the wrong way")
+    return crossings[0]
+
+
+def switch_edges(steps):
+    """Where MY1 lets go (ISOB falls) and MX1 closes (ISO rises); MY1 must let go first."""
+    release = one_edge([step["isob_v"] for step in steps], rising=False)
+    close = one_edge([step["iso_v"] for step in steps], rising=True)
+    if release >= close:
+        raise BenchError(f"MY1 lets go at {steps[release]['vctrl']:.2f} V, not before MX1 closes at "
+                         f"{steps[close]['vctrl']:.2f} V")
+    return {"isob_index": release, "iso_index": close, "isob_off_v": steps[release]["vctrl"],
+            "iso_on_v": steps[close]["vctrl"]}
+
+
 def figures(parsed, judged_names=None):
     steps = parsed["steps"]
     s21 = [step["s21_db"] for step in steps]
@@ -172,6 +197,7 @@ def figures(parsed, judged_names=None):
                 least[name] = (value, steps[index]["vctrl"])
 
     # a gain step is where one branch carries the most current
+    edges = switch_edges(steps)
     gain_steps = []
     for number_ in range(1, 5):
         index = max(range(len(steps)), key=lambda k: steps[k][f"ib{number_}_ua"])
@@ -192,6 +218,8 @@ def figures(parsed, judged_names=None):
         "least_margin_v": {name: value for name, (value, _) in least.items()},
         "least_margin_at_v": {name: where for name, (_, where) in least.items()},
         "ib_max_ua": [max(step[f"ib{number_}_ua"] for step in steps) for number_ in range(1, 5)],
+        **edges,
+        "iso_step_db": s21[edges["iso_index"]] - s21[edges["iso_index"] - 1],
     }
 
 
@@ -230,13 +258,15 @@ def run(corner, folder, sizing_path=design.SIZING, schematic=False, seed=None, g
 
 def table(results):
     lines = ["| Corner | Range (dB) | Worst fall (dB) | at VCTRL (V) | Floor below max (dB) | S21 max (dB) | "
-             "Supply (mA) | S22 worst (dB) | Least ACC margin (mV) |", "|---|" + "---|" * 8]
+             "Supply (mA) | S22 worst (dB) | MY1 lets go (V) | MX1 closes (V) | IB2's peak (V) | S21 step at MX1 (dB) | "
+             "Least ACC margin (mV) |", "|---|" + "---|" * 12]
     for corner, found in results.items():
         name = min(found["least_margin_v"], key=found["least_margin_v"].get)
         lines.append(f"| {corner} | {found['range_db']:.2f} | {found['worst_drop_db']:.4f} | "
                      f"{found['drop_from_v']:.2f} to {found['drop_to_v']:.2f} | {found['floor_below_max_db']:.1f} | "
                      f"{found['s21_max_db']:.2f} | {found['idd_ma']:.2f} | {found['s22_worst_db']:.1f} | "
-                     f"{1000 * found['least_margin_v'][name]:.0f} ({name.upper()}) |")
+                     f"{found['isob_off_v']:.2f} | {found['iso_on_v']:.2f} | {found['gain_steps'][1]['vctrl']:.2f} | "
+                     f"{found['iso_step_db']:+.2f} | {1000 * found['least_margin_v'][name]:.0f} ({name.upper()}) |")
     return "\n".join(lines)
 
 

@@ -1,8 +1,10 @@
 import json
 import math
+import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -59,16 +61,20 @@ def test_an_empty_or_broken_curve_fails(curve):
 
 # Reading a run
 
-def printed(count=3, margins=("ma1", "ma1_ua"), s21=None, s22=None, idd=None, margin=None, floor=-40.0):
+def printed(count=3, margins=("ma1", "ma1_ua"), s21=None, s22=None, idd=None, margin=None, floor=-40.0, iso=None,
+            isob=None):
     s21 = s21 or [float(index) for index in range(count)]
     s22 = s22 or [-10.0] * count
     idd = idd or [4.0] * count
     margin = margin or [0.2] * count
+    # MY1 lets go at the second point and MX1 closes at the last
+    iso = iso or [0.0] * (count - 1) + [1.2]
+    isob = isob or [1.2] + [0.0] * (count - 1)
     lines = ["some ngspice chatter"]
     for index in range(count):
         lines.append(f"margins {index} {margin[index]} 1.0")
         lines.append(f"step {index} {0.01 * index:.2f} {s21[index]} {s22[index]} {idd[index]} "
-                     f"{10.0 * index} 2 3 {40 - index}")
+                     f"{10.0 * index} 2 3 {40 - index} {iso[index]} {isob[index]}")
     lines.append(f"floor {floor}")
     return "\n".join(lines), list(margins)
 
@@ -107,7 +113,7 @@ def test_an_off_device_has_no_margin_to_lose():
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace("step 1 ", "stop 1 "), "step lines missing"),
     (lambda text: text.replace("margins 2 ", "margin 2 "), "margins lines missing"),
-    (lambda text: text + "\nstep 1 0.01 1 2 3 4 5 6 7", "printed twice"),
+    (lambda text: text + "\nstep 1 0.01 1 2 3 4 5 6 7 0 0", "printed twice"),
     (lambda text: text.replace("floor -40.0", "floor nan"), "ngspice gave"),
     (lambda text: text.replace("floor -40.0", ""), "floor was printed 0 times"),
     (lambda text: text.replace("step 2 0.02 2.0", "step 2 0.02 two"), "cannot parse"),
@@ -117,6 +123,35 @@ def test_a_garbled_run_fails(damage, message):
     text, names = printed()
     with pytest.raises(gain_ctrl.BenchError, match=message):
         gain_ctrl.parse(damage(text), 3, names)
+
+
+# MB1's switches
+
+def test_the_switch_edges_and_the_step_at_mx1_are_read():
+    text, names = printed(count=4, s21=[-20.0, -19.0, -12.0, 15.0], iso=[0.0, 0.0, 1.2, 1.2],
+                          isob=[1.2, 0.0, 0.0, 0.0])
+    found = gain_ctrl.figures(gain_ctrl.parse(text, 4, names))
+    assert (found["isob_off_v"], found["iso_on_v"]) == (0.01, 0.02)
+    assert found["iso_step_db"] == pytest.approx(7.0)
+
+
+def test_a_fall_where_mx1_closes_is_a_negative_step():
+    text, names = printed(count=4, s21=[-20.0, -19.0, -19.5, 15.0], iso=[0.0, 0.0, 1.2, 1.2],
+                          isob=[1.2, 0.0, 0.0, 0.0])
+    assert gain_ctrl.figures(gain_ctrl.parse(text, 4, names))["iso_step_db"] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("iso, isob, message", [
+    ([0.0, 0.0, 0.0], [1.2, 0.0, 0.0], "never switches"),
+    ([0.0, 1.2, 0.0], [1.2, 0.0, 0.0], "crosses mid-rail 2 times"),
+    ([1.2, 1.2, 0.0], [1.2, 0.0, 0.0], "the wrong way"),
+    ([0.0, 1.2, 1.2], [1.2, 1.2, 0.0], "not before MX1 closes"),
+    ([0.0, 1.2, 1.2], [1.2, 0.0, 0.0], "not before MX1 closes"),
+])
+def test_a_switch_drive_out_of_order_fails(iso, isob, message):
+    text, names = printed(iso=iso, isob=isob)
+    with pytest.raises(gain_ctrl.BenchError, match=message):
+        gain_ctrl.figures(gain_ctrl.parse(text, 3, names))
 
 
 def test_a_missing_run_folder_fails(tmp_path):
@@ -280,28 +315,62 @@ def test_the_curve_rises_at_tt_27_on_the_coarse_grid(schematic_run):
 
 # Swapped ACC outputs
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with MB2's and MB3's outputs exchanged the gain_ctrl bench falls "
-                   "0.0 dB at tt_27 on the schematic lna_core, because MB2's and MB3's paths differ by only 2 to 3 dB "
-                   "with the committed ladders and MB1's path is switched in over both; an earlier ACC draft gave "
-                   "0.027 dB")
-def test_swapped_acc_outputs_make_the_gain_fall(tmp_path):
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".venv", ".venv-hdl21", ".git"))
-    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "swapped_acc_outputs.patch")],
-                           cwd=copy, capture_output=True, text=True)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
-    assert "Deliberate test bug" in (ROOT / "tests" / "faults" / "swapped_acc_outputs.patch").read_text().split("\n")[0]
+SWAPS = {"1_2": "swapped_acc_outputs_1_2.patch", "2_3": "swapped_acc_outputs.patch",
+         "3_4": "swapped_acc_outputs_3_4.patch"}
+SWAP_CORNERS = ("tt_27", "ss_125", "ff_m40")
+# the copy's own description, written by the copy's own writer, through the bench on its full grid
+SWAP_SCRIPT = (
+    "import json, sys\n"
+    "from baflin import gain_ctrl\n"
+    "found = gain_ctrl.run(sys.argv[1], 'build/gain_ctrl/' + sys.argv[1], schematic=True)\n"
+    "print(json.dumps({'drop': found['worst_drop_db']}))\n")
+NETLIST_SCRIPT = (
+    "from baflin.netlist import spice\n"
+    "for cell in ('lna_core', 'buffers', 'attenuator', 'acc'):\n"
+    "    spice.write(cell, 'build/netlist')\n")
 
-    # the copy's own description, written by the copy's own writer, on the grid of the bench
-    script = (
-        "import json, sys\n"
-        "from baflin import design, gain_ctrl\n"
-        "from baflin.netlist import spice\n"
-        "paths = [spice.write(cell, 'build/netlist') for cell in ('lna_core', 'buffers', 'attenuator', 'acc')]\n"
-        "found = gain_ctrl.run('tt_27', 'build/gain_ctrl/swapped', schematic=True)\n"
-        "print(json.dumps({'drop': found['worst_drop_db']}))\n")
-    result = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
-                            env={**__import__("os").environ, "PYTHONPATH": str(copy)})
+
+def patched_copy(folder, patch):
+    copy = folder / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".venv", ".venv-hdl21", ".git"))
+    path = ROOT / "tests" / "faults" / patch
+    assert "Deliberate test bug" in path.read_text().split("\n")[0]
+    result = subprocess.run(["patch", "-p1", "-i", str(path)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    in_copy(copy, ["-c", NETLIST_SCRIPT])
+    return copy
+
+
+def in_copy(copy, arguments):
+    result = subprocess.run([sys.executable, *arguments], cwd=copy, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(copy)})
     assert result.returncode == 0, result.stderr[-2000:]
-    drop = json.loads(result.stdout.strip().splitlines()[-1])["drop"]
-    assert drop > LIMIT_DB
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def swapped_falls(tmp_path_factory):
+    copies = {swap: patched_copy(tmp_path_factory.mktemp(f"swap{swap}"), patch) for swap, patch in SWAPS.items()}
+
+    def fall(job):
+        swap, corner = job
+        printed = in_copy(copies[swap], ["-c", SWAP_SCRIPT, corner])
+        return json.loads(printed.strip().splitlines()[-1])["drop"]
+
+    jobs = [(swap, corner) for swap in SWAPS for corner in SWAP_CORNERS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(jobs, pool.map(fall, jobs)))
+
+
+def swap_case(swap, corner):
+    if swap == "3_4":
+        return pytest.param(swap, corner, marks=pytest.mark.xfail(strict=True, reason=(
+            "listed miss: with MB3's and MB4's outputs exchanged the curve does not fall (0.0 dB at tt_27, ss_125 "
+            "and ff_m40), because MB2's rising tail, 9 dB above MB3's whole path at 5 % of its branch, covers "
+            "the exchanged handover")))
+    return (swap, corner)
+
+
+@pytest.mark.parametrize("swap, corner", [swap_case(swap, corner) for swap in SWAPS for corner in SWAP_CORNERS])
+def test_swapped_acc_outputs_make_the_gain_fall(swapped_falls, swap, corner):
+    assert swapped_falls[(swap, corner)] > LIMIT_DB

@@ -26,7 +26,9 @@ let ib1_ua = 1e6 * i(vib1)
 let ib2_ua = 1e6 * i(vib2)
 let ib3_ua = 1e6 * i(vib3)
 let ib4_ua = 1e6 * i(vib4)
-set dc_figures = "$&idd_ma $&ib1_ua $&ib2_ua $&ib3_ua $&ib4_ua"
+let iso_v = v(iso)
+let isob_v = v(isob)
+set dc_figures = "$&idd_ma $&ib1_ua $&ib2_ua $&ib3_ua $&ib4_ua $&iso_v $&isob_v"
 {% for name, probe in margins -%}
 let m_{{ name }} = {{ probe }}
 {% endfor -%}
