@@ -44,7 +44,7 @@ def deck(corner, acc_netlist, reference_ua, step=0.01):
         ".control",
         "set wr_singlescale",
         f"dc vvctrl 0 1.2 {step:g}",
-        f"wrdata sweep.txt i(vib1) i(vib2) i(vib3) i(vib4) i(vvdd) v(iso) {probes}",
+        f"wrdata sweep.txt i(vib1) i(vib2) i(vib3) i(vib4) i(vvdd) v(iso) v(isob) {probes}",
         ".endc",
         ".end",
     ])
@@ -72,7 +72,7 @@ def read_sweep(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise AccError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 1 + 6 + len(TAPS) or not np.all(np.isfinite(data)):
+    if data.shape[1] != 1 + 7 + len(TAPS) or not np.all(np.isfinite(data)):
         raise AccError(f"{path} has {data.shape[1]} columns or a value that is not a number")
     return data
 
@@ -82,10 +82,13 @@ def characterise(data):
     branches = [data[:, 1 + index] * 1e6 for index in range(4)]
     own_ua = -data[:, 5] * 1e6
     iso = data[:, 6]
-    taps = data[0, 7:]
+    isob = data[:, 7]
+    taps = data[0, 8:]
     fall_unit, fall_centre = logistic_fit(vctrl, branches[3], rising=False)
     rise_unit, rise_centre = logistic_fit(vctrl, branches[0], rising=True)
     crossing = np.flatnonzero(iso > 0.5 * (iso.max() + iso.min()))
+    release = np.flatnonzero(isob < 0.5 * (isob.max() + isob.min()))
+    isolation = float(vctrl[crossing[0]]) if crossing.size else math.nan
     return {
         "taps_v": [float(value) for value in taps],
         "peak_ua": [float(branch.max()) for branch in branches],
@@ -93,7 +96,10 @@ def characterise(data):
         "at_top_ua": [float(branch[-1]) for branch in branches],
         "fall4_unit_mv": 1000 * fall_unit, "fall4_centre_v": fall_centre,
         "rise1_unit_mv": 1000 * rise_unit, "rise1_centre_v": rise_centre,
-        "isolation_v": float(vctrl[crossing[0]]) if crossing.size else math.nan,
+        "isolation_v": isolation,
+        "release_v": float(vctrl[release[0]]) if release.size else math.nan,
+        # MX1's closing counted back from T5 in the upper pairs' own slope unit
+        "isolation_units_before_t5": (float(taps[4]) - isolation) / rise_unit,
         "supply_max_ua": float(own_ua.max()),
         "own_ua": float(np.max(own_ua - sum(branches))),
     }
@@ -112,16 +118,17 @@ def run(corner, folder, sizing_path=design.SIZING, acc_netlist=None):
 def table(results, acc):
     ratios = tap_ratios(acc)
     lines = ["| Corner | T1 to T6 (V) | T1/T6 measured, by hand | MB4's fall: unit (mV), centre (V) | "
-             "MB1's rise: unit (mV), centre (V) | Peaks IB1 to IB4 (uA) | Isolation at (V) | Own current (uA) | "
-             "With its outputs (uA) |",
-             "|---|" + "---|" * 8]
+             "MB1's rise: unit (mV), centre (V) | Peaks IB1 to IB4 (uA) | MY1 lets go, MX1 closes (V) | "
+             "MX1 before T5 (units) | Own current (uA) | With its outputs (uA) |",
+             "|---|" + "---|" * 9]
     for corner, found in results.items():
         taps = found["taps_v"]
         lines.append(f"| {corner} | {' '.join(f'{value:.3f}' for value in taps)} | "
                      f"{taps[0] / taps[-1]:.3f}, {ratios[0]:.3f} | "
                      f"{found['fall4_unit_mv']:.1f}, {found['fall4_centre_v']:.3f} | "
                      f"{found['rise1_unit_mv']:.1f}, {found['rise1_centre_v']:.3f} | "
-                     f"{' '.join(f'{value:.1f}' for value in found['peak_ua'])} | {found['isolation_v']:.2f} | "
+                     f"{' '.join(f'{value:.1f}' for value in found['peak_ua'])} | "
+                     f"{found['release_v']:.2f}, {found['isolation_v']:.2f} | {found['isolation_units_before_t5']:.1f} | "
                      f"{found['own_ua']:.0f} | {found['supply_max_ua']:.0f} |")
     return "\n".join(lines)
 

@@ -17,7 +17,8 @@ MC_CORNER = "tt_27"
 
 # the start-up, the isolation's comparator and its inverters switch by design, so no saturation margin is asked
 # of them
-ACC_SWITCHES = ("MU2", "MU3", "NM7", "MX7", "NM8", "MX8", "MI1", "MJ1", "MI2", "MJ2", "MI3", "MJ3")
+ACC_SWITCHES = ("MU2", "MU3", "NM7", "MX7", "NM8", "MX8", "MI1", "MJ1", "MI2", "MJ2", "MI3", "MJ3", "MI4", "MJ4", "MI5",
+                "MJ5")
 # a device below this drain current is off, and an off device has no saturation to lose
 CONDUCTING_UA = 0.05
 # ISO and ISOB swing rail to rail; a drive that moves less than half of 1.2 V has not switched
@@ -159,6 +160,10 @@ def worst_drop(values):
     return best, found
 
 
+def branches(step):
+    return [step[f"ib{number}_ua"] for number in range(1, 5)]
+
+
 def one_edge(values, rising):
     """Index of the one grid point where a logic level first passes mid-rail; it must cross exactly once."""
     middle = 0.5 * (max(values) + min(values))
@@ -202,7 +207,8 @@ def figures(parsed, judged_names=None):
     for number_ in range(1, 5):
         index = max(range(len(steps)), key=lambda k: steps[k][f"ib{number_}_ua"])
         gain_steps.append({"branch": number_, "vctrl": steps[index]["vctrl"], "s21_db": s21[index],
-                           "s22_db": steps[index]["s22_db"], "ib_ua": steps[index][f"ib{number_}_ua"]})
+                           "s22_db": steps[index]["s22_db"], "ib_ua": steps[index][f"ib{number_}_ua"],
+                           "branches_ua": branches(steps[index]), "switched_in": index >= edges["iso_index"]})
     return {
         "range_db": s21[-1] - s21[0],
         "worst_drop_db": drop,
@@ -220,6 +226,8 @@ def figures(parsed, judged_names=None):
         "ib_max_ua": [max(step[f"ib{number_}_ua"] for step in steps) for number_ in range(1, 5)],
         **edges,
         "iso_step_db": s21[edges["iso_index"]] - s21[edges["iso_index"] - 1],
+        "iso_s21_db": (s21[edges["iso_index"] - 1], s21[edges["iso_index"]]),
+        "iso_branches_ua": (branches(steps[edges["iso_index"] - 1]), branches(steps[edges["iso_index"]])),
     }
 
 

@@ -16,7 +16,8 @@ LIMIT_DB = 0.01
 
 # outgoing and incoming follower, 0 for MB1, in the order VCTRL meets them
 HANDOVERS = ((3, 2), (2, 1), (1, 0))
-# followers whose path the ACC's isolation cuts during each handover: MB1's switch closes where MB3's branch falls
+# followers whose path the ACC's isolation cuts during each handover. MB1's switch closes on MB2's rising step at
+# about 16 % of it, so MB1 stands cut through most of MB3 to MB2.
 ISOLATED = {(3, 2): (0,), (2, 1): (), (1, 0): ()}
 CUT_OHMS = 1e9
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan lists twenty-six findings against Baflin
+The design review of the plan lists thirty-one findings against Baflin
 architecture, and the plan was changed for each of them. This file keeps every
 finding as it stands in this project, with the test or run that covers it here.
 Only the input pair cell ``lna_core`` is laid out so far, and the followers,
@@ -368,6 +368,59 @@ Findings
      - IIP3 from the equations' split inside the optimiser, and a reduced
        extraction for sign-off.
      - Not covered yet; the optimiser and the sign-off iip3 bench come later.
+   * - 27
+     - The sign-off gain benches cannot fit in CI as planned
+     - high
+     - One gain_ctrl run on the extracted lna_core takes about 30
+       core-minutes, and seven corners, 30 samples and five fault copies need
+       42 runs.
+     - A sign-off gain_ctrl run costs at most about 1.5 core-minutes, on a
+       reduced extraction held to the full one.
+     - Not covered yet; it comes with the sign-off benches on vglna. The
+       tests were brought under 12 min on two cores meanwhile (README, "CI
+       time").
+   * - 28
+     - Current moved from MB1's sink to the pair was credited with NF that
+       other rows forbid
+     - high
+     - 1.5 times the pair current with the sink kept puts the supply at
+       6.25 mA at ff and 125 C, and with the sink halved the follower's
+       intercept falls 6 dB.
+     - MB1's sink stays a free size bounded by IIP3 and S21.
+     - Not covered yet; the optimiser's constraints come with the optimiser.
+   * - 29
+     - The optimiser's extracted IIP3 check was at the wrong corner
+     - medium
+     - With the PTAT bias the lowest intercept is at ss and 125 C (0.5 dB of
+       margin), not at the highest-gain corner.
+     - IIP3 is budgeted at its worst corner, and the two-tone check runs
+       there and at the highest-gain corner.
+     - Not covered yet; the kept candidate's two-tone runs come with the
+       optimiser. IIP3 at the lowest VCTRL now runs at the seven corners
+       (Analog control circuit, "IIP3 at the lowest VCTRL").
+   * - 30
+     - The noise scaling from 27 C to 125 C was too small
+     - medium
+     - F - 1 is 1.45 to 1.49 times larger at the 125 C corners than at tt and
+       27 C, not 1.33 times.
+     - The NF target is set at the 125 C corners directly.
+     - Not covered yet; the optimiser's NF constraint comes with the
+       optimiser.
+   * - 31
+     - MB1's path switched in "when MB2's branch is full" would never switch
+       in
+     - medium
+     - MB2's branch peaks at 30 to 42 % of a full branch, so a comparator at
+       full never fires.
+     - MB1's path is switched in on MB2's rising step at levels the ACC
+       reaches, and the bench prints the switch edge against IB2's peak.
+     - Covered. The comparators read MB2's rising step itself, so they fire
+       at every corner and sample whatever the branch's peak. MY1 lets go at
+       about 7 % of that step and MX1 closes at about 16 %, before IB2's peak
+       at the seven corners and in the samples, and the step at MX1 is
+       positive everywhere (Analog control circuit, "MB1's switches").
+       Each adjacent exchange of ACC outputs is a planted case; two of the
+       three are caught (change 6).
 
 Changes made in this project
 ----------------------------

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from baflin import design, gain_ctrl, kit, short  # noqa: E402
+from baflin import design, gain_ctrl, kit, plateaus, short  # noqa: E402
 from baflin.netlist import spice  # noqa: E402
 
 LIMIT_DB = 0.01
@@ -201,24 +201,76 @@ def test_a_margin_outside_the_judged_names_is_left_out():
     assert gain_ctrl.figures(parsed, judged_names=["ma1"])["least_margin_v"] == {"ma1": -0.3}
 
 
-# The bench against a second simulation
+# The bench on the schematic lna_core, and on copies with swapped ACC outputs
 
-GRID = tuple(round(0.05 * index, 2) for index in range(25))
+CELLS = ("lna_core", "buffers", "attenuator", "acc")
+CURVE_CORNERS = ("tt_27", "ss_125", "ff_m40")
+SWAPS = {"1_2": "swapped_acc_outputs_1_2.patch", "2_3": "swapped_acc_outputs.patch",
+         "3_4": "swapped_acc_outputs_3_4.patch"}
+# the copy's own description, written by the copy's own writer, through the bench on its full grid
+SWAP_SCRIPT = (
+    "import json, sys\n"
+    "from baflin import gain_ctrl\n"
+    "found = gain_ctrl.run(sys.argv[1], 'build/gain_ctrl/' + sys.argv[1], schematic=True)\n"
+    "print(json.dumps({'drop': found['worst_drop_db']}))\n")
+NETLIST_SCRIPT = (
+    "from baflin.netlist import spice\n"
+    f"for cell in {CELLS!r}:\n"
+    "    spice.write(cell, 'build/netlist')\n")
+
+
+def in_copy(copy, arguments):
+    result = subprocess.run([sys.executable, *arguments], cwd=copy, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(copy)})
+    assert result.returncode == 0, result.stderr[-2000:]
+    return result.stdout
+
+
+def patched_copy(folder, patch):
+    copy = folder / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".venv", ".venv-hdl21", ".git"))
+    path = ROOT / "tests" / "faults" / patch
+    assert "Deliberate test bug" in path.read_text().split("\n")[0]
+    result = subprocess.run(["patch", "-p1", "-i", str(path)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    in_copy(copy, ["-c", NETLIST_SCRIPT])
+    return copy
 
 
 @pytest.fixture(scope="module")
-def schematic_run(tmp_path_factory):
+def curves(tmp_path_factory):
+    """The design's curve at three corners and each swap's fall there, twelve runs sharing two workers."""
     folder = tmp_path_factory.mktemp("gain_ctrl")
-    paths = [spice.write(cell, folder / "netlist") for cell in ("lna_core", "buffers", "attenuator", "acc")]
+    paths = [spice.write(cell, folder / "netlist") for cell in CELLS]
     _, sizing = design.load()
-    text = gain_ctrl.render("tt_27", sizing, paths, GRID)
     names = [name for name, _ in gain_ctrl.margin_probes(design.merged(sizing)["acc"])]
-    (folder / "run").mkdir()
-    (folder / "run" / "run.sp").write_text(text)
-    (folder / "run" / "margin_names.json").write_text(json.dumps(names))
-    kit.run(folder / "run" / "run.sp")
-    parsed = gain_ctrl.parse((folder / "run" / "run.log").read_text(), len(GRID), names)
-    return folder, paths, sizing, parsed, gain_ctrl.figures(parsed)
+    copies = {swap: patched_copy(tmp_path_factory.mktemp(f"swap{swap}"), patch) for swap, patch in SWAPS.items()}
+
+    def design_curve(corner):
+        run = folder / corner
+        run.mkdir()
+        (run / "run.sp").write_text(gain_ctrl.render(corner, sizing, paths))
+        (run / "margin_names.json").write_text(json.dumps(names))
+        kit.run(run / "run.sp")
+        return gain_ctrl.parse((run / "run.log").read_text(), len(gain_ctrl.GRID), names)
+
+    def swapped_fall(swap, corner):
+        printed = in_copy(copies[swap], ["-c", SWAP_SCRIPT, corner])
+        return json.loads(printed.strip().splitlines()[-1])["drop"]
+
+    jobs = [(None, corner) for corner in CURVE_CORNERS] + [(swap, corner) for swap in SWAPS for corner in CURVE_CORNERS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = list(pool.map(lambda job: design_curve(job[1]) if job[0] is None else swapped_fall(*job), jobs))
+    found = dict(zip(jobs, done))
+    return {"folder": folder, "paths": paths, "sizing": sizing,
+            "parsed": {corner: found[(None, corner)] for corner in CURVE_CORNERS},
+            "falls": {job: value for job, value in found.items() if job[0] is not None}}
+
+
+@pytest.fixture(scope="module")
+def schematic_run(curves):
+    parsed = curves["parsed"]["tt_27"]
+    return curves["folder"], curves["paths"], curves["sizing"], parsed, gain_ctrl.figures(parsed)
 
 
 def fixed_sinks_dut(sizing, sinks_ua, switched_in):
@@ -307,60 +359,13 @@ def test_the_supply_is_the_short_bench_and_the_acc_own_current(schematic_run):
     assert found["idd_ma"] >= top["idd_ma"]
 
 
-def test_the_curve_rises_at_tt_27_on_the_coarse_grid(schematic_run):
+def test_the_curve_rises_at_tt_27(schematic_run):
     found = schematic_run[4]
     assert found["worst_drop_db"] <= LIMIT_DB
     assert found["s21_max_db"] > found["s21_min_db"]
 
 
 # Swapped ACC outputs
-
-SWAPS = {"1_2": "swapped_acc_outputs_1_2.patch", "2_3": "swapped_acc_outputs.patch",
-         "3_4": "swapped_acc_outputs_3_4.patch"}
-SWAP_CORNERS = ("tt_27", "ss_125", "ff_m40")
-# the copy's own description, written by the copy's own writer, through the bench on its full grid
-SWAP_SCRIPT = (
-    "import json, sys\n"
-    "from baflin import gain_ctrl\n"
-    "found = gain_ctrl.run(sys.argv[1], 'build/gain_ctrl/' + sys.argv[1], schematic=True)\n"
-    "print(json.dumps({'drop': found['worst_drop_db']}))\n")
-NETLIST_SCRIPT = (
-    "from baflin.netlist import spice\n"
-    "for cell in ('lna_core', 'buffers', 'attenuator', 'acc'):\n"
-    "    spice.write(cell, 'build/netlist')\n")
-
-
-def patched_copy(folder, patch):
-    copy = folder / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".venv", ".venv-hdl21", ".git"))
-    path = ROOT / "tests" / "faults" / patch
-    assert "Deliberate test bug" in path.read_text().split("\n")[0]
-    result = subprocess.run(["patch", "-p1", "-i", str(path)], cwd=copy, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    in_copy(copy, ["-c", NETLIST_SCRIPT])
-    return copy
-
-
-def in_copy(copy, arguments):
-    result = subprocess.run([sys.executable, *arguments], cwd=copy, capture_output=True, text=True,
-                            env={**os.environ, "PYTHONPATH": str(copy)})
-    assert result.returncode == 0, result.stderr[-2000:]
-    return result.stdout
-
-
-@pytest.fixture(scope="module")
-def swapped_falls(tmp_path_factory):
-    copies = {swap: patched_copy(tmp_path_factory.mktemp(f"swap{swap}"), patch) for swap, patch in SWAPS.items()}
-
-    def fall(job):
-        swap, corner = job
-        printed = in_copy(copies[swap], ["-c", SWAP_SCRIPT, corner])
-        return json.loads(printed.strip().splitlines()[-1])["drop"]
-
-    jobs = [(swap, corner) for swap in SWAPS for corner in SWAP_CORNERS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(zip(jobs, pool.map(fall, jobs)))
-
 
 def swap_case(swap, corner):
     if swap == "3_4":
@@ -371,6 +376,78 @@ def swap_case(swap, corner):
     return (swap, corner)
 
 
-@pytest.mark.parametrize("swap, corner", [swap_case(swap, corner) for swap in SWAPS for corner in SWAP_CORNERS])
-def test_swapped_acc_outputs_make_the_gain_fall(swapped_falls, swap, corner):
-    assert swapped_falls[(swap, corner)] > LIMIT_DB
+@pytest.mark.parametrize("swap, corner", [swap_case(swap, corner) for swap in SWAPS for corner in CURVE_CORNERS])
+def test_swapped_acc_outputs_make_the_gain_fall(curves, swap, corner):
+    assert curves["falls"][(swap, corner)] > LIMIT_DB
+
+
+# MB1's switches and the plateaus against the hand back end
+
+@pytest.mark.parametrize("corner", CURVE_CORNERS)
+def test_the_curve_never_falls_and_mx1_raises_it(curves, corner):
+    found = gain_ctrl.figures(curves["parsed"][corner])
+    assert found["worst_drop_db"] <= LIMIT_DB
+    assert found["iso_step_db"] > 0
+    assert found["isob_off_v"] < found["iso_on_v"] < found["gain_steps"][1]["vctrl"]
+
+
+@pytest.fixture(scope="module")
+def hand():
+    return plateaus.hand_case()
+
+
+def test_the_gain_where_mx1_closes_is_the_hand_phasor_sum(curves, hand):
+    found = gain_ctrl.figures(curves["parsed"]["tt_27"])
+    edge = plateaus.iso_edge(found, hand, "tt_27")
+    for measured, by_hand in zip(edge["measured_db"], edge["hand_db"]):
+        assert measured == pytest.approx(by_hand, abs=plateaus.ISO_TOLERANCE_DB)
+    assert edge["hand_db"][1] > edge["hand_db"][0]
+
+
+def every_path_case(branch, corner):
+    if (branch, corner) == (4, "ss_125"):
+        return pytest.param(branch, corner, marks=pytest.mark.xfail(strict=True, reason=(
+            "listed miss: at VCTRL = 0 V MB4's path stands only 2 dB over the idle followers' feedthrough, so S21 "
+            "is a sum of near-equal phasors, and the hand back end puts it 2.5 dB high at ss_125 (1.3 and 0.9 dB "
+            "at tt_27 and ff_m40)")))
+    return (branch, corner)
+
+
+@pytest.mark.parametrize("branch, corner", [every_path_case(branch, corner) for branch in (1, 2, 3, 4)
+                                            for corner in CURVE_CORNERS])
+def test_every_plateau_is_every_path_by_hand(curves, hand, branch, corner):
+    row = plateaus.plateau_rows(gain_ctrl.figures(curves["parsed"][corner]), hand, corner)[branch - 1]
+    assert row["measured_db"] == pytest.approx(row["every_path_db"], abs=plateaus.PLATEAU_TOLERANCE_DB)
+
+
+def test_s22_on_mb3_plateau_is_the_hand_value(curves, hand):
+    rows = plateaus.plateau_rows(gain_ctrl.figures(curves["parsed"]["tt_27"]), hand, "tt_27")
+    assert rows[2]["s22_db"] == pytest.approx(rows[2]["s22_hand_db"], abs=1.0)
+
+
+PLATEAU_MISSES = {
+    2: "listed miss: MB2's peak sits 12 to 17 dB above its own path by hand, because MB1's rising tail "
+       "(2.2 to 2.5 units from its centre, where 7 to 10.5 are needed) outweighs MB2's path, 22 dB below maximum",
+    3: "listed miss: MB3's peak sits about 10 dB above its own path by hand, because MB2's rising tail "
+       "(3.4 to 3.8 units from its centre, where 7.5 to 9.3 are needed) outweighs MB3's path, 37 dB below maximum",
+}
+
+
+MB4_MISS = ("listed miss: MB4's peak is VCTRL = 0 V, the sweep's end, where MB3's branch already carries 0.1 to "
+            "0.2 uA; MB3's path is 7 dB over MB4's and MB4's own path only 2 dB over the idle floor, so that tail "
+            "puts the peak 2.02 dB over its own path at tt_27 and 2.96 dB at ff_m40 (0.14 dB under at ss_125)")
+
+
+def plateau_case(branch, corner):
+    if branch in PLATEAU_MISSES:
+        return pytest.param(branch, corner, marks=pytest.mark.xfail(strict=True, reason=PLATEAU_MISSES[branch]))
+    if branch == 4 and corner != "ss_125":
+        return pytest.param(branch, corner, marks=pytest.mark.xfail(strict=True, reason=MB4_MISS))
+    return (branch, corner)
+
+
+@pytest.mark.parametrize("branch, corner", [plateau_case(branch, corner) for branch in (1, 2, 3, 4)
+                                            for corner in CURVE_CORNERS])
+def test_each_plateau_stands_on_its_own_path(curves, hand, branch, corner):
+    row = plateaus.plateau_rows(gain_ctrl.figures(curves["parsed"][corner]), hand, corner)[branch - 1]
+    assert row["within"]

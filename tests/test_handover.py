@@ -123,10 +123,11 @@ def test_without_isolation_the_low_gain_handovers_sit_under_the_idle_floor(sized
     assert gain(hand.state_sinks(0, current)) - floor > 20
 
 
-@pytest.mark.xfail(strict=True, reason="with MB1's path cut the hand model still finds no window for MB4 to MB3 "
-                   "(1.4 dB fall at d = -1.75, MB3 alone only 6 dB over MB4 alone), while the gain_ctrl bench with "
-                   "the ACC's offset of -1.75 units measures no fall and MB3's step 15 dB over MB4's at tt_27; the "
-                   "hand back end misses the isolated low-gain paths")
+@pytest.mark.xfail(strict=True, reason="listed miss: with MB1's path cut the hand model finds no window for MB4 to "
+                   "MB3 (1.4 dB fall at d = -1.75), because both paths reach their full gain at a few percent of "
+                   "their branch and MB3 alone is only 7 dB over MB4 alone; the gain_ctrl bench measures no fall "
+                   "because MB2's rising tail covers that handover, which the two-path model leaves out (the ACC "
+                   "page's plateau table holds the bench to every path by hand within 2 dB)")
 def test_the_isolated_low_gain_window_holds_the_acc_offset(sized):
     found = handover.window(sized, "tt_27")["MB4 to MB3"]
     assert found is not None and found[0] <= -1.75 <= found[1]

@@ -42,6 +42,7 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 | Gain curve | `make gain-ctrl` (`make extract`, then `python -m baflin.gain_ctrl`) | range, worst fall, feedthrough floor, supply, S22 and the ACC's saturation margins over VCTRL from 0 to 1.2 V on a 10 mV grid at the seven corners, build/gain_ctrl/extracted/figures.json |
 | Mismatch | `python -m baflin.gain_ctrl --schematic --samples 30 --seed 1` | the same figures in 30 mismatch samples at tt_27 |
 | ACC alone | `python -m baflin.acc` | the taps, the slope units, the branch peaks and the ACC's own current at the seven corners |
+| Gain steps by hand | `python -m baflin.plateaus` (after `make gain-ctrl`, or with a run folder such as build/gain_ctrl/schematic) | each branch's peak against its own path and every path by the hand back end, the room each plateau needs from the next branch's tail, S21 on either side of MX1's closing, and the ladders' R against S21 at maximum gain and S22 on the ladder paths |
 | Handover by hand | `python -m baflin.handover` | the fall at a follower handover against the offset, held to the study deck, and the window of each handover at the seven corners |
 
 The device tables that the plan calls baflin/devices.py are baflin/gmid.py here, because baflin/layout/devices.py already names the layout's device module.

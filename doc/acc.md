@@ -1,6 +1,6 @@
 # Analog control circuit
 
-The ACC (`acc` in design/vglna.cells.json) turns VCTRL into the four sink references IB1 to IB4, which the followers' mirrors in `buffers` multiply by 60. It is built from differential pairs that compare VCTRL with six thresholds T1 to T6, and each branch current is the difference of two of their steps. As VCTRL rises, MB4's branch falls at T1, MB3's rises at T2 and falls at T3, MB2's rises at T4 and falls at T5, and MB1's rises at T6. MB4's branch is already on at VCTRL = 0 V, so VCTRL needs no offset. The ACC also switches MB1's path out of RFOUT while VCTRL is below T3, which keeps the six idle MB1 instances from setting the minimum gain.
+The ACC (`acc` in design/vglna.cells.json) turns VCTRL into the four sink references IB1 to IB4, which the followers' mirrors in `buffers` multiply by 60. It is built from differential pairs that compare VCTRL with six thresholds T1 to T6, and each branch current is the difference of two of their steps. As VCTRL rises, MB4's branch falls at T1, MB3's rises at T2 and falls at T3, MB2's rises at T4 and falls at T5, and MB1's rises at T6. MB4's branch is already on at VCTRL = 0 V, so VCTRL needs no offset. The ACC also holds MB1's path away from RFOUT until MB2's branch starts to rise, which keeps the six idle MB1 instances from setting the minimum gain.
 
 ## Circuit
 
@@ -14,7 +14,7 @@ The ACC (`acc` in design/vglna.cells.json) turns VCTRL into the four sink refere
 | Upper pairs | MA4 to MA6, MW4 to MW6, tails MK4 to MK6 | pfet pairs (100/0.35 um) on VCTRL and T4 to T6, each body on its own source, folded by ND4 to ND6 and NM4 to NM6 |
 | Subtraction | MY2, MV2, MY3, MV3 | The outgoing step of MB2's and MB3's branches, copied 1.12 times so that an idle branch stays at zero |
 | Outputs | MZ1 to MZ4, MO1 to MO4 | pfet diodes at Z1 to Z4 and their 1:20 copies into IB1 to IB4, 50 uA for a full branch |
-| Isolation drive | MX7, NM7, MX8, NM8, MI1 to MI3, MJ1 to MJ3 | Two current comparators on MB3's outgoing step, at a tenth and at half a tail, and inverters to ISOB and ISO, so that MY1 lets go before MX1 closes |
+| Isolation drive | NM7, MX7, NM8, MX8, MI1 to MI3, MJ1 to MJ3 | Two current comparators on MB2's rising step (mirrors of ND4 against references from PT), at about 7 % and 16 % of a tail, and inverters to ISOB and ISO, so that MY1 lets go before MX1 closes |
 
 | Port | Direction | Level |
 |---|---|---|
@@ -22,8 +22,8 @@ The ACC (`acc` in design/vglna.cells.json) turns VCTRL into the four sink refere
 | VCTRL | input | 0 to 1.2 V |
 | IREF | input | 5 uA into the ACC, a copy of the block's reference |
 | IB1 to IB4 | output | 0 to about 50 uA into each follower's reference diode |
-| ISO | output | VDD when MB1's path is switched in, above about T3 |
-| ISOB | output | VDD when Y1 is grounded, below about T3 less two units; both are low in between |
+| ISO | output | VDD when MB1's path is switched in, once MB2's rising step passes about 16 % |
+| ISOB | output | VDD when Y1 is grounded, until MB2's rising step passes about 7 %; both are low in between |
 
 In weak inversion a pair hands its tail from one side to the other on a logistic, I = I0 / (1 + exp(-(VCTRL - T) / u)), with a slope unit u of n VT. The taps are the beta multiplier's n VT ln 4 times a resistor ratio, so the spacing between two thresholds is a fixed number of slope units at every temperature. The string was drawn for a unit of 40 mV at 27 C. Between T1 and T6 it holds 1.75, 2.5, 1.75, 2.5 and 1.75 units, with T1 at 3.5 units, so MB4's branch is at about 85 % at VCTRL = 0 V and the whole curve fits below 0.9 V at 125 C.
 
@@ -35,7 +35,7 @@ The branch currents are differences:
 
 where sj = I0 / (1 + exp(-(VCTRL - Tj) / u)) is the step of pair j, times 20 at the outputs. The factor 1.12 takes each middle branch to zero, rather than to a few percent of mismatch, once both of its steps are complete. At ff and 125 C the first draft's 1.08 left 5.8 and 6.7 uA in MB3's and MB2's branches at VCTRL = 1.2 V, because MZ's diode carries current there at a VSG of only 0.16 V.
 
-## The isolation
+## MB1's switches
 
 An idle follower still couples LNAOUT to RFOUT through its gate-source capacitance and its DC block. With six MB1 instances that floor sat only 25 dB below the maximum gain. The plan's remedy, MB1's gate pulled to VSS, hangs CG1 (2 pF) from LNAOUT to VSS and breaks the match. So MB1's DC block CD1 reaches RFOUT through MX1 (nfet_01v8_lvt, 500/0.15 um), whose gate is ISO, and MY1 (20/0.15 um) grounds the node between them (Y1) when MB1's path is out. Both switches sit at 0 V DC with their gates at VDD when on, so they are strong, and LNAOUT sees CG1 and MB1 in every ACC state exactly as before. The switch costs 0.5 dB of S21 at maximum gain, mostly its capacitance, since 500 um is near the width where the loss is least (300 um lost 0.55 dB and 1200 um 0.70 dB on the schematic at tt_27).
 
@@ -48,7 +48,26 @@ An idle follower still couples LNAOUT to RFOUT through its gate-source capacitan
 | MB4 on, MB1's path switched out | -28.32 | -11.2 at 780 MHz |
 | MB4 on, MB1's gate grounded instead | -35.70 | -6.0 at 470 MHz |
 
-The isolation switches where MB3's branch falls (T3, about 0.32 V at tt_27). MY1 lets go first, where MB3's outgoing step reaches a tenth of a tail, and MX1 closes where it reaches half, so the two switches are never on together. Below T3 the paths of MB3 and MB4 are 25 to 40 dB below the maximum and would sit under MB1's floor. Above T3 MB1's floor joins in at about -8 dB, which is a step up of a few dB at T3, so the curve still rises. MB2's path is only 2 to 3 dB above MB1's idle floor with the committed ladders, so MB2's plateau hardly shows.
+### Where MB1's path is switched in
+
+MB1's path is switched in on MB2's rising step. ND4 carries that step (s4) before the subtraction, so two nfet mirrors of ND4 (NM7, NM8) are held against two pfet references from PT (MX7, MX8, each 0.28 of a pfet tail). MY1 lets go where s4 passes about 7 % of its tail (NM7 four times ND4) and MX1 closes where it passes about 16 % (NM8 1.75 times ND4). The comparators read the step itself, not MB2's branch, so they fire at every corner and in every sample whatever that branch's peak, and MX1 closes about 4 slope units before T5 (`python -m baflin.acc`, "The ACC alone").
+
+The levels were chosen on the schematic lna_core, because two things pull them apart. Before MX1 closes, MB2's path alone carries the curve, and it reaches its full gain at a few percent of its branch (it drives a ladder of about 500 ohm), so MB3's falling tail, which adds to it, is not made up by MB2's rise and the curve falls. After MX1 closes, MB1's idle feedthrough and its rising tail carry the curve, and they cover MB3's fall. So a late MX1 costs the monotonic row. An early MX1 hides the exchange of MB2's and MB3's outputs, because MB1's path then covers the exchanged handover as well. Each level pair below was run through the gain_ctrl bench on the schematic lna_core, the design at tt_27, ss_125 and ff_m40 (at all seven corners where it did not fall) and the copy with tests/faults/swapped_acc_outputs.patch at the same three corners.
+
+| MY1 lets go, MX1 closes (share of MB2's step) | Worst fall of the design (dB) | Fall with MB2 and MB3 exchanged, tt_27, ss_125, ff_m40 (dB) |
+|---|---|---|
+| 11 %, 56 % | 0.673 (tt_27), 0.085 (ss_125), 1.295 (ff_m40) | not run |
+| 4.7 %, 28 % | 0.022 (tt_27), 0.424 (ff_m40) | 0.852, 0.298, 2.447 |
+| 9 %, 28 % | 0.022 (tt_27), 0.424 (ff_m40) | 0.833, 0.298, 2.407 |
+| 7 %, 19 % | 0.080 (ff_m40) | 0.210, 0.073, 0.756 |
+| 7 %, 16 %, chosen | none at the seven corners | 0.135, 0.043, 0.279 |
+| 7 %, 14 % | none at the seven corners | 0.082, 0.020, 0.252 |
+| 4.7 %, 14 % | none at tt_27, ss_125, ff_m40 | 0.088, 0.020, 0.269 |
+| 2 %, 9 % | none at the seven corners | 0.024, 0.003, 0.126 |
+| MB2's falling step instead, 11 %, 56 % | 1.159 (tt_27), 0.845 (ss_125), 1.322 (ff_m40) | not run |
+| 2 %, 9 %, and MB2's path switched out with MB1's | 0.503 (tt_27), 0.182 (ss_125), 1.592 (ff_m40) | 0.0, 0.0, 0.185 |
+
+The chosen pair sits between the last level that exchanged outputs still show at every corner and the first that falls at ff_m40 (19 %). Switching MB1's path in on MB2's falling step instead leaves MB1's tail to leak through the open switch while MB2 holds the curve, and that leak adds in opposite phase. Switching MB2's path out with MB1's takes away the cover of MB4 to MB3, which then falls.
 
 The hand range as a function of MB1's instance count, for the optimiser, is the maximum gain less the larger of MB4's path and the floor that is left. With MB1 switched out the floor is the idle MB2 and MB3 behind their ladders, so the range no longer depends on MB1's count through the feedthrough. It still depends on it through the maximum gain, which the sizing's follower count reads at the seven corners. Without the switch the floor grew with the count (27.6 dB of range with four instances at 600 ohm, about 24 dB with six).
 
