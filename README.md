@@ -2,7 +2,7 @@
 
 Baflin sizes one block, a 1.2 V variable-gain LNA for 470 to 880 MHz on SKY130, after "An Analog Controlled Variable Gain LNA with Tunable Frequency Bands". A specification goes in and device sizes come out, and every sizing is proved by building the block: a netlist, a Magic layout, extraction and sign-off. The design and its budget are described in doc/ and in the plan that the project started from.
 
-Today the input pair cell `lna_core`, with the pair's bias inside it, is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The followers (`buffers`, with MB1's isolation switches), the R-2R ladders (`attenuator`) and the analog control circuit (`acc`) exist as schematics from the same description. Short benches measure the signal path at maximum gain at the seven corners, and the gain_ctrl short bench measures the gain curve against VCTRL with the ACC driving the sinks. The sizing tool has its hand equations, held to ngspice, and device tables of the kit at the seven corners. The rest of the block is listed in signoff/pending.
+Today the input pair cell `lna_core`, with the pair's bias inside it, is built from the shared description (design/vglna.sizing.json and design/vglna.cells.json) through netlist, layout, DRC, LVS and extraction. The followers (`buffers`, with MB1's isolation switches), the R-2R ladders (`attenuator`) and the analog control circuit (`acc`) exist as schematics from the same description. Short benches measure the signal path at maximum gain at the seven corners, the gain_ctrl short bench measures the gain curve against VCTRL with the ACC driving the sinks, and the noise_low short bench measures NF where that curve passes -2 dB. The sizing tool has its hand equations, held to ngspice, and device tables of the kit at the seven corners. The rest of the block is listed in signoff/pending.
 
 ## Set-up
 
@@ -41,6 +41,7 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 | Noise by hand | `make noise` (`signoff extract`, then `python -m baflin.noise --levers`) | the hand model's noise shares beside ngspice's at ss_125 and tt_27, the levers table, build/noise/budget.json |
 | Gain curve | `make gain-ctrl` (`make extract`, then `python -m baflin.gain_ctrl`) | range, worst fall, feedthrough floor, supply, S22 and the ACC's saturation margins over VCTRL from 0 to 1.2 V on a 10 mV grid at the seven corners, build/gain_ctrl/extracted/figures.json |
 | Mismatch | `python -m baflin.gain_ctrl --schematic --samples 30 --seed 1` | the same figures in 30 mismatch samples at tt_27 |
+| NF at -2 dB | `make noise-low` (`make extract`, then `python -m baflin.noise_low`) | the VCTRL where S21 at 500 MHz is -2 dB, found on the 10 mV grid and bisected to within 0.05 dB, with S21 and NF there at the seven corners, build/noise_low/extracted/figures.json |
 | ACC alone | `python -m baflin.acc` | the taps, the slope units, the branch peaks and the ACC's own current at the seven corners |
 | Handover by hand | `python -m baflin.handover` | the fall at a follower handover against the offset, held to the study deck, and the window of each handover at the seven corners |
 
