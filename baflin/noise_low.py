@@ -14,8 +14,8 @@ BUILD = design.ROOT / "build" / "noise_low"
 GRID = gain_ctrl.GRID
 TARGET_DB = -2.0
 TOLERANCE_DB = 0.05
-# 14 halvings of a 10 mV interval come to 0.6 uV. Where -2 dB falls on MX1's closing edge (the cold corners)
-# S21 moves by about 1.5 dB in 40 uV, and 8 halvings missed the tolerance there.
+# 14 halvings of a 10 mV interval come to 0.6 uV. Where -2 dB falls on MX1's closing edge (the cold corners with
+# the schematic lna_core) S21 moves by about 1.5 dB in 40 uV, and 8 halvings missed the tolerance there.
 BISECTION_STEPS = 14
 # the point run measures S21 again in its noise run, which must land on the same value
 SAME_POINT_DB = 0.01
