@@ -5,7 +5,7 @@ CELLS = lna_core buffers attenuator acc
 LAYOUT_CELLS = lna_core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout extract guard-ring ekv gmid switch acceptance hand size budget noise gain-ctrl plateaus signoff test clean study-handover
+.PHONY: all venv netlist layout extract guard-ring ekv gmid switch acceptance hand size budget noise gain-ctrl plateaus noise-low signoff test clean study-handover
 
 all: venv
 	$(MAKE) netlist layout signoff
@@ -76,6 +76,10 @@ gain-ctrl: netlist layout extract
 # each gain step of that curve against its own path by hand
 plateaus:
 	$(PYTHON) -m baflin.plateaus
+
+# NF where S21 at 500 MHz is -2 dB, the VCTRL found with the ACC, on the extracted input pair, at the seven corners
+noise-low: netlist layout extract
+	$(PYTHON) -m baflin.noise_low
 
 signoff:
 	signoff run signoff/vglna.toml
