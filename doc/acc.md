@@ -80,23 +80,23 @@ A constant sum of currents makes the gain fall at a handover, because a follower
 | 0 | 0.552 | 0.577 |
 | -3 | 0.071 | 0.067 |
 
-With the sized back end (R = 540 ohm, six MB1 instances) the same command puts the window of MB2 to MB1 between d = -10.4 and -0.4 at tt_27, and between -8.55 and -0.30 at ff_125 at its narrowest. The ACC's T5 to T6 spacing is 1.75 units of 40 mV, which is d = -1.5 in the pfet pairs' own units (46 mV at tt_27), so it lies inside the window at every corner. For MB4 to MB3 and MB3 to MB2 the hand model finds no window. Without the isolation that is correct, because both paths sit at MB1's floor. With MB1 switched out it still finds none, while the gain_ctrl bench measures no fall there; that is a listed miss of the hand back end at low gain (tests/test_handover.py).
+With the sized back end (R = 540 ohm, six MB1 instances) the same command puts the window of MB2 to MB1 between d = -10.4 and -0.4 at tt_27, and between -8.55 and -0.30 at ff_125 at its narrowest. The ACC's T5 to T6 spacing is 1.75 units of 40 mV, which is d = -1.5 in the pfet pairs' own units (46 mV at tt_27), so it lies inside the window at every corner. For MB4 to MB3 and MB3 to MB2 the hand model finds no window, with MB1 switched out or not, and for two paths alone that is right. A follower into a ladder of about 500 ohm reaches its full gain at a few percent of its branch, so the incoming path stops rising long before the outgoing one has gone, and what is left of the outgoing path then falls away. The gain_ctrl bench measures no fall there because a third path covers each of these handovers: MB2's rising tail covers MB4 to MB3, and MB1's idle feedthrough and rising tail cover MB3 to MB2. The two-path window stays a listed miss (tests/test_handover.py), and the plateau table below holds the bench to every path by hand.
 
 ## The ACC alone
 
 `python -m baflin.acc` runs the ACC with its outputs into diodes like the followers' references, on a 10 mV grid. The tap ratio T1/T6 is 0.254 by hand from the string's resistances and 0.254 in ngspice at every corner.
 
-| Corner | T1 to T6 (V) | T1/T6 measured, by hand | MB4's fall: unit (mV), centre (V) | MB1's rise: unit (mV), centre (V) | Peaks IB1 to IB4 (uA) | Isolation at (V) | Own current (uA) | With its outputs (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt_27 | 0.140 0.211 0.311 0.382 0.482 0.552 | 0.254, 0.254 | 39.5, 0.136 | 46.4, 0.586 | 51.5 19.2 22.1 41.9 | 0.32 | 67 | 113 |
-| tt_m40 | 0.113 0.170 0.251 0.308 0.389 0.446 | 0.254, 0.254 | 32.4, 0.106 | 41.1, 0.481 | 52.2 18.1 20.4 40.0 | 0.27 | 74 | 112 |
-| tt_125 | 0.188 0.282 0.417 0.511 0.645 0.739 | 0.254, 0.254 | 51.0, 0.189 | 57.7, 0.770 | 51.1 20.0 24.3 42.8 | 0.42 | 87 | 118 |
-| ss_m40 | 0.109 0.163 0.241 0.296 0.373 0.428 | 0.254, 0.254 | 32.5, 0.100 | 40.0, 0.458 | 51.6 19.0 17.8 39.1 | 0.26 | 58 | 109 |
-| ss_125 | 0.180 0.270 0.398 0.489 0.617 0.707 | 0.254, 0.254 | 50.7, 0.179 | 57.0, 0.734 | 50.3 21.3 23.2 43.4 | 0.41 | 142 | 164 |
-| ff_m40 | 0.118 0.177 0.261 0.320 0.405 0.464 | 0.254, 0.254 | 32.1, 0.112 | 42.1, 0.504 | 52.5 15.7 21.3 40.3 | 0.27 | 70 | 113 |
-| ff_125 | 0.203 0.305 0.450 0.552 0.697 0.799 | 0.254, 0.254 | 51.7, 0.207 | 58.3, 0.830 | 51.8 18.6 25.7 41.3 | 0.45 | 109 | 132 |
+| Corner | T1 to T6 (V) | T1/T6 measured, by hand | MB4's fall: unit (mV), centre (V) | MB1's rise: unit (mV), centre (V) | Peaks IB1 to IB4 (uA) | MY1 lets go, MX1 closes (V) | MX1 before T5 (units) | Own current (uA) | With its outputs (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 0.140 0.211 0.311 0.382 0.482 0.552 | 0.254, 0.254 | 39.5, 0.136 | 46.4, 0.586 | 51.5 19.2 22.1 41.9 | 0.32, 0.37 | 2.4 | 61 | 112 |
+| tt_m40 | 0.113 0.170 0.251 0.308 0.389 0.446 | 0.254, 0.254 | 32.4, 0.106 | 41.1, 0.481 | 52.2 18.1 20.4 40.0 | 0.26, 0.30 | 2.2 | 59 | 111 |
+| tt_125 | 0.188 0.282 0.417 0.511 0.645 0.739 | 0.254, 0.254 | 51.0, 0.189 | 57.7, 0.770 | 51.1 20.0 24.3 42.8 | 0.43, 0.48 | 2.9 | 71 | 116 |
+| ss_m40 | 0.109 0.163 0.241 0.296 0.373 0.428 | 0.254, 0.254 | 32.5, 0.100 | 40.0, 0.458 | 51.6 19.0 17.8 39.1 | 0.24, 0.27 | 2.6 | 57 | 109 |
+| ss_125 | 0.180 0.270 0.398 0.489 0.617 0.707 | 0.254, 0.254 | 50.7, 0.179 | 57.0, 0.734 | 50.3 21.3 23.2 43.4 | 0.39, 0.45 | 2.9 | 62 | 112 |
+| ff_m40 | 0.118 0.177 0.261 0.320 0.405 0.464 | 0.254, 0.254 | 32.1, 0.112 | 42.1, 0.504 | 52.5 15.7 21.3 40.3 | 0.29, 0.33 | 1.8 | 60 | 113 |
+| ff_125 | 0.203 0.305 0.450 0.552 0.697 0.799 | 0.254, 0.254 | 51.7, 0.207 | 58.3, 0.830 | 51.8 18.6 25.7 41.3 | 0.49, 0.55 | 2.5 | 71 | 123 |
 
-The slope units grow 1.6 times from -40 to 125 C for the nfet pairs and 1.4 times for the pfet pairs, against 1.7 times for the taps. So the offsets in units shrink by up to 15 % at the cold corners. The own current is at most 142 uA (ss_125), or 164 uA with the outputs, against the 0.4 mA set aside.
+The slope units grow 1.6 times from -40 to 125 C for the nfet pairs and 1.4 times for the pfet pairs, against 1.7 times for the taps. So the offsets in units shrink by up to 15 % at the cold corners. The own current is at most 71 uA (tt_125 and ff_125), or 123 uA with the outputs, against the 0.4 mA set aside. The first draft of the new switch drive fed the comparator's output straight into ISO's large inverter, whose slow input drew up to 130 uA at ff_125, so ISO's chain now starts on a weak inverter (1/1 um). MX1 closes 1.8 to 2.9 of the upper pairs' slope units before T5, where the plan asks for at least 1.5. Those units count from the tap voltage, and the pfet pairs' steps centre 30 to 50 mV above their taps (MB1's rise at 0.586 V against T6 at 0.552 V at tt_27).
 
 ## The gain curve
 
@@ -147,47 +147,47 @@ MH0 leaves saturation only where MF5 holds VC, above T5. MA4 to MA6 are the pfet
 
 ## Mismatch
 
-`python -m baflin.gain_ctrl --schematic --samples 30 --seed 1` runs the gain_ctrl bench in 30 mismatch samples of tt_27 (the kit's tt_mm section, seeds 1 to 30), and `--seed 31` another 30 as a score, not a gate. They use the schematic lna_core, because one extracted run takes about 30 minutes on a core; the ACC, the followers and the ladders carry their mismatch either way.
+`python -m baflin.gain_ctrl --schematic --samples 30 --seed 1` runs the gain_ctrl bench in 30 mismatch samples of tt_27 (the kit's tt_mm section, seeds 1 to 30), and `--seed 121` another 30 as a score, not a gate. They use the schematic lna_core, because one extracted run takes about 30 minutes on a core; the ACC, the followers, the ladders and MB1's switches carry their mismatch either way. Both sets were run on the committed design with MB1's switches on MB2's rising step.
 
-| Set | Range (dB) | Worst fall (dB) | S21 at 1.2 V (dB) | Supply, most (mA) |
-|---|---|---|---|---|
-| Seeds 1 to 30 | 40.69 to 43.20 | 0.0000 in every sample | 14.55 to 16.34 | 3.86 to 5.11 |
-| Seeds 31 to 60, score | 40.50 to 43.05 | 0.0000 in every sample | 14.66 to 16.38 | 4.01 to 5.35 |
+| Set | Range (dB) | Worst fall (dB) | S21 at 1.2 V (dB) | Supply, most (mA) | MX1 closes (V) | IB2's peak (V) | S21 step at MX1 (dB) |
+|---|---|---|---|---|---|---|---|
+| Seeds 1 to 30 | 40.07 to 43.01 | 0.0000 in every sample | 14.55 to 16.25 | 3.94 to 5.04 | 0.31 to 0.41 | 0.41 to 0.52 | +4.67 to +9.69 |
+| Seeds 121 to 150, score | 40.79 to 42.98 | 0.0000 in every sample | 15.17 to 16.47 | 4.13 to 5.47 | 0.33 to 0.39 | 0.42 to 0.51 | +5.48 to +10.33 |
 
-| Sample | Seed | Range (dB) | Worst fall (dB) | S21 at 1.2 V (dB) | Supply, most (mA) | Score seed | Range (dB) | Worst fall (dB) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | 42.52 | 0.0000 | 15.63 | 4.37 | 31 | 41.96 | 0.0000 |
-| 2 | 2 | 41.01 | 0.0000 | 16.16 | 4.79 | 32 | 42.09 | 0.0000 |
-| 3 | 3 | 41.29 | 0.0000 | 15.97 | 4.60 | 33 | 42.11 | 0.0000 |
-| 4 | 4 | 42.22 | 0.0000 | 15.51 | 4.39 | 34 | 42.37 | 0.0000 |
-| 5 | 5 | 41.58 | 0.0000 | 16.18 | 4.88 | 35 | 41.30 | 0.0000 |
-| 6 | 6 | 42.43 | 0.0000 | 15.74 | 4.83 | 36 | 41.09 | 0.0000 |
-| 7 | 7 | 42.07 | 0.0000 | 16.34 | 5.11 | 37 | 41.54 | 0.0000 |
-| 8 | 8 | 41.55 | 0.0000 | 16.02 | 4.66 | 38 | 41.95 | 0.0000 |
-| 9 | 9 | 42.15 | 0.0000 | 15.88 | 4.62 | 39 | 42.77 | 0.0000 |
-| 10 | 10 | 43.20 | 0.0000 | 16.04 | 4.68 | 40 | 42.26 | 0.0000 |
-| 11 | 11 | 42.78 | 0.0000 | 16.00 | 4.63 | 41 | 42.67 | 0.0000 |
-| 12 | 12 | 42.17 | 0.0000 | 15.15 | 3.98 | 42 | 43.05 | 0.0000 |
-| 13 | 13 | 42.48 | 0.0000 | 15.61 | 4.56 | 43 | 40.50 | 0.0000 |
-| 14 | 14 | 41.67 | 0.0000 | 15.80 | 4.70 | 44 | 41.74 | 0.0000 |
-| 15 | 15 | 41.66 | 0.0000 | 15.99 | 4.80 | 45 | 41.79 | 0.0000 |
-| 16 | 16 | 42.89 | 0.0000 | 15.79 | 4.61 | 46 | 42.09 | 0.0000 |
-| 17 | 17 | 42.17 | 0.0000 | 15.98 | 4.57 | 47 | 41.83 | 0.0000 |
-| 18 | 18 | 41.22 | 0.0000 | 15.23 | 4.46 | 48 | 42.21 | 0.0000 |
-| 19 | 19 | 41.83 | 0.0000 | 16.04 | 4.63 | 49 | 42.52 | 0.0000 |
-| 20 | 20 | 42.70 | 0.0000 | 15.49 | 4.26 | 50 | 41.57 | 0.0000 |
-| 21 | 21 | 40.69 | 0.0000 | 16.02 | 4.79 | 51 | 42.40 | 0.0000 |
-| 22 | 22 | 42.25 | 0.0000 | 16.14 | 4.92 | 52 | 41.84 | 0.0000 |
-| 23 | 23 | 41.47 | 0.0000 | 15.36 | 4.16 | 53 | 42.72 | 0.0000 |
-| 24 | 24 | 42.56 | 0.0000 | 16.03 | 4.58 | 54 | 41.54 | 0.0000 |
-| 25 | 25 | 42.33 | 0.0000 | 15.88 | 4.91 | 55 | 42.86 | 0.0000 |
-| 26 | 26 | 42.35 | 0.0000 | 15.22 | 3.86 | 56 | 42.69 | 0.0000 |
-| 27 | 27 | 41.07 | 0.0000 | 16.04 | 4.84 | 57 | 41.98 | 0.0000 |
-| 28 | 28 | 41.93 | 0.0000 | 16.25 | 5.11 | 58 | 42.49 | 0.0000 |
-| 29 | 29 | 42.03 | 0.0000 | 15.40 | 4.48 | 59 | 42.71 | 0.0000 |
-| 30 | 30 | 42.03 | 0.0000 | 14.55 | 3.93 | 60 | 41.96 | 0.0000 |
+| Sample | Seed | Range (dB) | Worst fall (dB) | S21 at 1.2 V (dB) | Supply, most (mA) | MX1 closes, IB2's peak (V) | S21 step at MX1 (dB) | Score seed | Range (dB) | Worst fall (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | 41.72 | 0.0000 | 15.56 | 4.26 | 0.36, 0.45 | +6.66 | 121 | 41.35 | 0.0000 |
+| 2 | 2 | 41.66 | 0.0000 | 16.08 | 4.65 | 0.36, 0.45 | +7.20 | 122 | 42.16 | 0.0000 |
+| 3 | 3 | 42.56 | 0.0000 | 15.94 | 4.51 | 0.39, 0.49 | +5.40 | 123 | 42.98 | 0.0000 |
+| 4 | 4 | 42.10 | 0.0000 | 15.49 | 4.31 | 0.37, 0.47 | +6.64 | 124 | 41.25 | 0.0000 |
+| 5 | 5 | 41.69 | 0.0000 | 16.21 | 4.94 | 0.35, 0.45 | +6.94 | 125 | 41.85 | 0.0000 |
+| 6 | 6 | 41.02 | 0.0000 | 15.72 | 4.82 | 0.32, 0.41 | +9.69 | 126 | 41.98 | 0.0000 |
+| 7 | 7 | 42.80 | 0.0000 | 16.25 | 4.92 | 0.39, 0.51 | +5.41 | 127 | 42.09 | 0.0000 |
+| 8 | 8 | 41.09 | 0.0000 | 16.01 | 4.66 | 0.34, 0.43 | +7.28 | 128 | 42.16 | 0.0000 |
+| 9 | 9 | 42.03 | 0.0000 | 15.89 | 4.64 | 0.38, 0.46 | +7.36 | 129 | 42.43 | 0.0000 |
+| 10 | 10 | 42.98 | 0.0000 | 16.13 | 4.82 | 0.41, 0.52 | +5.40 | 130 | 42.14 | 0.0000 |
+| 11 | 11 | 42.90 | 0.0000 | 16.02 | 4.67 | 0.39, 0.49 | +5.36 | 131 | 40.79 | 0.0000 |
+| 12 | 12 | 41.90 | 0.0000 | 15.16 | 4.01 | 0.36, 0.47 | +5.83 | 132 | 42.69 | 0.0000 |
+| 13 | 13 | 42.29 | 0.0000 | 15.65 | 4.68 | 0.37, 0.47 | +5.92 | 133 | 42.36 | 0.0000 |
+| 14 | 14 | 41.05 | 0.0000 | 15.70 | 4.53 | 0.34, 0.44 | +7.85 | 134 | 42.08 | 0.0000 |
+| 15 | 15 | 41.71 | 0.0000 | 15.90 | 4.63 | 0.37, 0.48 | +6.04 | 135 | 42.11 | 0.0000 |
+| 16 | 16 | 42.33 | 0.0000 | 15.66 | 4.38 | 0.38, 0.49 | +5.32 | 136 | 42.55 | 0.0000 |
+| 17 | 17 | 42.03 | 0.0000 | 16.05 | 4.69 | 0.36, 0.47 | +6.23 | 137 | 42.52 | 0.0000 |
+| 18 | 18 | 41.59 | 0.0000 | 15.06 | 4.10 | 0.35, 0.46 | +6.05 | 138 | 42.22 | 0.0000 |
+| 19 | 19 | 41.76 | 0.0000 | 16.10 | 4.73 | 0.35, 0.45 | +6.12 | 139 | 42.25 | 0.0000 |
+| 20 | 20 | 42.20 | 0.0000 | 15.52 | 4.31 | 0.37, 0.48 | +5.99 | 140 | 41.26 | 0.0000 |
+| 21 | 21 | 40.07 | 0.0000 | 15.92 | 4.61 | 0.31, 0.41 | +8.27 | 141 | 42.68 | 0.0000 |
+| 22 | 22 | 43.01 | 0.0000 | 16.08 | 4.81 | 0.40, 0.52 | +4.67 | 142 | 42.36 | 0.0000 |
+| 23 | 23 | 41.18 | 0.0000 | 15.44 | 4.28 | 0.34, 0.43 | +7.94 | 143 | 41.53 | 0.0000 |
+| 24 | 24 | 42.25 | 0.0000 | 16.01 | 4.56 | 0.39, 0.48 | +5.54 | 144 | 41.98 | 0.0000 |
+| 25 | 25 | 41.51 | 0.0000 | 15.82 | 4.80 | 0.34, 0.44 | +8.07 | 145 | 42.23 | 0.0000 |
+| 26 | 26 | 42.60 | 0.0000 | 15.46 | 4.22 | 0.37, 0.49 | +5.84 | 146 | 42.70 | 0.0000 |
+| 27 | 27 | 41.26 | 0.0000 | 15.91 | 4.60 | 0.33, 0.43 | +7.77 | 147 | 42.69 | 0.0000 |
+| 28 | 28 | 41.93 | 0.0000 | 16.21 | 5.04 | 0.37, 0.47 | +7.28 | 148 | 42.19 | 0.0000 |
+| 29 | 29 | 42.19 | 0.0000 | 15.38 | 4.46 | 0.36, 0.48 | +5.63 | 149 | 41.95 | 0.0000 |
+| 30 | 30 | 41.67 | 0.0000 | 14.55 | 3.94 | 0.35, 0.46 | +6.47 | 150 | 42.72 | 0.0000 |
 
-Mismatch moves S21 at maximum gain by 1.8 dB and the supply by 1.3 mA at tt_27, because MB1's branch passes through four mirrors before its 1:60 sink. Those rows are judged at the corners without mismatch, but the spread is large against the 12 dB limit at ff_125.
+Every sample rises without a fall, MX1 closes before IB2's peak, and the step at MX1 is at least +4.7 dB. Mismatch moves S21 at maximum gain by 1.9 dB and the supply by 1.5 mA at tt_27, because MB1's branch passes through four mirrors before its 1:60 sink. Those rows are judged at the corners without mismatch, but the spread is large against the 12 dB limit at ff_125.
 
 ## Findings on the way
 
