@@ -5,7 +5,7 @@ CELLS = lna_core buffers attenuator acc
 LAYOUT_CELLS = lna_core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout extract guard-ring ekv gmid switch acceptance hand size budget noise gain-ctrl signoff test clean study-handover
+.PHONY: all venv netlist layout extract guard-ring ekv gmid switch acceptance hand size budget noise gain-ctrl iip3-low signoff test clean study-handover
 
 all: venv
 	$(MAKE) netlist layout signoff
@@ -72,6 +72,10 @@ noise: netlist layout
 # the gain curve against VCTRL with the ACC, on the extracted input pair, at the seven corners
 gain-ctrl: netlist layout extract
 	$(PYTHON) -m baflin.gain_ctrl
+
+# IIP3 at VCTRL = 0 V with the ACC, on the extracted input pair, at the seven corners
+iip3-low: netlist layout extract
+	$(PYTHON) -m baflin.iip3_low
 
 signoff:
 	signoff run signoff/vglna.toml

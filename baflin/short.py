@@ -145,7 +145,7 @@ def header(corner, cells, corners_path=kit.LIMITS):
 
 # Rendering and running
 
-def render(bench, title, head, source, dut, vdd=1.2, probes=()):
+def render(bench, title, head, source, dut, vdd=1.2, probes=(), tones=TONE_DBM):
     if bench not in FIGURES and bench != "bias":
         raise BenchError(f"no bench {bench}")
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
@@ -154,7 +154,7 @@ def render(bench, title, head, source, dut, vdd=1.2, probes=()):
     template = "dc" if bench == "bias" else bench
     return env.get_template(f"{template}.sp.j2").render(
         title=title, header=head, source=source, dut=dut, vdd=vdd, probes=list(probes),
-        tone_low=f"{emf_volts(TONE_DBM[0]):.6g}", tone_high=f"{emf_volts(TONE_DBM[1]):.6g}",
+        tone_low=f"{emf_volts(tones[0]):.6g}", tone_high=f"{emf_volts(tones[1]):.6g}",
         step=f"{STEP:g}", settle=f"{SETTLE:g}", stop=f"{SETTLE + WINDOW:g}",
     )
 
@@ -167,16 +167,21 @@ def run(bench, folder, text, names=None):
     deck.write_text(text)
     printed = kit.run(deck)
     if bench in POST:
-        try:
-            result = subprocess.run([sys.executable, str(POST[bench]), str(folder)], capture_output=True, text=True,
-                                    timeout=POST_GUARD_SECONDS)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise BenchError(f"{bench}: post script did not finish: {error}") from error
-        (folder / "post.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"{bench}: post script failed: {result.stderr.strip()}")
-        printed = result.stdout
+        printed = post(bench, folder)
     return kit.figures(printed, names or FIGURES[bench])
+
+
+def post(bench, folder):
+    """What the bench's post script prints for a finished run folder; a script that fails fails the bench."""
+    try:
+        result = subprocess.run([sys.executable, str(POST[bench]), str(folder)], capture_output=True, text=True,
+                                timeout=POST_GUARD_SECONDS)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{bench}: post script did not finish: {error}") from error
+    (Path(folder) / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{bench}: post script failed: {result.stderr.strip()}")
+    return result.stdout
 
 
 def design_figures(corner, benches, cells, sizing, folder, label, corners_path=kit.LIMITS):

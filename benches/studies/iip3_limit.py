@@ -134,7 +134,7 @@ def read_log(folder, levels):
         raise StudyError(f"{folder}: {error}") from error
 
 
-def folder_split(folder, levels=tuple(iip3_fft.WAVES)):
+def folder_split(folder, levels=tuple(iip3_fft.WAVES), nodes=NODES):
     """The split at the tone powers of a run folder of the study's iip3 deck."""
     folder = Path(folder)
     log = read_log(folder, levels)
@@ -145,10 +145,10 @@ def folder_split(folder, levels=tuple(iip3_fft.WAVES)):
             times, output = iip3_fft.read_wave(folder / iip3_fft.WAVES[level])
         except iip3_fft.PostError as error:
             raise StudyError(str(error)) from error
-        node_times, nodes = read_columns(folder / NODE_WAVES[level], NODES)
+        node_times, waves = read_columns(folder / NODE_WAVES[level], nodes)
         if len(node_times) != len(times) or np.any(np.abs(np.asarray(times) - node_times) > 1e-3 * step):
             raise StudyError(f"{folder}: the node waves and RFOUT are not on the same points")
-        chain = [phasors(node_times, nodes[name], f1, f2, step) for name in NODES]
+        chain = [phasors(node_times, waves[name], f1, f2, step) for name in nodes]
         chain.append(phasors(times, output, f1, f2, step))
         found[level] = split(log[f"iip3_emf_{level}_v"], chain, f1, f2)
     return found
@@ -184,9 +184,9 @@ def variant_design(knobs):
     return cells, sizing
 
 
-def probe_nodes(text):
+def probe_nodes(text, nodes=NODES):
     """The iip3 deck with the path's nodes written beside RFOUT at both tone powers."""
-    nodes = " ".join(NODES)
+    nodes = " ".join(nodes)
     for level in NODE_WAVES:
         anchor = f"linearize v(rfout)\nwrdata iip3_{level}.txt v(rfout)"
         if text.count(anchor) != 1:

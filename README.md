@@ -41,6 +41,7 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 | Noise by hand | `make noise` (`signoff extract`, then `python -m baflin.noise --levers`) | the hand model's noise shares beside ngspice's at ss_125 and tt_27, the levers table, build/noise/budget.json |
 | Gain curve | `make gain-ctrl` (`make extract`, then `python -m baflin.gain_ctrl`) | range, worst fall, feedthrough floor, supply, S22 and the ACC's saturation margins over VCTRL from 0 to 1.2 V on a 10 mV grid at the seven corners, build/gain_ctrl/extracted/figures.json |
 | Mismatch | `python -m baflin.gain_ctrl --schematic --samples 30 --seed 1` | the same figures in 30 mismatch samples at tt_27 |
+| IIP3 at the lowest gain | `make iip3-low` (`make extract`, then `python -m baflin.iip3_low`) | IIP3 at both tone powers, the output tone, S21 and the intercept split into the pair, MB4's gate, MB4 and the other paths, with VCTRL at 0 V and the ACC driving the sinks, at the seven corners, build/iip3_low/extracted/figures.json; `--sweep` runs single tone powers at one corner |
 | ACC alone | `python -m baflin.acc` | the taps, the slope units, the branch peaks and the ACC's own current at the seven corners |
 | Handover by hand | `python -m baflin.handover` | the fall at a follower handover against the offset, held to the study deck, and the window of each handover at the seven corners |
 
