@@ -5,7 +5,7 @@ CELLS = lna_core buffers attenuator acc
 LAYOUT_CELLS = lna_core
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout extract guard-ring ekv gmid switch acceptance hand size budget noise gain-ctrl plateaus noise-low signoff test clean study-handover
+.PHONY: all venv netlist layout extract guard-ring ekv gmid switch acceptance hand size budget noise gain-ctrl plateaus noise-low iip3-low signoff test clean study-handover
 
 all: venv
 	$(MAKE) netlist layout signoff
@@ -80,6 +80,9 @@ plateaus:
 # NF where S21 at 500 MHz is -2 dB, the VCTRL found with the ACC, on the extracted input pair, at the seven corners
 noise-low: netlist layout extract
 	$(PYTHON) -m baflin.noise_low
+# IIP3 at VCTRL = 0 V with the ACC, on the extracted input pair, at the seven corners
+iip3-low: netlist layout extract
+	$(PYTHON) -m baflin.iip3_low
 
 signoff:
 	signoff run signoff/vglna.toml

@@ -42,6 +42,7 @@ Python runs in two venvs. `.venv` holds the packages of pyproject.toml. `.venv-h
 | Gain curve | `make gain-ctrl` (`make extract`, then `python -m baflin.gain_ctrl`) | range, worst fall, feedthrough floor, supply, S22 and the ACC's saturation margins over VCTRL from 0 to 1.2 V on a 10 mV grid at the seven corners, build/gain_ctrl/extracted/figures.json |
 | Mismatch | `python -m baflin.gain_ctrl --schematic --samples 30 --seed 1` | the same figures in 30 mismatch samples at tt_27 |
 | NF at -2 dB | `make noise-low` (`make extract`, then `python -m baflin.noise_low`) | the VCTRL where S21 at 500 MHz is -2 dB, found on the 10 mV grid and bisected to within 0.05 dB, with S21 and NF there at the seven corners, build/noise_low/extracted/figures.json |
+| IIP3 at the lowest gain | `make iip3-low` (`make extract`, then `python -m baflin.iip3_low`) | IIP3 at both tone powers, the output tone, S21 and the intercept split into the pair, MB4's gate, MB4 and the other paths, with VCTRL at 0 V and the ACC driving the sinks, at the seven corners, build/iip3_low/extracted/figures.json; `--sweep` runs single tone powers at one corner |
 | ACC alone | `python -m baflin.acc` | the taps, the slope units, the branch peaks and the ACC's own current at the seven corners |
 | Gain steps by hand | `python -m baflin.plateaus` (after `make gain-ctrl`, or with a run folder such as build/gain_ctrl/schematic) | each branch's peak against its own path and every path by the hand back end, the room each plateau needs from the next branch's tail, S21 on either side of MX1's closing, and the ladders' R against S21 at maximum gain and S22 on the ladder paths |
 | Handover by hand | `python -m baflin.handover` | the fall at a follower handover against the offset, held to the study deck, and the window of each handover at the seven corners |
