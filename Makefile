@@ -80,6 +80,7 @@ plateaus:
 # NF where S21 at 500 MHz is -2 dB, the VCTRL found with the ACC, on the extracted input pair, at the seven corners
 noise-low: netlist layout extract
 	$(PYTHON) -m baflin.noise_low
+
 # IIP3 at VCTRL = 0 V with the ACC, on the extracted input pair, at the seven corners
 iip3-low: netlist layout extract
 	$(PYTHON) -m baflin.iip3_low
