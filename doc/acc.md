@@ -67,9 +67,137 @@ The levels were chosen on the schematic lna_core, because two things pull them a
 | MB2's falling step instead, 11 %, 56 % | 1.159 (tt_27), 0.845 (ss_125), 1.322 (ff_m40) | not run |
 | 2 %, 9 %, and MB2's path switched out with MB1's | 0.503 (tt_27), 0.182 (ss_125), 1.592 (ff_m40) | 0.0, 0.0, 0.185 |
 
-The chosen pair sits between the last level that exchanged outputs still show at every corner and the first that falls at ff_m40 (19 %). Switching MB1's path in on MB2's falling step instead leaves MB1's tail to leak through the open switch while MB2 holds the curve, and that leak adds in opposite phase. Switching MB2's path out with MB1's takes away the cover of MB4 to MB3, which then falls.
+The chosen pair is the latest MX1 below the level that fell at ff_m40 (19 %), so it gives the exchanged outputs the largest falls that leave the design's own curve without a fall at the seven corners. Switching MB1's path in on MB2's falling step instead leaves MB1's tail to leak through the open switch while MB2 holds the curve, and that leak adds in opposite phase. Switching MB2's path out with MB1's takes away the cover of MB4 to MB3, which then falls.
+
+On the extraction (`make gain-ctrl`, then `python -m baflin.plateaus`) MX1 closes before IB2's peak at every corner, and S21 on either side of it follows the hand phasor sum of every path at the currents measured there. The sum is held to the bench at tt_27 within 1 dB in tests/test_gain_ctrl.py.
+
+| Corner | MY1 lets go (V) | MX1 closes (V) | IB2's peak (V) | S21 below maximum before and after, measured (dB) | By hand (dB) |
+|---|---|---|---|---|---|
+| tt_27 | 0.32 | 0.37 | 0.47 | -24.2 to -17.7 | -24.8 to -17.0 |
+| tt_125 | 0.43 | 0.48 | 0.62 | -24.0 to -18.5 | -24.7 to -17.4 |
+| ss_m40 | 0.24 | 0.27 | 0.37 | -24.3 to -18.0 | -25.0 to -17.3 |
+| ss_125 | 0.39 | 0.45 | 0.59 | -23.8 to -18.3 | -24.5 to -17.3 |
+| ff_m40 | 0.29 | 0.33 | 0.41 | -24.5 to -16.2 | -25.1 to -15.8 |
+| ff_125 | 0.49 | 0.55 | 0.68 | -24.1 to -17.9 | -24.9 to -16.9 |
 
 The hand range as a function of MB1's instance count, for the optimiser, is the maximum gain less the larger of MB4's path and the floor that is left. With MB1 switched out the floor is the idle MB2 and MB3 behind their ladders, so the range no longer depends on MB1's count through the feedthrough. It still depends on it through the maximum gain, which the sizing's follower count reads at the seven corners. Without the switch the floor grew with the count (27.6 dB of range with four instances at 600 ohm, about 24 dB with six).
+
+## Plateaus against the ladders
+
+Each branch's peak is where the ACC gives that follower the most current. `python -m baflin.plateaus` reads the gain_ctrl runs and sets each peak beside two hand values from the back end of the hand equations (the followers' gm, gds and capacitances from the kit's tables at their sink current, the DC blocks, the R-2R ladders and 50 ohm at RFOUT). The first is the branch's own path alone, with every other follower idle, which is the step the ladder and the follower give at that current. The second is every path at the currents that the bench measured at that point. MB1's path is in or out as ISO was there. The table is from `make gain-ctrl` (extracted lna_core) and `python -m baflin.plateaus`.
+
+| Corner | Branch | VCTRL (V) | Share of a full branch | MB1's path | S21 below maximum, measured (dB) | Own path by hand (dB) | Every path by hand (dB) | Apart (dB) | S22, measured and by hand (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | MB1 | 1.12 | 103 % | in | 0.0 | 0.0 | 0.0 | +0.0 | -7.6, -6.7 |
+| tt_27 | MB2 | 0.47 | 38 % | in | -8.4 | -22.1 | -8.3 | +13.7 | -8.5, -7.4 |
+| tt_27 | MB3 | 0.27 | 44 % | out | -27.0 | -37.3 | -27.1 | +10.3 | -2.5, -2.5 |
+| tt_27 | MB4 | 0.00 | 84 % | out | -42.1 | -44.1 | -40.7 | +2.0 | -2.4, -2.4 |
+| tt_125 | MB1 | 1.20 | 102 % | in | 0.0 | 0.0 | 0.0 | +0.0 | -9.4, -8.2 |
+| tt_125 | MB2 | 0.62 | 40 % | in | -9.5 | -20.3 | -9.4 | +10.8 | -7.0, -6.1 |
+| tt_125 | MB3 | 0.35 | 49 % | out | -28.7 | -36.2 | -28.4 | +7.5 | -2.4, -2.4 |
+| tt_125 | MB4 | 0.00 | 86 % | out | -42.1 | -41.6 | -39.6 | -0.5 | -2.3, -2.4 |
+| ss_m40 | MB1 | 1.02 | 103 % | in | 0.0 | 0.0 | 0.0 | +0.0 | -6.7, -5.6 |
+| ss_m40 | MB2 | 0.37 | 38 % | in | -6.1 | -23.4 | -6.1 | +17.3 | -11.6, -10.5 |
+| ss_m40 | MB3 | 0.21 | 36 % | out | -25.9 | -38.1 | -26.1 | +12.2 | -2.6, -2.5 |
+| ss_m40 | MB4 | 0.00 | 78 % | out | -41.5 | -46.0 | -40.8 | +4.5 | -2.4, -2.4 |
+| ss_125 | MB1 | 1.20 | 101 % | in | 0.0 | 0.0 | 0.0 | +0.0 | -9.7, -8.3 |
+| ss_125 | MB2 | 0.59 | 43 % | in | -9.2 | -20.8 | -9.1 | +11.6 | -7.1, -6.3 |
+| ss_125 | MB3 | 0.34 | 46 % | out | -27.1 | -36.5 | -26.9 | +9.4 | -2.4, -2.5 |
+| ss_125 | MB4 | 0.00 | 87 % | out | -42.5 | -42.3 | -39.9 | -0.1 | -2.3, -2.4 |
+| ff_m40 | MB1 | 0.95 | 105 % | in | 0.0 | 0.0 | 0.0 | +0.0 | -6.1, -5.5 |
+| ff_m40 | MB2 | 0.41 | 31 % | in | -6.5 | -23.0 | -6.5 | +16.5 | -11.3, -10.0 |
+| ff_m40 | MB3 | 0.22 | 43 % | out | -27.8 | -37.9 | -28.1 | +10.1 | -2.5, -2.5 |
+| ff_m40 | MB4 | 0.00 | 81 % | out | -42.2 | -45.2 | -41.4 | +3.0 | -2.4, -2.4 |
+| ff_125 | MB1 | 1.20 | 104 % | in | 0.0 | 0.0 | 0.1 | +0.0 | -9.1, -8.2 |
+| ff_125 | MB2 | 0.68 | 37 % | in | -9.4 | -19.9 | -9.2 | +10.5 | -7.2, -6.2 |
+| ff_125 | MB3 | 0.38 | 51 % | out | -32.8 | -36.0 | -32.1 | +3.2 | -2.3, -2.4 |
+| ff_125 | MB4 | 0.00 | 83 % | out | -38.9 | -40.9 | -37.6 | +2.0 | -2.3, -2.4 |
+
+The bench follows every path by hand within 1.5 dB at all four peaks but MB4's (within 2.6 dB), so the hand back end is good enough to say what each peak is made of. Only MB1's peak stands on its own path. MB2's peak sits 10.5 to 17.3 dB above its own path and MB3's 3.2 to 12.2 dB above, and MB4's 4.5 dB at ss_m40. The ladders and the followers give the steps 0, -20 to -23, -36 to -38 and -41 to -46 dB by hand, not the paper's 0, -10, -20 and -30 dB, because each R-2R ladder of 540 ohm ends in its last series arm against RFOUT's 40 to 50 ohm instead of a matched R. With R = 150 ohm they would be 0, -18.5, -30 and -40 dB (table below), and the loads of the three ladders would cost 1.1 dB of S21 at maximum gain.
+
+What lifts MB2's and MB3's peaks is the next branch's rising tail. A follower into a ladder of about 500 ohm reaches its full gain at a few percent of its branch, while MB1 into RFOUT is not full until well over half of its branch, and the next path up is 12 to 23 dB stronger. So a tail of a few percent outweighs a whole lower path. The hand back end gives the distance that the next branch's centre would need from each peak, in that branch's slope units, for the peak to come within 2 dB of its own path.
+
+| Corner | MB2's peak to MB1's centre, now and needed (units) | MB3's peak to MB2's centre, now and needed (units) |
+|---|---|---|
+| tt_27 | 2.5, 9.25 | 3.6, 8.50 |
+| tt_125 | 2.5, 6.25 | 4.0, 7.25 |
+| ss_m40 | 2.2, 11.50 | 3.2, 10.00 |
+| ss_125 | 2.5, 7.00 | 3.4, 7.50 |
+| ff_m40 | 2.2, 10.50 | 4.1, 9.50 |
+| ff_125 | 2.5, 5.75 | 5.4, 6.75 |
+
+The present string puts 2.2 to 2.5 units between MB2's peak and MB1's centre and 3.2 to 5.4 between MB3's peak and MB2's centre. Another 4 to 9 units at each of the two gaps come to 0.5 to 0.8 V more of VCTRL at 125 C (units of 51 to 58 mV), on top of a curve that already reaches MB1's full current only near 1.2 V at 125 C, and T6 would leave the upper pairs' tails without headroom. The tails are also what carry the curve through the handovers (see "The handover"), so the steps cannot be made into flat plateaus on their own paths with this ACC, these ladders and 1.2 V of VCTRL. Each own-path case that misses is a listed miss in tests/test_gain_ctrl.py with its figures.
+
+## Swapped outputs
+
+Each adjacent exchange of the ACC's outputs is a patch on the shared description (tests/faults/swapped_acc_outputs_1_2.patch, swapped_acc_outputs.patch for MB2 and MB3, and swapped_acc_outputs_3_4.patch), applied to a copy whose own writer makes the netlists, and run through the gain_ctrl bench on the schematic lna_core (tests/test_gain_ctrl.py, the same runs as the first table of "MB1's switches").
+
+| Outputs exchanged | Fall at tt_27 (dB) | at ss_125 (dB) | at ff_m40 (dB) |
+|---|---|---|---|
+| MB1 and MB2 | 19.04 | 17.76 | 19.19 |
+| MB2 and MB3 | 0.161 | 0.044 | 0.270 |
+| MB3 and MB4 | 0.000 | 0.000 | 0.000 |
+
+MB1 and MB2 exchanged hand MB1 a branch that falls away under MB2's weaker path. MB2 and MB3 exchanged leave the stronger path falling before MX1 closes, so the curve falls until MB1's feedthrough joins. MB3 and MB4 exchanged are not caught, because MB2's rising tail (at 5 % of its branch already 9 dB over MB3's whole path) covers the exchanged handover as it covers the right one. That swap is a listed miss.
+
+## S22 at every step
+
+S22 at the peaks is in the plateau table above, measured and by hand. At maximum gain it is -6.1 to -9.7 dB, and on the ladder paths -2.3 to -2.6 dB, because RFOUT then sees the three ladders from followers whose output resistance is high, a few hundred ohm against 50 ohm. S22 is a stretch row (at most -10 dB) and misses at every step. The ladders' R trades it against S21 at maximum gain, by the hand back end at tt_27 (`python -m baflin.plateaus`):
+
+| R (ohm) | S21 at maximum gain against 540 ohm (dB) | MB2, MB3, MB4 alone below maximum (dB) | S22 at maximum gain (dB) | S22 with MB2, MB3, MB4 alone (dB) |
+|---|---|---|---|---|
+| 150 | -1.12 | -18.5, -30.2, -40.2 | -7.4 | -9.8, -9.2, -9.2 |
+| 300 | -0.36 | -21.8, -33.6, -42.4 | -7.1 | -4.6, -4.3, -4.3 |
+| 540 | +0.00 | -25.6, -37.1, -44.0 | -6.8 | -2.6, -2.4, -2.4 |
+| 900 | +0.18 | -29.4, -40.2, -44.9 | -6.6 | -1.5, -1.4, -1.4 |
+
+Only R near 150 ohm brings S22 on the ladder paths near -10 dB, and it costs 1.1 dB of S21 at maximum gain, where ff_125 has 0.64 dB of margin. So R stays at 540 ohm, S21 wins, and S22 stays unmet.
+
+## IIP3 at the lowest VCTRL
+
+`make iip3-low` runs the iip3 short bench with VCTRL held at 0 V and the ACC driving the sinks: the extracted lna_core, the schematic buffers, attenuator and ACC, and two tones at -52 and -47 dBm. The tones are this small because the products rise 3 dB a dB only between about -57 and -47 dBm on the schematic (`python -m baflin.iip3_low --schematic --corners ss_m40 --sweep=-67,-62,-57,-52,-47,-42,-37,-32`). Below that the transient's floor near -175 dBm at RFOUT shows, and above it the idle followers leave their third-order region. The deck also writes LNAOUT, G4 and OUT4, so the intercept is split into the pair, MB4's gate, MB4 and what the other paths add between OUT4 and RFOUT.
+
+| Corner | IIP3 (dBm) | Apart (dB) | S21 at 0 V (dB) | Pair (dBm) | MB4 (dBm) | Other paths (dBm) | Pair and MB4 by hand (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | -21.47 | 0.12 | -26.88 | -7.4 | 1.4 | -21.3 | -8.0 |
+| tt_m40 | -23.43 | 0.30 | -26.70 | -9.0 | -3.2 | -23.3 | -10.0 |
+| tt_125 | -19.79 | 0.25 | -27.00 | -10.0 | -2.6 | -19.9 | -10.7 |
+| ss_m40 | -24.12 | 0.30 | -26.30 | -10.4 | -7.2 | -24.1 | -12.1 |
+| ss_125 | -19.71 | 0.20 | -26.96 | -10.5 | -5.2 | -19.4 | -11.7 |
+| ff_m40 | -21.96 | 0.21 | -27.79 | -7.1 | 2.4 | -21.8 | -7.6 |
+| ff_125 | -21.50 | 0.02 | -25.01 | -9.3 | -0.9 | -21.4 | -9.9 |
+
+(`python -m baflin.iip3_low -j 4` on the committed design, 12 to 14 min a corner.)
+
+The iip3 row (at least -14 dBm) misses at every corner by 5.7 to 10.1 dB, and the lowest corner, ss_m40, is 12.0 dB under the pair and MB4 by hand, against the 2 dB that the comparison allows. Neither the pair nor MB4 sets the figure. At VCTRL = 0 V the ACC still gives MB3 about 8 uA of sink and MB2 about 0.2 uA (0.14 uA and 3.7 nA of reference at ss_m40), and at ff_125 every idle branch leaks about 0.12 uA of reference. These idle followers sit in weak inversion with LNAOUT's whole swing on their gates, so they make products only 32 to 47 dB below their fundamental, behind ladders 10 and 20 dB lighter than MB4's. On the schematic at ss_m40, cutting MB3's sink alone moved IIP3 from -25.7 to -21.8 dBm, and cutting MB2's and MB3's to about -5 dBm.
+
+Three attempts at taking the idle currents away were run on the schematic lna_core. Each adds a dead zone at the ACC's outputs, an nfet from IREF that sinks a fixed current from each of IB1 to IB4, so that a branch reaches its follower only above that current.
+
+| Dead zone (uA of reference) | IIP3 at 0 V, ss_m40 and ff_125 (dBm) | Worst fall of the curve (dB) | Exchanged outputs caught |
+|---|---|---|---|
+| 0.26 | -5.78, -13.05 (two powers more than 1 dB apart at the other five corners with these tones) | 0.147 at ff_125 | MB1 and MB2, MB2 and MB3 at three corners; MB3 and MB4 at tt_27 and ff_m40 |
+| 0.52 | -5.72 at ss_m40, -2.87 at tt_27 | 0.643 at ff_125, 0.039 at ff_m40 | all three at three corners |
+| 1.5 | two powers more than 1 dB apart | 0.106 to 1.313 at every corner | all three at three corners |
+
+A dead zone that removes the 0 V residues (0.144 uA at most) also removes the tails that carry the curve through MB4 to MB3 and MB3 to MB2 (see "The handover"), so the curve falls at ff_125, where MB2's tail holds the curve longest before MX1 closes. The iip3 row at 0 V therefore stays unmet at -24.1 dBm, the best figure with the monotonic row kept. Closing it needs the handovers carried by something other than the next branch's tail, for example a cover current that the ACC hands over on purpose, before the idle currents can be cut. The same residues, up to 1.15 uA at ff_125 in MB2's and MB3's branches at VCTRL = 1.2 V, are left out of the maximum-gain IIP3 of the short bench, whose sink references are ideal, and have not been run with the ACC.
+
+## NF at the -2 dB setting
+
+`make noise-low` runs the noise_low short bench at the seven corners with the gain_ctrl bench's circuit, so the ACC drives the sinks in the low setting. The bench walks the 10 mV grid up from 0 V until S21 at 500 MHz first reaches -2 dB, and then halves that interval, at most 14 times, until S21 is within 0.05 dB of -2 dB. There it runs .noise as the noise short bench does. If no grid point reaches -2 dB, or the halving does not get within 0.05 dB, the bench stops with an error and gives no NF.
+
+| Corner | VCTRL (V) | S21 there (dB) | NF (dB) |
+|---|---|---|---|
+| tt_27 | 0.3850 | -1.96 | 5.28 |
+| tt_m40 | 0.3006 | -2.00 | 4.50 |
+| tt_125 | 0.5375 | -1.99 | 6.39 |
+| ss_m40 | 0.2800 | -2.00 | 4.58 |
+| ss_125 | 0.4962 | -2.02 | 6.40 |
+| ff_m40 | 0.3287 | -1.99 | 4.55 |
+| ff_125 | 0.6112 | -1.99 | 6.53 |
+
+(`python -m baflin.noise_low -j 3` on the committed design, extracted lna_core.)
+
+The point lies on MB2's step with MB1's path switched in, and ISO is at VDD at every corner. NF is 4.5 to 5.3 dB up to 27 C and 6.4 to 6.5 dB at 125 C, so the stretch row (at most 6 dB) misses at the three hot corners. With the schematic lna_core the cold corners put -2 dB on MX1's closing edge, where S21 moves about 1.5 dB in 40 uV, and the 14 halvings are set for that. On the schematic at tt_27 the bench reads 0.27 dB more NF than the noise bench with fixed sink references, most of it from MX1's and MY1's gate drive by the ACC's inverters, which costs 0.24 dB of S21 there.
 
 ## The handover
 
@@ -100,31 +228,18 @@ The slope units grow 1.6 times from -40 to 125 C for the nfet pairs and 1.4 time
 
 ## The gain curve
 
-`make gain-ctrl` runs the gain_ctrl bench at the seven corners: the extracted lna_core, the schematic buffers, attenuator and ACC, S21 and S22 at 500 MHz in the low setting on a 10 mV grid of VCTRL from 0 to 1.2 V, and one more run at VCTRL = 0 V with the four sink references cut for the feedthrough floor. Every reference is drawn from VDD, so the supply holds IREF, the followers' level current and the ACC's reference.
+`make gain-ctrl` runs the gain_ctrl bench at the seven corners: the extracted lna_core, the schematic buffers, attenuator and ACC, S21 and S22 at 500 MHz in the low setting on a 10 mV grid of VCTRL from 0 to 1.2 V, and one more run at VCTRL = 0 V with the four sink references cut for the feedthrough floor. Every reference is drawn from VDD, so the supply holds IREF, the followers' level current and the ACC's reference. The table is from the committed design with MB1's switches on MB2's rising step. The run at tt_m40 hit the 3600 s guard on the loaded machine and its rerun had not finished when this page was written, so tt_m40 is missing from this table and the next; the earlier switch drive gave 41.88 dB of range, no fall and 4.16 mA there.
 
-| Corner | Range (dB) | Worst fall (dB) | S21 at 0 V (dB) | S21 at 1.2 V (dB) | Floor below maximum (dB) | Supply, most (mA) | S22 worst (dB) |
-|---|---|---|---|---|---|---|---|
-| tt_27 | 42.06 | 0.0000 | -27.36 | 14.70 | 46.7 | 4.56 | -2.4 |
-| tt_m40 | 41.88 | 0.0000 | -26.80 | 15.08 | 47.3 | 4.16 | -2.4 |
-| tt_125 | 42.05 | 0.0000 | -28.34 | 13.71 | 45.1 | 5.16 | -2.3 |
-| ss_m40 | 41.48 | 0.0000 | -26.37 | 15.11 | 47.4 | 4.07 | -2.4 |
-| ss_125 | 42.46 | 0.0000 | -28.40 | 14.06 | 45.4 | 5.04 | -2.3 |
-| ff_m40 | 42.25 | 0.0000 | -27.92 | 14.33 | 47.1 | 4.22 | -2.4 |
-| ff_125 | 38.89 | 0.0000 | -26.25 | 12.64 | 44.9 | 5.35 | -2.3 |
+| Corner | Range (dB) | Worst fall (dB) | S21 at 0 V (dB) | S21 at 1.2 V (dB) | Floor below maximum (dB) | Supply, most (mA) | S22 worst (dB) | MY1 lets go, MX1 closes (V) | IB2's peak (V) | S21 step at MX1 (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 42.06 | 0.0000 | -27.36 | 14.70 | 46.7 | 4.56 | -2.4 | 0.32, 0.37 | 0.47 | +6.47 |
+| tt_125 | 42.05 | 0.0000 | -28.34 | 13.71 | 45.1 | 5.16 | -2.3 | 0.43, 0.48 | 0.62 | +5.54 |
+| ss_m40 | 41.48 | 0.0000 | -26.37 | 15.11 | 47.4 | 4.07 | -2.4 | 0.24, 0.27 | 0.37 | +6.34 |
+| ss_125 | 42.46 | 0.0000 | -28.40 | 14.06 | 45.4 | 5.04 | -2.3 | 0.39, 0.45 | 0.59 | +5.49 |
+| ff_m40 | 42.25 | 0.0000 | -27.92 | 14.33 | 47.1 | 4.22 | -2.4 | 0.29, 0.33 | 0.41 | +8.29 |
+| ff_125 | 38.89 | 0.0000 | -26.25 | 12.64 | 44.9 | 5.35 | -2.3 | 0.49, 0.55 | 0.68 | +6.23 |
 
-The curve never falls at any corner, so the range of 38.9 to 42.5 dB and the supply of at most 5.35 mA meet their rows with room. S21 at VCTRL = 1.2 V is 12.64 dB at ff_125, 0.02 dB above the short sparam bench with an ideal 50 uA reference and MB1's switch gate at VDD (Signal path at maximum gain), with MB1's branch at 51.8 uA. At the other six corners it is 0.10 to 0.39 dB below that bench, although MB1's branch gives 50.3 to 52.5 uA. On the schematic lna_core at tt_27 the two agree within 0.1 dB (tests/test_gain_ctrl.py), so most of the difference comes with the extraction, and its cause was not found here. S22 is a stretch row and misses at the low end (-2.3 dB), where RFOUT sees the ladders from a follower whose output resistance is high.
-
-At each gain step, the VCTRL where one branch carries its most current:
-
-| Corner | MB4's step: VCTRL, S21, S22 | MB3's step: VCTRL, S21, S22 | MB2's step: VCTRL, S21, S22 | MB1's step: VCTRL, S21, S22 | Idle branches at 1.2 V (uA) |
-|---|---|---|---|---|---|
-| tt_27 | 0.00 V, -27.4, -2.4 | 0.27 V, -11.9, -2.5 | 0.47 V, 6.3, -8.5 | 1.12 V, 14.7, -7.6 | 0.06 0.02 0.00 |
-| tt_m40 | 0.00 V, -26.8, -2.4 | 0.22 V, -10.9, -2.6 | 0.39 V, 8.8, -11.5 | 0.90 V, 15.1, -6.4 | 0.04 0.01 0.00 |
-| tt_125 | 0.00 V, -28.3, -2.3 | 0.35 V, -13.8, -2.4 | 0.62 V, 4.2, -7.0 | 1.20 V, 13.7, -9.4 | 0.46 0.39 0.03 |
-| ss_m40 | 0.00 V, -26.4, -2.4 | 0.21 V, -10.4, -2.6 | 0.37 V, 9.0, -11.6 | 1.02 V, 15.1, -6.7 | 0.03 0.02 0.01 |
-| ss_125 | 0.00 V, -28.4, -2.3 | 0.34 V, -12.2, -2.4 | 0.59 V, 4.9, -7.1 | 1.20 V, 14.1, -9.7 | 0.18 0.14 0.01 |
-| ff_m40 | 0.00 V, -27.9, -2.4 | 0.22 V, -13.2, -2.5 | 0.41 V, 7.8, -11.3 | 0.95 V, 14.3, -6.1 | 0.04 0.01 0.00 |
-| ff_125 | 0.00 V, -26.2, -2.3 | 0.38 V, -17.4, -2.3 | 0.68 V, 3.2, -7.2 | 1.20 V, 12.6, -9.1 | 1.15 1.03 0.12 |
+The curve never falls, so the range of 38.9 to 42.5 dB and the supply of at most 5.35 mA meet their rows with room, and S21 at 1.2 V is unchanged from the earlier switch drive at every corner run. MY1 lets go before MX1 closes, MX1 closes 0.08 to 0.14 V before IB2's peak, and the curve steps up by 5.5 to 8.3 dB where it closes. S21 at VCTRL = 1.2 V is 12.64 dB at ff_125, 0.02 dB above the short sparam bench with an ideal 50 uA reference and MB1's switch gate at VDD (Signal path at maximum gain), with MB1's branch at 51.8 uA. At the other corners it is 0.10 to 0.39 dB below that bench, although MB1's branch gives 50.3 to 52.5 uA. On the schematic lna_core at tt_27 the two agree within 0.1 dB (tests/test_gain_ctrl.py), so most of the difference comes with the extraction, and its cause was not found here.
 
 The least saturation margin of each ACC transistor over the sweep, while it carries more than 50 nA, at its worst corner. The switches of the start-up and of the isolation drive are left out, and so are the diodes, which are saturated by their connection.
 
@@ -194,5 +309,5 @@ Every sample rises without a fall, MX1 closes before IB2's peak, and the step at
 - The AC analysis of the first gain_ctrl decks moved S21 by 0.008 dB between neighbouring points with no change in any DC figure. BSIM4 picks MX1's drain and source by the sign of VDS, which is exactly 0 V and follows rounding noise. The bench's load port carries 1 uV, and the deck tightens reltol, vntol and abstol, which also steadies the idle followers' sources.
 - The inverters that drive ISO and ISOB set the isolation at 500 MHz. The first inverters (1 and 2 um) let the floor and the lowest S21 read 0.5 dB apart from a bench with ideal gate drives, and the 2 to 16 um inverters bring that to about 0.1 dB when both benches carry the microvolt on the load port.
 - With one comparator driving both switches through a chain of inverters, MX1 and MY1 were both half on for one grid point while the comparator changed state, which tied RFOUT to VSS through them. The extracted run at ss_125 fell 0.64 dB there. The two comparators now open MY1 well before MX1 closes.
-- The patch tests/faults/swapped_acc_outputs.patch, which exchanges MB2's and MB3's outputs, makes the gain_ctrl bench fall only 0.0 dB at tt_27 on the schematic lna_core, because MB2's and MB3's paths differ by 2 to 3 dB with the committed ladders and MB1's path is switched in over both. It is a listed miss in tests/test_gain_ctrl.py, and an earlier draft of the ACC gave 0.027 dB.
+- The patch tests/faults/swapped_acc_outputs.patch, which exchanges MB2's and MB3's outputs, made the gain_ctrl bench fall 0.0 dB at tt_27 while MB1's path was switched in where MB3's branch falls. With the switch on MB2's rising step it falls 0.16, 0.04 and 0.27 dB at tt_27, ss_125 and ff_m40 ("Swapped outputs").
 - MH0, the current source of VC's follower, leaves saturation at the top of the sweep once MF5 holds VC, by up to 85 mV at ss_125. The pairs that VC drives are fully switched there, so it changes no branch current.
