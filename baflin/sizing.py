@@ -12,8 +12,11 @@ on LNAOUT, so all of it is set again until MB1 settles.
 """
 import argparse
 import copy
+import functools
+import hashlib
 import json
 import math
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -91,6 +94,14 @@ LEVEL_TOLERANCE_V = 0.01
 LEVEL_KIND = "pfet_01v8_lvt"
 LEVEL_CORNER = "tt_27"
 LEVEL_FINGER_MAX = 10.0
+# what build() writes in the build tree, kept beside each trial so that the kept Rf step can be put back
+BUILT = ("build/netlist/lna_core.spice", "build/netlist/buffers.spice", "build/netlist/attenuator.spice",
+         "build/layout/lna_core", "build/gds/lna_core.gds", "build/signoff/vglna.extract.lna_core",
+         "build/extracted/lna_core.spice")
+
+# Bench figures of the sizing run in progress, by everything that enters their decks. size() sets it, so that a
+# bench it asks for twice on the same netlists runs once. It is None outside size().
+remembered = None
 
 
 class SizingError(ValueError):
@@ -268,8 +279,21 @@ def back_end_figures(sized, folder, corners, benches, label, jobs=JOBS, schemati
     def figures(corner):
         return short.design_figures(corner, benches, netlists, sized, folder / corner, label, corners_path)
 
+    if remembered is None:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            return dict(zip(corners, pool.map(figures, corners)))
+
+    # the label only names the deck, so it stays out of the key
+    extraction = None
+    if not schematic and short.EXTRACTED.exists():
+        extraction = hashlib.sha256(short.EXTRACTED.read_bytes()).hexdigest()
+    keys = {corner: (json.dumps(sized, sort_keys=True), benches, corner, schematic, str(corners_path), extraction)
+            for corner in corners}
+    missing = [corner for corner in corners if keys[corner] not in remembered]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return dict(zip(corners, pool.map(figures, corners)))
+        for corner, found in zip(missing, pool.map(figures, missing)):
+            remembered[keys[corner]] = found
+    return {corner: dict(remembered[keys[corner]]) for corner in corners}
 
 
 def lowest_s21(sized, count, folder, corners):
@@ -433,19 +457,63 @@ def hand_match(cell, bench):
 # Layout, extraction and the deepest S11 of each setting
 
 def build(sizing_path):
-    commands = [[str(HDL21_PYTHON), "-m", "baflin", "netlist", cell, "--writer", "hdl21", "--out", "build/netlist",
-                 "--sizing", str(sizing_path)] for cell in ("lna_core", "buffers", "attenuator")]
-    commands += [
-        [sys.executable, "-m", "baflin", "layout", "lna_core", "--sizing", str(sizing_path)],
-        ["signoff", "extract", "signoff/vglna.toml", "lna_core"],
-    ]
-    for command in commands:
-        try:
-            result = subprocess.run(command, cwd=design.ROOT, capture_output=True, text=True)
-        except OSError as error:
-            raise SizingError(f"{command[0]}: {error}") from error
-        if result.returncode != 0:
-            raise SizingError(f"{' '.join(command[:4])} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    """Netlists, layout and extraction of the sizing in the build tree, with a copy of them kept beside it."""
+    writers = [[str(HDL21_PYTHON), "-m", "baflin", "netlist", cell, "--writer", "hdl21", "--out", "build/netlist",
+                "--sizing", str(sizing_path)] for cell in ("lna_core", "buffers", "attenuator")]
+    writers.append([sys.executable, "-m", "baflin", "layout", "lna_core", "--sizing", str(sizing_path)])
+
+    # the netlists and the layout write apart, so they run together; the extraction reads all of them
+    with ThreadPoolExecutor(max_workers=len(writers)) as pool:
+        for failure in pool.map(build_step, writers):
+            if failure:
+                raise SizingError(failure)
+    failure = build_step(["signoff", "extract", "signoff/vglna.toml", "lna_core"])
+    if failure:
+        raise SizingError(failure)
+    keep_build(Path(sizing_path).parent / "built")
+
+
+def build_step(command):
+    """Runs one step of build() in the project's root; what went wrong, or None."""
+    try:
+        result = subprocess.run(command, cwd=design.ROOT, capture_output=True, text=True)
+    except OSError as error:
+        return f"{command[0]}: {error}"
+    if result.returncode != 0:
+        return f"{' '.join(command[:4])} failed: {(result.stdout + result.stderr).strip()[-300:]}"
+    return None
+
+
+def keep_build(folder, root=design.ROOT):
+    """Copies what build() wrote in the build tree to folder."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    for name in BUILT:
+        source, target = Path(root) / name, folder / name
+        if not source.exists():
+            raise SizingError(f"the build wrote no {name}")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if source.is_dir():
+            shutil.copytree(source, target, symlinks=True)
+        else:
+            shutil.copy2(source, target)
+
+
+def restore_build(folder, root=design.ROOT):
+    """Puts a build that keep_build() copied to folder back in the build tree."""
+    folder = Path(folder)
+    for name in BUILT:
+        source, target = folder / name, Path(root) / name
+        if not source.exists():
+            raise SizingError(f"no kept {name} in {folder}")
+        if target.is_dir():
+            shutil.rmtree(target)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if source.is_dir():
+            shutil.copytree(source, target, symlinks=True)
+        else:
+            shutil.copy2(source, target)
 
 
 def look(sizing, folder):
@@ -499,11 +567,15 @@ def worst_s11(sized, folder, corners):
     return found[corner]["s11_db"], corner
 
 
+def trial_folder(folder, ohms):
+    return Path(folder) / f"rf{ohms:.0f}"
+
+
 def feedback_trial(sized, totals, ohms, folder, corners, rounds, log=print):
     """A copy of the sizing with Rf at ohms and its Cn set again, its totals, and whether it meets S11_AIM_DB."""
     trial = copy.deepcopy(sized)
     trial["sizes"]["lna_core"]["RF"] = dict(trial["sizes"]["lna_core"]["RF"], w=RF_WIDTH, l=feedback_length(ohms))
-    folder = Path(folder) / f"rf{ohms:.0f}"
+    folder = trial_folder(folder, ohms)
     trial_totals = set_cn(trial, list(totals), folder, rounds, log)
     s11, corner = worst_s11(trial, folder / "s11", corners)
     log(f"Rf {ohms:.0f} ohm: S11 {s11:.2f} dB at {corner}")
@@ -523,10 +595,8 @@ def feedback(sized, totals, ceiling, incoming, folder, corners, rounds, log=prin
         while ohms + RF_STEP_OHMS <= top:
             above = feedback_trial(sized, totals, ohms + RF_STEP_OHMS, folder, corners, rounds, log)
             if not above[2]:
-                # the build tree holds the rejected step, so the kept one is laid out again
-                path = Path(folder) / "kept.json"
-                path.write_text(json.dumps(found[0], indent=2) + "\n")
-                build(path)
+                # the build tree holds the rejected step, so the kept one's last build is put back
+                restore_build(trial_folder(folder, ohms) / "built")
                 break
             found, ohms = above, ohms + RF_STEP_OHMS
         return found[0], found[1]
@@ -539,6 +609,19 @@ def feedback(sized, totals, ceiling, incoming, folder, corners, rounds, log=prin
 
 
 # The whole sizing
+
+def remembering(function):
+    """Runs function with the bench figures remembered for the length of the call."""
+    @functools.wraps(function)
+    def wrapper(*args, **kwargs):
+        global remembered
+        remembered = {}
+        try:
+            return function(*args, **kwargs)
+        finally:
+            remembered = None
+    return wrapper
+
 
 def set_cn(sized, totals, folder, rounds, log=print):
     """Rounds of layout, extraction and the deepest S11 until each Cn setting sits on its target."""
@@ -561,6 +644,7 @@ def set_cn(sized, totals, folder, rounds, log=print):
     raise SizingError(f"Cn is not on target after {rounds} rounds")
 
 
+@remembering
 def size(sizing_path=design.SIZING, out=None, build_folder=BUILD, rounds=ROUNDS, log=print):
     cells, _ = design.load(sizing_path)
     sized = copy.deepcopy(json.loads(Path(sizing_path).read_text()))

@@ -1,6 +1,7 @@
 """Hand predictions held to ngspice on the cases, and the comparison's own limits."""
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -98,11 +99,11 @@ def test_ngspice_output_is_read():
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     folder = tmp_path_factory.mktemp("acceptance")
-    found = {}
-    for path in CASES:
-        case = cases.load_case(path)
-        found[case["name"]] = (case, acceptance.simulate(case, folder / case["name"]), acceptance.predict(case))
-    return found
+    loaded = [cases.load_case(path) for path in CASES]
+    # a case a worker, each in its own folder
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        simulated = list(pool.map(lambda case: acceptance.simulate(case, folder / case["name"]), loaded))
+    return {case["name"]: (case, found, acceptance.predict(case)) for case, found in zip(loaded, simulated)}
 
 
 def case_rows():

@@ -23,11 +23,9 @@ def budgets(tmp_path_factory):
     """ngspice's budget and the hand model's at each corner of the comparison, run once for the module."""
     wiring = noise.lumped(extracted())
     cells, sizing = design.load()
-    found = {}
-    for corner in noise.CORNERS:
-        hand = noise.hand_budget(noise.hand_parts(corner, cells, sizing["bench"], wiring))
-        found[corner] = (hand, noise.ngspice_budget(corner, build=tmp_path_factory.mktemp(corner)))
-    return found
+    simulated = noise.ngspice_budgets(noise.CORNERS, jobs=2, build=tmp_path_factory.mktemp("noise"))
+    return {corner: (noise.hand_budget(noise.hand_parts(corner, cells, sizing["bench"], wiring)), simulated[corner])
+            for corner in noise.CORNERS}
 
 
 @pytest.mark.parametrize("corner", noise.CORNERS)

@@ -1,11 +1,7 @@
 import itertools
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -225,17 +221,13 @@ def test_follower_count_refuses_when_no_count_reaches_the_aim(monkeypatch, tmp_p
 
 # The committed sizing is the tool's own output
 
-def test_make_size_writes_the_committed_sizing(tmp_path):
-    # The tool lays the cell out and extracts it in its build folder, so it runs in a copy of the project.
-    copy = tmp_path / "project"
-    shutil.copytree(design.ROOT, copy, symlinks=True,
-                    ignore=shutil.ignore_patterns("build", ".git", ".venv", ".venv-hdl21", "__pycache__", ".pytest_cache"))
-    (copy / ".venv-hdl21").symlink_to(design.ROOT / ".venv-hdl21")
-    out = tmp_path / "sized.json"
-    result = subprocess.run([sys.executable, "-m", "baflin.sizing", "--out", str(out)], cwd=copy,
-                            capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+# The tool lays the cell out and extracts it in its build folder, so it runs in a copy of the project
+# (tests/conftest.py) and writes its sizing beside the copy.
+@pytest.mark.in_copy(["-m", "baflin.sizing", "--out", "../sized.json"])
+def test_make_size_writes_the_committed_sizing(copy_run):
+    result = copy_run.finish()
     assert result.returncode == 0, result.stdout + result.stderr
-    assert json.loads(out.read_text()) == json.loads(design.SIZING.read_text())
+    assert json.loads((copy_run.folder / "sized.json").read_text()) == json.loads(design.SIZING.read_text())
 
 
 def diode_level(sized):
@@ -326,6 +318,7 @@ def test_follower_level_refuses_a_level_that_does_not_settle(monkeypatch, tmp_pa
 def fake_trials(monkeypatch, passing_up_to):
     tried = []
     monkeypatch.setattr(sizing, "build", lambda path: tried.append(("build", json.loads(Path(path).read_text())["rf"])))
+    monkeypatch.setattr(sizing, "restore_build", lambda folder: tried.append(("restore", Path(folder).parent.name)))
 
     def trial(sized, totals, ohms, folder, corners, rounds, log=print):
         tried.append(ohms)
@@ -337,8 +330,8 @@ def fake_trials(monkeypatch, passing_up_to):
 def test_feedback_keeps_a_passing_rf_when_the_step_above_fails(monkeypatch, tmp_path):
     tried = fake_trials(monkeypatch, 2800.0)
     sized, totals = sizing.feedback({}, [], 3800.0, 2800.0, tmp_path, ["tt_27"], 1, log=lambda text: None)
-    # the rejected step above was the last one laid out, so the kept one is built again
-    assert sized == {"rf": 2800.0} and tried == [2800.0, 3000.0, ("build", 2800.0)]
+    # the rejected step above was the last one laid out, so the kept one's build is put back
+    assert sized == {"rf": 2800.0} and tried == [2800.0, 3000.0, ("restore", "rf2800")]
 
 
 def test_feedback_steps_down_from_a_failing_rf(monkeypatch, tmp_path):
@@ -372,6 +365,70 @@ def test_feedback_trial_holds_to_the_s11_aim(monkeypatch, tmp_path, s11, passes)
     trial, _, ok = sizing.feedback_trial(committed(), [1.0], 3000.0, tmp_path, ["ff_125"], 1, log=lambda text: None)
     assert ok is passes
     assert design.high_po_ohms(sizing.RF_WIDTH, trial["sizes"]["lna_core"]["RF"]["l"]) == pytest.approx(3000.0, rel=0.002)
+
+
+def built_file(root, name):
+    """A file of one output of build(), inside it when the output is a folder."""
+    return root / name if name.endswith((".spice", ".gds")) else root / name / "inner.txt"
+
+
+def test_a_kept_build_comes_back_as_it_was(tmp_path):
+    root = tmp_path / "project"
+    for name in sizing.BUILT:
+        built_file(root, name).parent.mkdir(parents=True, exist_ok=True)
+        built_file(root, name).write_text(f"kept {name}\n")
+    sizing.keep_build(tmp_path / "built", root)
+
+    # a later build rewrites every output and leaves a stale file in a folder
+    for name in sizing.BUILT:
+        built_file(root, name).write_text("later\n")
+    (root / "build" / "layout" / "lna_core" / "stale.mag").write_text("later\n")
+
+    sizing.restore_build(tmp_path / "built", root)
+    for name in sizing.BUILT:
+        assert built_file(root, name).read_text() == f"kept {name}\n"
+    assert not (root / "build" / "layout" / "lna_core" / "stale.mag").exists()
+
+
+def test_a_missing_kept_build_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no kept"):
+        sizing.restore_build(tmp_path / "built", tmp_path / "project")
+    with pytest.raises(sizing.SizingError, match="wrote no"):
+        sizing.keep_build(tmp_path / "built", tmp_path / "project")
+
+
+def test_a_sizing_run_simulates_a_bench_once_for_the_same_netlists(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(sizing.short, "design_figures", lambda corner, benches, cells, sized, folder, label,
+                        *corners_path: runs.append(corner) or {"s21_db": 13.0})
+    extraction = tmp_path / "lna_core.spice"
+    extraction.write_text("* first extraction\n")
+    monkeypatch.setattr(sizing.short, "EXTRACTED", extraction)
+    monkeypatch.setattr(sizing, "remembered", {})
+    corners = ["tt_27", "ff_125"]
+
+    sized = committed()
+    sizing.back_end_figures(sized, tmp_path / "first", corners, "sparam", "match")
+    found = sizing.back_end_figures(sized, tmp_path / "again", corners, "sparam", "MB1 as 6 instances")
+    assert runs == corners and found == {corner: {"s21_db": 13.0} for corner in corners}
+
+    # another bench, another sizing or another extraction runs again
+    sizing.back_end_figures(sized, tmp_path / "dc", corners, "dc", "follower level")
+    sized["sizes"]["buffers"]["MB1"]["count"] = 5
+    sizing.back_end_figures(sized, tmp_path / "five", corners, "sparam", "MB1 as 5 instances")
+    extraction.write_text("* second extraction\n")
+    sizing.back_end_figures(sized, tmp_path / "extracted", corners, "sparam", "match")
+    assert runs == corners * 4
+
+
+def test_benches_outside_a_sizing_run_always_simulate(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(sizing.short, "design_figures", lambda corner, benches, cells, sized, folder, label,
+                        *corners_path: runs.append(corner) or {"s21_db": 13.0})
+    assert sizing.remembered is None
+    for _ in range(2):
+        sizing.back_end_figures(committed(), tmp_path, ["tt_27"], "sparam", "match")
+    assert runs == ["tt_27", "tt_27"]
 
 
 @pytest.mark.parametrize("order", [("tt_27", "ff_125"), ("ff_125", "tt_27")])
@@ -481,15 +538,10 @@ except sizing.SizingError as error:
 """
 
 
-def test_cn_on_the_probe_sizing_converges_or_names_the_setting_and_why(tmp_path):
-    # Each round lays the cell out and extracts it in its build folder, so it runs in a copy of the project.
-    copy = tmp_path / "project"
-    shutil.copytree(design.ROOT, copy, symlinks=True,
-                    ignore=shutil.ignore_patterns("build", ".git", ".venv", ".venv-hdl21", "__pycache__", ".pytest_cache"))
-    (copy / ".venv-hdl21").symlink_to(design.ROOT / ".venv-hdl21")
-    probe = copy / "tests" / "cases" / "sizings" / "probe_ml2_50.json"
-    result = subprocess.run([sys.executable, "-c", PROBE_SCRIPT, str(probe)], cwd=copy, capture_output=True,
-                            text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+# Each round lays the cell out and extracts it in its build folder, so it runs in a copy of the project.
+@pytest.mark.in_copy(["-c", PROBE_SCRIPT, "tests/cases/sizings/probe_ml2_50.json"])
+def test_cn_on_the_probe_sizing_converges_or_names_the_setting_and_why(copy_run):
+    result = copy_run.finish()
     if result.returncode == 3:
         assert re.fullmatch(r"the (low|mid|high) setting cannot reach \d+ MHz: CN\d would be -?[\d.]+ pF, less than "
                             r"the least MIM of [\d.]+ pF, because .+", result.stdout.strip()), result.stdout
