@@ -483,6 +483,20 @@ were built. Each was checked by the run that the last column names.
        thresholds of its own.
      - python -m baflin.acc and the gain_ctrl bench at the seven corners
        (Analog control circuit).
+   * - 6
+     - MB1's switches are driven from MB2's rising step at about 7 % (MY1)
+       and 16 % (MX1) of it, not at a tenth and a half, and ISO's chain starts
+       on a weak inverter.
+     - At a half the curve fell 0.09 to 1.3 dB before MX1 closed, because MB2's
+       path is full at a few percent of its branch and MB3's falling tail is
+       then left uncovered. At 19 % it still fell at ff_m40, and at 9 % the
+       exchange of MB2's and MB3's outputs no longer showed at ss_125. The
+       comparator's slow edge straight into ISO's large inverter drew up to
+       130 uA. The plateaus of MB2 and MB3 stay lifted by the next branch's
+       tail (Analog control circuit, "Plateaus against the ladders").
+     - The gain_ctrl bench on the schematic at the seven corners and with the
+       swap patches at three, on the extraction at six corners and in 60
+       mismatch samples (Analog control circuit, "MB1's switches").
 
 Cases from the second reading of the plan
 -----------------------------------------
