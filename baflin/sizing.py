@@ -16,6 +16,7 @@ import functools
 import hashlib
 import json
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -88,7 +89,8 @@ LADDER_OHMS = (100.0, 3000.0, 10.0)
 FOLLOWER_MAX = 6
 LOAD_OHMS = 50.0
 SETTLE_PASSES = 3
-JOBS = 4
+# one bench a core this process may use; more only share the same cores at a cost in cache
+JOBS = min(4, len(os.sched_getaffinity(0)))
 LEVEL_ROUNDS = 4
 LEVEL_TOLERANCE_V = 0.01
 LEVEL_KIND = "pfet_01v8_lvt"

@@ -76,7 +76,7 @@ DRC and LVS can't see a missing guard ring, because the layout without it is leg
 | doc/extraction_cost.md | What lna_core's extraction costs in NF and S21, split by net, with a noise budget by element |
 | doc/noise.md | The hand model of the noise figure, held to ngspice's budget by group, and what each lever can still give |
 | doc/iip3_limit.md | Which stage limits the intercept at which corner, and what moves it |
-| doc/acc.md | The analog control circuit, MB1's isolation, the handover equation against the study, and the gain curve at the seven corners and in mismatch |
+| doc/acc.md | The analog control circuit, MB1's switches on MB2's rising step, the plateaus against the ladders by hand, the swapped outputs, S22 at every step, IIP3 at the lowest VCTRL, NF at -2 dB, the handover equation against the study, and the gain curve at the seven corners and in mismatch |
 | doc/design_review.rst | The plan's review findings and the later cases, with what covers each here |
 
 Studies outside CI: `make study-handover` runs the follower handover deck in benches/studies/ with the kit's models, `python benches/studies/budget_gap.py` swaps the back end's kit devices for ideal ones one group at a time, `python benches/studies/back_end_sweep.py` and `python benches/studies/pair_variants.py` run sizes of the back end and of the pair through the short benches, `python benches/studies/sizing_patch.py` runs the short benches with the bench's references or the back end patched, `python benches/studies/iip3_limit.py` splits the intercept between the pair and the follower, `python benches/studies/isolation.py` compares MB1's series switch with no switch and with a grounded gate, `python benches/studies/pair_bias.py` runs the bias variants of the pair bias page (written for the cell before its bias was built in, so its variants now feed IREF of the new bias), and signoff/crossings.toml adds resistor and capacitor corners and two at 1.14 V for `signoff sim` (see the lna_core page). None of them is part of sign-off. After `signoff extract`, `python benches/studies/gate_path.py` gives the extracted resistance from the RFIN and VSS ports to ML1's gates and sources and to the Cn array, and `python benches/studies/extraction_split.py` splits the extraction's cost by net and prints ngspice's noise budget by group from baflin/noise.py.

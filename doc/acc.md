@@ -74,6 +74,7 @@ On the extraction (`make gain-ctrl`, then `python -m baflin.plateaus`) MX1 close
 | Corner | MY1 lets go (V) | MX1 closes (V) | IB2's peak (V) | S21 below maximum before and after, measured (dB) | By hand (dB) |
 |---|---|---|---|---|---|
 | tt_27 | 0.32 | 0.37 | 0.47 | -24.2 to -17.7 | -24.8 to -17.0 |
+| tt_m40 | 0.26 | 0.30 | 0.39 | -24.4 to -17.1 | -24.9 to -16.6 |
 | tt_125 | 0.43 | 0.48 | 0.62 | -24.0 to -18.5 | -24.7 to -17.4 |
 | ss_m40 | 0.24 | 0.27 | 0.37 | -24.3 to -18.0 | -25.0 to -17.3 |
 | ss_125 | 0.39 | 0.45 | 0.59 | -23.8 to -18.3 | -24.5 to -17.3 |
@@ -92,6 +93,10 @@ Each branch's peak is where the ACC gives that follower the most current. `pytho
 | tt_27 | MB2 | 0.47 | 38 % | in | -8.4 | -22.1 | -8.3 | +13.7 | -8.5, -7.4 |
 | tt_27 | MB3 | 0.27 | 44 % | out | -27.0 | -37.3 | -27.1 | +10.3 | -2.5, -2.5 |
 | tt_27 | MB4 | 0.00 | 84 % | out | -42.1 | -44.1 | -40.7 | +2.0 | -2.4, -2.4 |
+| tt_m40 | MB1 | 0.90 | 104 % | in | 0.0 | 0.0 | 0.0 | +0.0 | -6.4, -5.5 |
+| tt_m40 | MB2 | 0.39 | 36 % | in | -6.3 | -23.2 | -6.3 | +16.9 | -11.5, -10.3 |
+| tt_m40 | MB3 | 0.22 | 41 % | out | -26.3 | -38.0 | -26.5 | +11.7 | -2.6, -2.5 |
+| tt_m40 | MB4 | 0.00 | 80 % | out | -41.9 | -45.6 | -41.1 | +3.8 | -2.4, -2.4 |
 | tt_125 | MB1 | 1.20 | 102 % | in | 0.0 | 0.0 | 0.0 | +0.0 | -9.4, -8.2 |
 | tt_125 | MB2 | 0.62 | 40 % | in | -9.5 | -20.3 | -9.4 | +10.8 | -7.0, -6.1 |
 | tt_125 | MB3 | 0.35 | 49 % | out | -28.7 | -36.2 | -28.4 | +7.5 | -2.4, -2.4 |
@@ -113,20 +118,21 @@ Each branch's peak is where the ACC gives that follower the most current. `pytho
 | ff_125 | MB3 | 0.38 | 51 % | out | -32.8 | -36.0 | -32.1 | +3.2 | -2.3, -2.4 |
 | ff_125 | MB4 | 0.00 | 83 % | out | -38.9 | -40.9 | -37.6 | +2.0 | -2.3, -2.4 |
 
-The bench follows every path by hand within 1.5 dB at all four peaks but MB4's (within 2.6 dB), so the hand back end is good enough to say what each peak is made of. Only MB1's peak stands on its own path. MB2's peak sits 10.5 to 17.3 dB above its own path and MB3's 3.2 to 12.2 dB above, and MB4's 4.5 dB at ss_m40. The ladders and the followers give the steps 0, -20 to -23, -36 to -38 and -41 to -46 dB by hand, not the paper's 0, -10, -20 and -30 dB, because each R-2R ladder of 540 ohm ends in its last series arm against RFOUT's 40 to 50 ohm instead of a matched R. With R = 150 ohm they would be 0, -18.5, -30 and -40 dB (table below), and the loads of the three ladders would cost 1.1 dB of S21 at maximum gain.
+The bench follows every path by hand within 1.5 dB at all four peaks but MB4's (within 2.6 dB), so the hand back end is good enough to say what each peak is made of. Only MB1's peak stands on its own path. MB2's peak sits 10.5 to 17.3 dB above its own path, MB3's 3.2 to 12.2 dB and MB4's up to 4.5 dB (ss_m40), where MB3's branch already carries 0.1 to 0.14 uA at VCTRL = 0 V. The ladders and the followers give the steps 0, -20 to -23, -36 to -38 and -41 to -46 dB by hand, not the paper's 0, -10, -20 and -30 dB, because each R-2R ladder of 540 ohm ends in its last series arm against RFOUT's 40 to 50 ohm instead of a matched R. With R = 150 ohm they would be 0, -18.5, -30 and -40 dB (table below), and the loads of the three ladders would cost 1.1 dB of S21 at maximum gain.
 
 What lifts MB2's and MB3's peaks is the next branch's rising tail. A follower into a ladder of about 500 ohm reaches its full gain at a few percent of its branch, while MB1 into RFOUT is not full until well over half of its branch, and the next path up is 12 to 23 dB stronger. So a tail of a few percent outweighs a whole lower path. The hand back end gives the distance that the next branch's centre would need from each peak, in that branch's slope units, for the peak to come within 2 dB of its own path.
 
 | Corner | MB2's peak to MB1's centre, now and needed (units) | MB3's peak to MB2's centre, now and needed (units) |
 |---|---|---|
 | tt_27 | 2.5, 9.25 | 3.6, 8.50 |
+| tt_m40 | 2.2, 11.00 | 3.4, 9.50 |
 | tt_125 | 2.5, 6.25 | 4.0, 7.25 |
 | ss_m40 | 2.2, 11.50 | 3.2, 10.00 |
 | ss_125 | 2.5, 7.00 | 3.4, 7.50 |
 | ff_m40 | 2.2, 10.50 | 4.1, 9.50 |
 | ff_125 | 2.5, 5.75 | 5.4, 6.75 |
 
-The present string puts 2.2 to 2.5 units between MB2's peak and MB1's centre and 3.2 to 5.4 between MB3's peak and MB2's centre. Another 4 to 9 units at each of the two gaps come to 0.5 to 0.8 V more of VCTRL at 125 C (units of 51 to 58 mV), on top of a curve that already reaches MB1's full current only near 1.2 V at 125 C, and T6 would leave the upper pairs' tails without headroom. The tails are also what carry the curve through the handovers (see "The handover"), so the steps cannot be made into flat plateaus on their own paths with this ACC, these ladders and 1.2 V of VCTRL. Each own-path case that misses is a listed miss in tests/test_gain_ctrl.py with its figures.
+The present string puts 2.2 to 2.5 units between MB2's peak and MB1's centre and 3.2 to 5.4 between MB3's peak and MB2's centre. Another 1.5 to 9 units at each of the two gaps come to 0.5 to 0.8 V more of VCTRL at 125 C (units of 51 to 58 mV), on top of a curve that already reaches MB1's full current only near 1.2 V at 125 C, and T6 would leave the upper pairs' tails without headroom. The tails are also what carry the curve through the handovers (see "The handover"), so the steps cannot be made into flat plateaus on their own paths with this ACC, these ladders and 1.2 V of VCTRL. Each own-path case that misses is a listed miss in tests/test_gain_ctrl.py with its figures.
 
 ## Swapped outputs
 
@@ -228,11 +234,12 @@ The slope units grow 1.6 times from -40 to 125 C for the nfet pairs and 1.4 time
 
 ## The gain curve
 
-`make gain-ctrl` runs the gain_ctrl bench at the seven corners: the extracted lna_core, the schematic buffers, attenuator and ACC, S21 and S22 at 500 MHz in the low setting on a 10 mV grid of VCTRL from 0 to 1.2 V, and one more run at VCTRL = 0 V with the four sink references cut for the feedthrough floor. Every reference is drawn from VDD, so the supply holds IREF, the followers' level current and the ACC's reference. The table is from the committed design with MB1's switches on MB2's rising step. The run at tt_m40 hit the 3600 s guard on the loaded machine and its rerun had not finished when this page was written, so tt_m40 is missing from this table and the next; the earlier switch drive gave 41.88 dB of range, no fall and 4.16 mA there.
+`make gain-ctrl` runs the gain_ctrl bench at the seven corners: the extracted lna_core, the schematic buffers, attenuator and ACC, S21 and S22 at 500 MHz in the low setting on a 10 mV grid of VCTRL from 0 to 1.2 V, and one more run at VCTRL = 0 V with the four sink references cut for the feedthrough floor. Every reference is drawn from VDD, so the supply holds IREF, the followers' level current and the ACC's reference. The table is from the committed design with MB1's switches on MB2's rising step.
 
 | Corner | Range (dB) | Worst fall (dB) | S21 at 0 V (dB) | S21 at 1.2 V (dB) | Floor below maximum (dB) | Supply, most (mA) | S22 worst (dB) | MY1 lets go, MX1 closes (V) | IB2's peak (V) | S21 step at MX1 (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt_27 | 42.06 | 0.0000 | -27.36 | 14.70 | 46.7 | 4.56 | -2.4 | 0.32, 0.37 | 0.47 | +6.47 |
+| tt_m40 | 41.88 | 0.0000 | -26.80 | 15.08 | 47.3 | 4.16 | -2.4 | 0.26, 0.30 | 0.39 | +7.21 |
 | tt_125 | 42.05 | 0.0000 | -28.34 | 13.71 | 45.1 | 5.16 | -2.3 | 0.43, 0.48 | 0.62 | +5.54 |
 | ss_m40 | 41.48 | 0.0000 | -26.37 | 15.11 | 47.4 | 4.07 | -2.4 | 0.24, 0.27 | 0.37 | +6.34 |
 | ss_125 | 42.46 | 0.0000 | -28.40 | 14.06 | 45.4 | 5.04 | -2.3 | 0.39, 0.45 | 0.59 | +5.49 |
