@@ -83,4 +83,36 @@ Studies outside CI: `make study-handover` runs the follower handover deck in ben
 
 ## CI time
 
-A fresh clone through `.ci/run`, with an empty HOME and held to two cores by `taskset -c 0,1`, took 25 min 2 s on this machine at commit b82db02, and ended with SIGNOFF OPEN (lvs, pex, drc and faults PASS, the spec rows on signoff/pending). The tests took 1,353 s of it. They hold the test that runs `make size` in a copy of the project and requires the committed sizing back (it lays the cell out and extracts it three times and runs the short benches and the bias bench at the seven corners), the ngspice runs of the twelve acceptance cases (two of them with two-tone transients), the noise model's two noise runs on the extraction, the levers' probe sizing and one corner of the EKV fit; their single times were not recorded. The netlists, the layout and the extraction before the tests take about 2 min, and signoff run itself about 50 s with the one fault copy. The seven-corner tables of `make budget` stay out of CI, because their two-tone runs take 10 to 30 min a corner on one core with the eighty-finger pair.
+A fresh clone through `.ci/run`, with an empty HOME and held to two cores by `taskset`, took 14 min 11 s on this machine at commit 9c6f975 and ended with SIGNOFF OPEN (lvs, pex, drc and faults PASS, the spec rows on signoff/pending). The tests took 773 s of it (690 passed, 22 listed misses), over the 12 min that the tests are held to by 53 s. The same run at 31819ca, before the switch drive, the swap cases, the noise_low and low-gain IIP3 benches and the shared fixtures, took 12 min 34 s with 684 s of tests. The whole run uses about 23.5 core-minutes, so the tests are close to bound by the two cores; the largest item is the gain_ctrl fixture, which runs the design's curve at three corners and each of the three swapped copies at the same corners, twelve runs of about 36 s on one core. The netlists, the layout and the extraction before the tests take about 1 min, and signoff run itself under 1 min. The seven-corner tables of `make budget`, `make gain-ctrl`, `make iip3-low` and `make noise-low` stay out of CI, because their extracted runs take 10 to 40 min a corner on one core.
+
+The sizing test and the probe sizing test start their runs in their own copies of the project when the session begins (tests/conftest.py), so they share the cores with the rest; the sizing runs each bench once per netlists and puts a kept build back from its copy instead of building it again.
+
+Ten slowest tests at 31819ca (pytest `--durations`, two cores):
+
+| Time (s) | Phase | Test |
+|---|---|---|
+| 389.2 | call | tests/test_sizing.py::test_make_size_writes_the_committed_sizing |
+| 79.3 | setup | tests/test_noise.py::test_hand_model_against_ngspice[ss_125] |
+| 54.2 | setup | tests/test_acceptance.py::test_prediction_within_tolerance[biased_pair-gm_ml1] |
+| 46.1 | call | tests/test_sizing.py::test_cn_on_the_probe_sizing_converges_or_names_the_setting_and_why |
+| 34.8 | call | tests/test_gain_ctrl.py::test_swapped_acc_outputs_make_the_gain_fall |
+| 8.9 | setup | tests/test_gain_ctrl.py::test_the_ends_of_the_curve_match_the_short_bench_with_the_same_sinks |
+| 6.6 | call | tests/test_gain_ctrl.py::test_the_ends_of_the_curve_match_the_short_bench_with_the_same_sinks |
+| 6.3 | call | tests/test_gain_ctrl.py::test_the_supply_is_the_short_bench_and_the_acc_own_current |
+| 4.0 | call | tests/test_guard_ring.py::test_built_lna_core_passes_and_loses_its_ring_to_the_fault |
+| 3.6 | setup | tests/test_ekv.py::test_table_point_regenerates |
+
+Ten slowest tests at 9c6f975. The two sizing tests no longer show, because their runs go on in the background from the session's start and the tests only wait for them at the end.
+
+| Time (s) | Phase | Test |
+|---|---|---|
+| 431.8 | setup | tests/test_gain_ctrl.py::test_the_ends_of_the_curve_match_the_short_bench_with_the_same_sinks (the twelve-run fixture) |
+| 105.5 | setup | tests/test_acceptance.py::test_prediction_within_tolerance[biased_pair-gm_ml1] |
+| 92.7 | setup | tests/test_noise.py::test_hand_model_against_ngspice[ss_125] |
+| 21.3 | setup | tests/test_iip3_low.py::test_schematic_run_meets_the_post_check_at_the_lowest_gain |
+| 17.3 | call | tests/test_noise_low.py::test_the_point_matches_the_gain_ctrl_curve_and_the_noise_bench |
+| 11.2 | call | tests/test_gain_ctrl.py::test_the_ends_of_the_curve_match_the_short_bench_with_the_same_sinks |
+| 9.6 | call | tests/test_acc.py::test_the_taps_in_ngspice_are_the_string_by_hand |
+| 7.5 | call | tests/test_gain_ctrl.py::test_the_supply_is_the_short_bench_and_the_acc_own_current |
+| 5.0 | call | tests/test_gain_ctrl.py::test_the_floor_matches_the_short_bench_with_no_sink |
+| 4.8 | call | tests/test_noise.py::test_xhigh_po_noise_is_its_heads_in_ngspice |
