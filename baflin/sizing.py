@@ -491,24 +491,20 @@ def keep_build(folder, root=design.ROOT):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    for name in BUILT:
-        source, target = Path(root) / name, folder / name
-        if not source.exists():
-            raise SizingError(f"the build wrote no {name}")
-        target.parent.mkdir(parents=True, exist_ok=True)
-        if source.is_dir():
-            shutil.copytree(source, target, symlinks=True)
-        else:
-            shutil.copy2(source, target)
+    copy_built(Path(root), folder, "the build wrote no {name}")
 
 
 def restore_build(folder, root=design.ROOT):
     """Puts a build that keep_build() copied to folder back in the build tree."""
-    folder = Path(folder)
+    copy_built(Path(folder), Path(root), f"no kept {{name}} in {folder}")
+
+
+def copy_built(source_root, target_root, missing):
+    """Each of build()'s outputs from one tree to the other, a folder replacing the one it lands on."""
     for name in BUILT:
-        source, target = folder / name, Path(root) / name
+        source, target = source_root / name, target_root / name
         if not source.exists():
-            raise SizingError(f"no kept {name} in {folder}")
+            raise SizingError(missing.format(name=name))
         if target.is_dir():
             shutil.rmtree(target)
         target.parent.mkdir(parents=True, exist_ok=True)
