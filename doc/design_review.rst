@@ -421,6 +421,13 @@ Findings
        positive everywhere (Analog control circuit, "MB1's switches").
        Each adjacent exchange of ACC outputs is a planted case; two of the
        three are caught (change 6).
+   * - 32
+     - Two gain-curve statements understated effects
+     - low
+     - With both switches open at 125 C, MX1's VDS sign moves S21 by up
+       to 1.4 dB; IIP3 near 0 dB gain is below 0 V's.
+     - Documents corrected.
+     - Covered (Analog control circuit).
 
 Changes made in this project
 ----------------------------

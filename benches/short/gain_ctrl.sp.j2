@@ -9,7 +9,9 @@ RS EMF PORT 50 noisy=0
 {{ dut }}
 
 * load port, driven only for S22. Its microvolt gives MX1 a definite drain: BSIM4 picks drain and source
-* by the sign of VDS, which at exactly 0 V follows rounding noise and moves S21 by 0.008 dB.
+* by the sign of VDS, which at exactly 0 V follows rounding noise; with both switches open at 125 C the
+* open MX1's unequal charges then move S21 by up to 1.4 dB, and Y1 above OUT1 makes the curve fall.
+* The microvolt puts Y1 below OUT1.
 RL RFOUT OUTEMF 50 noisy=0
 VOUTP OUTEMF 0 dc 1u ac 0
 

@@ -185,7 +185,7 @@ Three attempts at taking the idle currents away were run on the schematic lna_co
 | 0.52 | -5.72 at ss_m40, -2.87 at tt_27 | 0.643 at ff_125, 0.039 at ff_m40 | all three at three corners |
 | 1.5 | two powers more than 1 dB apart | 0.106 to 1.313 at every corner | all three at three corners |
 
-A dead zone that removes the 0 V residues (0.144 uA at most) also removes the tails that carry the curve through MB4 to MB3 and MB3 to MB2 (see "The handover"), so the curve falls at ff_125, where MB2's tail holds the curve longest before MX1 closes. The iip3 row at 0 V therefore stays unmet at -24.1 dBm, the best figure with the monotonic row kept. Closing it needs the handovers carried by something other than the next branch's tail, for example a cover current that the ACC hands over on purpose, before the idle currents can be cut. The same residues, up to 1.15 uA at ff_125 in MB2's and MB3's branches at VCTRL = 1.2 V, are left out of the maximum-gain IIP3 of the short bench, whose sink references are ideal, and have not been run with the ACC.
+A dead zone that removes the 0 V residues (0.144 uA at most) also removes the tails that carry the curve through MB4 to MB3 and MB3 to MB2 (see "The handover"), so the curve falls at ff_125, where MB2's tail holds the curve longest before MX1 closes. The iip3 row at 0 V therefore stays unmet at -24.1 dBm, the best figure with the monotonic row kept. Closing it needs the handovers carried by something other than the next branch's tail, for example a cover current that the ACC hands over on purpose, before the idle currents can be cut. Between the ends of the curve, near 0 dB of gain, IIP3 is lower still than at VCTRL = 0 V, so the figures at 0 V are not the row's worst. The same residues, up to 1.15 uA at ff_125 in MB2's and MB3's branches at VCTRL = 1.2 V, are left out of the maximum-gain IIP3 of the short bench, whose sink references are ideal, and have not been run with the ACC.
 
 ## NF at the -2 dB setting
 
@@ -246,7 +246,7 @@ The slope units grow 1.6 times from -40 to 125 C for the nfet pairs and 1.4 time
 | ff_m40 | 42.25 | 0.0000 | -27.92 | 14.33 | 47.1 | 4.22 | -2.4 | 0.29, 0.33 | 0.41 | +8.29 |
 | ff_125 | 38.89 | 0.0000 | -26.25 | 12.64 | 44.9 | 5.35 | -2.3 | 0.49, 0.55 | 0.68 | +6.23 |
 
-The curve never falls, so the range of 38.9 to 42.5 dB and the supply of at most 5.35 mA meet their rows with room, and S21 at 1.2 V is unchanged from the earlier switch drive at every corner run. MY1 lets go before MX1 closes, MX1 closes 0.08 to 0.14 V before IB2's peak, and the curve steps up by 5.5 to 8.3 dB where it closes. S21 at VCTRL = 1.2 V is 12.64 dB at ff_125, 0.02 dB above the short sparam bench with an ideal 50 uA reference and MB1's switch gate at VDD (Signal path at maximum gain), with MB1's branch at 51.8 uA. At the other corners it is 0.10 to 0.39 dB below that bench, although MB1's branch gives 50.3 to 52.5 uA. On the schematic lna_core at tt_27 the two agree within 0.1 dB (tests/test_gain_ctrl.py), so most of the difference comes with the extraction, and its cause was not found here.
+The curve never falls with Y1 below OUT1 (Findings on the way), so the range of 38.9 to 42.5 dB and the supply of at most 5.35 mA meet their rows with room, and S21 at 1.2 V is unchanged from the earlier switch drive at every corner run. MY1 lets go before MX1 closes, MX1 closes 0.08 to 0.14 V before IB2's peak, and the curve steps up by 5.5 to 8.3 dB where it closes. S21 at VCTRL = 1.2 V is 12.64 dB at ff_125, 0.02 dB above the short sparam bench with an ideal 50 uA reference and MB1's switch gate at VDD (Signal path at maximum gain), with MB1's branch at 51.8 uA. At the other corners it is 0.10 to 0.39 dB below that bench, although MB1's branch gives 50.3 to 52.5 uA. On the schematic lna_core at tt_27 the two agree within 0.1 dB (tests/test_gain_ctrl.py), so most of the difference comes with the extraction, and its cause was not found here.
 
 The least saturation margin of each ACC transistor over the sweep, while it carries more than 50 nA, at its worst corner. The switches of the start-up and of the isolation drive are left out, and so are the diodes, which are saturated by their connection.
 
@@ -313,7 +313,7 @@ Every sample rises without a fall, MX1 closes before IB2's peak, and the step at
 
 ## Findings on the way
 
-- The AC analysis of the first gain_ctrl decks moved S21 by 0.008 dB between neighbouring points with no change in any DC figure. BSIM4 picks MX1's drain and source by the sign of VDS, which is exactly 0 V and follows rounding noise. The bench's load port carries 1 uV, and the deck tightens reltol, vntol and abstol, which also steadies the idle followers' sources.
+- MX1 and MY1 sit at VDS = 0, where BSIM4 picks drain and source by the sign of VDS, which follows rounding noise. With MX1 closed that moves S21 by about 0.008 dB. Between MY1's release and MX1's closing, at the 125 C corners, the kit's model gives the open MX1 very unequal drain and source charges (at tt_125 and VCTRL = 0.30 V, cdd 141 fF against css -21 fF), so the sign moves S21 by up to 1.4 dB, and with Y1 above OUT1 the curve falls at MY1's release, by up to 0.25 dB at ff_125. The bench's load port carries 1 uV, which puts Y1 below OUT1, and the deck tightens reltol, vntol and abstol, which also steadies the idle followers' sources. A real device at VDS = 0 is symmetric, but a top level that simulates the block without such a push can see the curve fall by more than a dB between MY1's release and MX1's closing.
 - The inverters that drive ISO and ISOB set the isolation at 500 MHz. The first inverters (1 and 2 um) let the floor and the lowest S21 read 0.5 dB apart from a bench with ideal gate drives, and the 2 to 16 um inverters bring that to about 0.1 dB when both benches carry the microvolt on the load port.
 - With one comparator driving both switches through a chain of inverters, MX1 and MY1 were both half on for one grid point while the comparator changed state, which tied RFOUT to VSS through them. The extracted run at ss_125 fell 0.64 dB there. The two comparators now open MY1 well before MX1 closes.
 - The patch tests/faults/swapped_acc_outputs.patch, which exchanges MB2's and MB3's outputs, made the gain_ctrl bench fall 0.0 dB at tt_27 while MB1's path was switched in where MB3's branch falls. With the switch on MB2's rising step it falls 0.16, 0.04 and 0.27 dB at tt_27, ss_125 and ff_m40 ("Swapped outputs").
