@@ -185,7 +185,7 @@ Three attempts at taking the idle currents away were run on the schematic lna_co
 | 0.52 | -5.72 at ss_m40, -2.87 at tt_27 | 0.643 at ff_125, 0.039 at ff_m40 | all three at three corners |
 | 1.5 | two powers more than 1 dB apart | 0.106 to 1.313 at every corner | all three at three corners |
 
-A dead zone that removes the 0 V residues (0.144 uA at most) also removes the tails that carry the curve through MB4 to MB3 and MB3 to MB2 (see "The handover"), so the curve falls at ff_125, where MB2's tail holds the curve longest before MX1 closes. The iip3 row at 0 V therefore stays unmet at -24.1 dBm, the best figure with the monotonic row kept. Closing it needs the handovers carried by something other than the next branch's tail, for example a cover current that the ACC hands over on purpose, before the idle currents can be cut. Between the ends of the curve, near 0 dB of gain, IIP3 is lower still than at VCTRL = 0 V, so the figures at 0 V are not the row's worst. The same residues, up to 1.15 uA at ff_125 in MB2's and MB3's branches at VCTRL = 1.2 V, are left out of the maximum-gain IIP3 of the short bench, whose sink references are ideal, and have not been run with the ACC.
+A dead zone that removes the 0 V residues (0.144 uA at most) also removes the tails that carry the curve through MB4 to MB3 and MB3 to MB2 (see "The handover"), so the curve falls at ff_125, where MB2's tail holds the curve longest before MX1 closes. The iip3 row at 0 V therefore stays unmet at -24.1 dBm, the best figure with the monotonic row kept. Closing it needs the handovers carried by something other than the next branch's tail, for example a cover current that the ACC hands over on purpose, before the idle currents can be cut. The same residues, up to 1.15 uA at ff_125 in MB2's and MB3's branches at VCTRL = 1.2 V, are left out of the maximum-gain IIP3 of the short bench, whose sink references are ideal, and have not been run with the ACC. Between the ends of the curve, near 0 dB of gain, IIP3 is lower still than at VCTRL = 0 V, so the figures at 0 V are not the row's worst.
 
 ## NF at the -2 dB setting
 
